@@ -21,7 +21,25 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 	@grep -qi '^x' $@ || { echo "no devices in $@"; exit 1; }
 
+# LOGIC
+# The vvp file is the d_cosim counter; ngspice opens it from the run folder.
+# A Yosys script expands no environment variable, so the kit's cells are linked here.
+rtl: build/rtl/lfsr_counter.vvp build/rtl/lfsr_counter_cells.spice
+
+build/rtl/lfsr_counter.vvp: tb/lfsr_counter_cosim.sv rtl/lfsr_counter.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -s lfsr_counter_cosim -o $@ $^
+
+build/rtl/lfsr_counter_cells.spice: flow/lfsr_counter_cells.ys rtl/lfsr_counter.sv
+	@mkdir -p build/rtl
+	ln -sfn $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell build/rtl/sg13g2_stdcell
+	yosys -q -e 'Guessing order of ports|did not match' -l build/rtl/lfsr_counter_cells.log -s $<
+	@grep -q '^\.SUBCKT lfsr_counter VDDL VSS CLKL ' $@ || { echo "no subcircuit lfsr_counter in $@"; exit 1; }
+	@! grep -q '_NC' $@ || { echo "unconnected cell pins in $@"; exit 1; }
+
+# pytest is the one package that the tests take from PyPI.
 test: all
+	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
 	python3 -m pytest -q tests
 
 channel: all

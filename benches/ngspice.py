@@ -9,8 +9,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"unable to open|undefined parameter|too (few|many) parameters|"
-                      r"could not find a valid modelname|no such vector|measure\S*\s+\S+\s+failed|"
-                      r"^\s*\S+\s*=\s*failed\s*$", re.I | re.M)
+                      r"could not find a valid modelname|no such vector|^\s*\.?meas(ure)?\s+\w+\s+\S+.*failed!|"
+                      r"^\s*\S+\s*=\s*failed\s*$|^warning: ic on non-existent node|^warning from checkvalid|"
+                      r"^warning: (upper|lower) limit", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -60,6 +61,12 @@ def parse(text):
     return values
 
 
+def failure(text):
+    """The first line of ngspice's output that voids a run, or ""."""
+    found = FAILURES.search(text)
+    return found[0].strip() if found else ""
+
+
 def run(body, name, folder=None, vdd=None, temp=None, minutes=30):
     """Simulate body under the corner's header and the cells' netlist; return its figures.
 
@@ -77,9 +84,9 @@ def run(body, name, folder=None, vdd=None, temp=None, minutes=30):
         raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    if done.returncode != 0 or FAILURES.search(text):
-        found = FAILURES.search(text)
-        raise SimulationError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log}")
+    found = failure(text)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{name}: ngspice failed ({found or f'exit {done.returncode}'}); see {log}")
     return parse(text)
 
 

@@ -1,0 +1,194 @@
+"""Packet bench: trim at 27 C and 3.3 V, then the packet charge at the run's supply and temperature."""
+
+import os
+import sys
+from pathlib import Path
+
+from benches import ngspice
+from model import trim
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 50e-9
+DELAY = 10e-9               # first rising edge of CLK
+PACKETS = 4
+TARGET_FC = 5.02
+SETTLED = 5e-5              # relative change taken as settled; 0.5 % of a DAC step
+TRIM_VDD = 3.3
+TRIM_TEMP = 27
+
+
+LOADS = [
+    "xinput vdd 0 in int vb vclamp vref direct_injection",
+    "xdetector in 0 detector photo=0",
+    "xcomparator vdd 0 clk int vref vbn decision comparator",
+    "cdecision decision 0 5f",
+]
+
+
+def rising(cycle):
+    return DELAY + 0.5e-9 + cycle * PERIOD
+
+
+def windows(gaps):
+    """Start and end of each packet's window, 10 ns after a rising edge, before the spill."""
+    starts, cycle = [], 0
+    for gap in gaps:
+        starts.append(rising(cycle) + 10e-9)
+        cycle += gap
+    starts.append(rising(cycle) + 10e-9)
+    return list(zip(starts[:-1], starts[1:]))
+
+
+def dec_source(gaps):
+    """PWL of the DEC source: high for the cycle of each packet, set 5 ns after its rising edge."""
+    if not gaps or min(gaps) < 1:
+        raise ValueError(f"gaps must be whole cycles of at least 1, got {gaps}")
+    fired, cycle = set(), 0
+    for gap in gaps:
+        fired.add(cycle)
+        cycle += gap
+    points, level = [(0.0, 0)], 0
+    for cycle in range(cycle + 1):
+        wanted = int(cycle in fired)
+        if wanted != level:
+            change = rising(cycle) + 5e-9
+            points += [(change, level), (change + 1e-9, wanted)]
+            level = wanted
+    return " ".join(f"{time:.6g} {'{vdd}' if high else 0}" for time, high in points)
+
+
+def deck(code, gaps, loads=True):
+    """Packet generator and trim DAC, with the comparator and the input stage as INT's load.
+
+    INT is held at 1.2 V. The packet generator's current into INT runs through
+    the ammeter vpacket, whose charge the integrator node charge holds in fC.
+    """
+    pins = " ".join(f"trim{bit}" for bit in reversed(range(5)))
+    spans = windows(gaps)
+    lines = [
+        f'.include "{ROOT}/benches/sources.spice"',
+        ".options chgtol=1e-16",
+        "",
+        "* DEVICE UNDER TEST",
+        f"xdac vdd 0 iref {pins} vg vb vref vclamp vbn vlow trim_dac",
+        "xpacket vdd 0 clk dec vg vlow int_packet packet_generator",
+        "vpacket int_packet int 0",
+        "xreference iref 0 reference_current",
+        "* S floats between packets; it starts near VG, where the kick leaves it.",
+        ".ic v(xpacket.s)={vdd - 1.2}",
+        "",
+        "* NEXT STAGE",
+        *(LOADS if loads else []),
+        "vint int 0 1.2",
+        "",
+        "* SUPPLY AND INPUTS",
+        "vsupply vdd 0 {vdd}",
+        f"vclock clock_source 0 pulse(0 {{vdd}} {DELAY} 1n 1n 24n {PERIOD})",
+        "rclock clock_source clk 1k",
+        f"vdec dec_source 0 pwl({dec_source(gaps)})",
+        "rdec dec_source dec 1k",
+    ]
+    for bit in reversed(range(5)):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    lines += [
+        "",
+        "* CHARGE INTO INT",
+        "fcharge 0 charge vpacket 1",
+        "ccharge charge 0 1f",
+        "rcharge charge 0 1e16",
+        ".ic v(charge)=0",
+        "",
+        f".tran 1n {spans[-1][1] + 1e-9}",
+        ".control",
+        "run",
+    ]
+    lines += [f"meas tran mark_{index} find v(charge) at={start}" for index, (start, _) in enumerate(spans)]
+    lines += [f"meas tran mark_{len(spans)} find v(charge) at={spans[-1][1]}", ".endc"]
+    return "\n".join(lines)
+
+
+def charges(values, count):
+    """Charge of each packet in fC, from the integrator's marks."""
+    marks = [ngspice.one(values, f"mark_{index}") for index in range(count + 1)]
+    return [later - earlier for earlier, later in zip(marks, marks[1:])]
+
+
+def steady(series):
+    """Steady-state value of a series that settles geometrically, from its last three terms.
+
+    Each packet's end point depends weakly on where the previous one left node S,
+    so the charges settle by a constant ratio per packet, of either sign. A ratio
+    of 0.5 or more in size is an error, unless both changes are already below the
+    simulation's noise (SETTLED, relative).
+    """
+    if len(series) < 3:
+        raise ValueError(f"need three packets to extrapolate, got {len(series)}")
+    first, second, third = series[-3:]
+    before, after = second - first, third - second
+    if max(abs(before), abs(after)) <= SETTLED * abs(third):
+        return third
+    if before == 0:
+        raise ValueError(f"the charges {first}, {second}, {third} do not settle")
+    ratio = after / before
+    if not -0.5 < ratio < 0.5:
+        raise ValueError(f"the charges {first:.5f}, {second:.5f}, {third:.5f} do not settle geometrically")
+    return third + after * ratio / (1 - ratio)
+
+
+def operating_point_held(name):
+    """Fail when ngspice gave up on the operating point and fell back to a transient one."""
+    log = Path(os.environ["SIGNOFF_DIR"]) / f"{name}.log"
+    if "source stepping failed" in log.read_text().lower():
+        raise ngspice.SimulationError(f"{name}: no operating point was found; see {log}")
+
+
+def q0_fc(code, vdd=None, temp=None, gaps=None, loads=True, name=None):
+    """Steady-state packet charge in fC at the code, at the run's corner or the given supply and temperature.
+
+    By default the packets come on consecutive cycles, which the packet_rate row
+    shows to give the charge of sparser packets.
+    """
+    gaps = gaps or [1] * PACKETS
+    name = name or f"packet_{code}_{vdd or 'run'}_{temp if temp is not None else 'run'}"
+    values = ngspice.run(deck(code, gaps, loads), name, vdd=vdd, temp=temp)
+    operating_point_held(name)
+    return steady(charges(values, len(gaps)))
+
+
+def drift_pct(charge, reference):
+    """Change of charge from the reference, in %."""
+    if reference <= 0:
+        raise ValueError(f"the reference charge {reference} is not positive")
+    return (charge - reference) / reference * 100
+
+
+def main():
+    corner = ngspice.corner()
+
+    # TRIM
+    code, q0_trim, _ = trim.search(lambda one: q0_fc(one, vdd=TRIM_VDD, temp=TRIM_TEMP), TARGET_FC)
+    print(f"trim_code = {code}")
+    print(f"q0_trim_fc = {q0_trim:.5f}")
+
+    # CHARGE AT THE RUN'S SUPPLY AND TEMPERATURE
+    same = corner["vdd"] == TRIM_VDD and corner["temp"] == TRIM_TEMP
+    q0 = q0_trim if same else q0_fc(code)
+    print(f"q0_fc = {q0:.5f}")
+
+    # DRIFT FROM 27 C AT THE RUN'S SUPPLY
+    if corner["temp"] == TRIM_TEMP:
+        reference = q0
+    elif corner["vdd"] == TRIM_VDD:
+        reference = q0_trim
+    else:
+        reference = q0_fc(code, temp=TRIM_TEMP)
+    print(f"drift_pct = {drift_pct(q0, reference):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"packet bench: {error}", file=sys.stderr)
+        sys.exit(1)

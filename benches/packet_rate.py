@@ -1,0 +1,105 @@
+"""Packet-rate bench: the packet charge in steady state at packet gaps from 2 to 1,000 cycles."""
+
+import sys
+from pathlib import Path
+
+from benches import ngspice, packet
+
+ROOT = Path(__file__).resolve().parent.parent
+GAPS = [2, 10, 100, 1000]
+SETTLE = [2, 2, 2, 2]       # packets that bring S to its level before the long gaps
+REPEATS = 4                 # packets at the gap under test; the last three are extrapolated
+
+# The trim DAC is left out so that 1,000-cycle gaps stay short to simulate. VG and VLOW
+# come through the DAC's output impedance: the string above a mid-span tap and P0 for
+# VG, the follower and its 200 fF for VLOW.
+VG_DROP = 1.15              # VDD - VG near mid-span
+VLOW_DROP = 2.25            # VDD - VLOW
+SOURCES = [
+    "vgate gate_source 0 {vdd - %g}" % VG_DROP,
+    "rgate gate_source vg 500k",
+    "vlow_source low_source 0 {vdd - %g}" % VLOW_DROP,
+    "rlow low_source vlow 270k",
+    "clow vlow vdd 200f",
+]
+
+
+def deck(gaps):
+    """The packet generator alone with INT held at 1.2 V; charge into INT integrated in fC."""
+    spans = packet.windows(gaps)
+    lines = [
+        ".options chgtol=1e-16",
+        "",
+        "* DEVICE UNDER TEST",
+        "xpacket vdd 0 clk dec vg vlow int_packet packet_generator",
+        "vpacket int_packet int 0",
+        "vint int 0 1.2",
+        *SOURCES,
+        f".ic v(xpacket.s)={{vdd - {VG_DROP}}}",
+        "",
+        "* SUPPLY AND INPUTS",
+        "vsupply vdd 0 {vdd}",
+        f"vclock clock_source 0 pulse(0 {{vdd}} {packet.DELAY} 1n 1n 24n {packet.PERIOD})",
+        "rclock clock_source clk 1k",
+        f"vdec dec_source 0 pwl({packet.dec_source(gaps)})",
+        "rdec dec_source dec 1k",
+        "",
+        "* CHARGE INTO INT",
+        "fcharge 0 charge vpacket 1",
+        "ccharge charge 0 1f",
+        "rcharge charge 0 1e16",
+        ".ic v(charge)=0",
+        "",
+        f".tran 1n {spans[-1][1] + 1e-9}",
+        ".control",
+        "run",
+    ]
+    lines += [f"meas tran mark_{index} find v(charge) at={start}" for index, (start, _) in enumerate(spans)]
+    lines += [f"meas tran mark_{len(spans)} find v(charge) at={spans[-1][1]}"]
+    lines += ["meas tran leak find i(vpacket) at=0", ".endc"]
+    return "\n".join(lines)
+
+
+def without_leakage(charges, gaps, leak):
+    """Charges less what the DC leakage into INT delivers over each window, in fC.
+
+    The off-current of S2 charges S between packets and reaches INT with the next
+    spill. It is INT leakage, held by the integration_leakage row, and grows with
+    the gap, so it is taken out here to leave the packet itself.
+    """
+    if len(charges) != len(gaps):
+        raise ValueError(f"{len(charges)} charges for {len(gaps)} gaps")
+    return [charge - leak * gap * packet.PERIOD * 1e15 for charge, gap in zip(charges, gaps)]
+
+
+def rate_pct(charges):
+    """Largest departure of the charge at any gap from the charge at the first gap, in %."""
+    if len(charges) < 2:
+        raise ValueError(f"need the charge at two gaps at least, got {len(charges)}")
+    reference = charges[0]
+    if reference <= 0:
+        raise ValueError(f"the reference charge {reference} is not positive")
+    return max(abs(charge - reference) for charge in charges[1:]) / reference * 100
+
+
+def main():
+    ngspice.corner()
+    found = []
+    for gap in GAPS:
+        gaps = SETTLE + [gap] * REPEATS
+        values = ngspice.run(deck(gaps), f"rate_{gap}")
+        packet.operating_point_held(f"rate_{gap}")
+        leak = ngspice.one(values, "leak")
+        charge = packet.steady(without_leakage(packet.charges(values, len(gaps)), gaps, leak))
+        print(f"q0_gap{gap}_fc = {charge:.5f}")
+        found.append(charge)
+    print(f"leak_pa = {leak * 1e12:.3f}")
+    print(f"rate_pct = {rate_pct(found):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"packet_rate bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+G {}
+V {}
+S {}
+E {}
+P 4 5 -80 -20 80 -20 80 160 -80 160 -80 -20 {}
+T {@symname} -60 -45 0 0 0.3 0.3 {}
+T {@name} -60 165 0 0 0.3 0.3 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
+L 4 -100 10 -80 10 {}
+T {VDD} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VDDL dir=inout}
+L 4 -100 30 -80 30 {}
+T {VDDL} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=VSS dir=inout}
+L 4 -100 50 -80 50 {}
+T {VSS} -75 44 0 0 0.2 0.2 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=CLK dir=in}
+L 4 -100 70 -80 70 {}
+T {CLK} -75 64 0 0 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=DEC dir=in}
+L 4 -100 90 -80 90 {}
+T {DEC} -75 84 0 0 0.2 0.2 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=CLKL dir=out}
+L 4 -100 110 -80 110 {}
+T {CLKL} -75 104 0 0 0.2 0.2 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=DECL dir=out}
+L 4 -100 130 -80 130 {}
+T {DECL} -75 124 0 0 0.2 0.2 {}

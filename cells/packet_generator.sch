@@ -1,0 +1,211 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=CLK}
+C {ipin.sym} -200 120 0 0 {name=p4 lab=DEC}
+C {ipin.sym} -200 160 0 0 {name=p5 lab=VG}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=VLOW}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=INT}
+T {Junction areas are left at 0, so the kit subcircuits fill as, ad, ps and pd from w and ng.} -220 -160 0 0 0.25 0.25 {}
+T {AB is high from before S2 closes until after it opens. Through CK it lifts S for the spill and drops it by about 0.6 V between packets, which turns M2 off so that S keeps its charge however long the gap.} -220 -130 0 0 0.25 0.25 {}
+T {SPILL REQUEST} 60 -70 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MI1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 0 {name=l1 sig_type=std_logic lab=DECB}
+C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=DEC}
+C {lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {DEC inverter} 60 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=MI2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 30 0 0 {name=l5 sig_type=std_logic lab=DECB}
+C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=DEC}
+C {lab_pin.sym} 380 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 0 0 0 {name=MN1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 -30 0 0 {name=l9 sig_type=std_logic lab=P}
+C {lab_pin.sym} 600 0 0 0 {name=l10 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 640 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {P = CLK low and DEC} 580 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 0 0 0 {name=MN2 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=P}
+C {lab_pin.sym} 860 0 0 0 {name=l14 sig_type=std_logic lab=DECB}
+C {lab_pin.sym} 900 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 0 0 0 {name=MN3 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 30 0 0 {name=l17 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1120 0 0 0 {name=l18 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 1160 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1160 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MN4 l=0.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 30 0 0 {name=l21 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1380 0 0 0 {name=l22 sig_type=std_logic lab=DECB}
+C {lab_pin.sym} 1420 -30 0 0 {name=l23 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1420 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
+T {NON-OVERLAP} 60 130 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 200 0 0 {name=MA1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 230 0 0 {name=l25 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 80 200 0 0 {name=l26 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 120 170 0 0 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 200 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {AB high: S1 off} 60 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 200 0 0 {name=MA2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 230 0 0 {name=l29 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 340 200 0 0 {name=l30 sig_type=std_logic lab=DECB}
+C {lab_pin.sym} 380 170 0 0 {name=l31 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 380 200 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 200 0 0 {name=MA3 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 230 0 0 {name=l33 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 600 200 0 0 {name=l34 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 640 170 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 200 0 0 {name=l36 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 200 0 0 {name=MA4 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 170 0 0 {name=l37 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 860 200 0 0 {name=l38 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 900 230 0 0 {name=l39 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 900 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 200 0 0 {name=MA5 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 170 0 0 {name=l41 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 1120 200 0 0 {name=l42 sig_type=std_logic lab=DECB}
+C {lab_pin.sym} 1160 230 0 0 {name=l43 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 1160 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MA6 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 0 {name=l45 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 1380 200 0 0 {name=l46 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 1420 230 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {long L: S1 waits for S2} 1360 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 400 0 0 {name=MB1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 430 0 0 {name=l49 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 80 400 0 0 {name=l50 sig_type=std_logic lab=P}
+C {lab_pin.sym} 120 370 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 400 0 0 {name=l52 sig_type=std_logic lab=VDD}
+T {BB low: S2 on} 60 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 400 0 0 {name=MB2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 430 0 0 {name=l53 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 340 400 0 0 {name=l54 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 380 370 0 0 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 400 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 400 0 0 {name=MB3 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 370 0 0 {name=l57 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 600 400 0 0 {name=l58 sig_type=std_logic lab=P}
+C {lab_pin.sym} 640 430 0 0 {name=l59 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 640 400 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 400 0 0 {name=MB4 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 370 0 0 {name=l61 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 860 400 0 0 {name=l62 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 900 430 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {long L: S2 waits for S1} 840 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 400 0 0 {name=MC1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 370 0 0 {name=l65 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1120 400 0 0 {name=l66 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 1160 430 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 400 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {edge restore} 1100 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 400 0 0 {name=MC2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 430 0 0 {name=l69 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1380 400 0 0 {name=l70 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 1420 370 0 0 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 400 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 400 0 0 {name=MC3 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 370 0 0 {name=l73 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1640 400 0 0 {name=l74 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 1680 430 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 400 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 400 0 0 {name=MC4 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 430 0 0 {name=l77 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1900 400 0 0 {name=l78 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 1940 370 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1940 400 0 0 {name=l80 sig_type=std_logic lab=VDD}
+T {SWITCH DRIVERS, VDD TO VLOW} 60 530 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=MD1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 570 0 0 {name=l81 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 80 600 0 0 {name=l82 sig_type=std_logic lab=A}
+C {lab_pin.sym} 120 630 0 0 {name=l83 sig_type=std_logic lab=VLOW}
+C {lab_pin.sym} 120 600 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {S1 gate} 60 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 600 0 0 {name=MD2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 630 0 0 {name=l85 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 340 600 0 0 {name=l86 sig_type=std_logic lab=A}
+C {lab_pin.sym} 380 570 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 600 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 600 0 0 {name=MD3 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 570 0 0 {name=l89 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 600 600 0 0 {name=l90 sig_type=std_logic lab=B}
+C {lab_pin.sym} 640 630 0 0 {name=l91 sig_type=std_logic lab=VLOW}
+C {lab_pin.sym} 640 600 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {S2 gate} 580 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 600 0 0 {name=MD4 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 630 0 0 {name=l93 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 860 600 0 0 {name=l94 sig_type=std_logic lab=B}
+C {lab_pin.sym} 900 570 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 600 0 0 {name=l96 sig_type=std_logic lab=VDD}
+T {PACKET} 60 730 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 800 0 0 {name=S1 l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 830 0 0 {name=l97 sig_type=std_logic lab=X}
+C {lab_pin.sym} 80 800 0 0 {name=l98 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 120 770 0 0 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 800 0 0 {name=l100 sig_type=std_logic lab=VDD}
+T {fill; minimum for injection} 60 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 800 0 0 {name=S2 l=1u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 830 0 0 {name=l101 sig_type=std_logic lab=S}
+C {lab_pin.sym} 340 800 0 0 {name=l102 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 380 770 0 0 {name=l103 sig_type=std_logic lab=X}
+C {lab_pin.sym} 380 800 0 0 {name=l104 sig_type=std_logic lab=VDD}
+T {spill; 1 um cuts its off-current to 1 pA} 320 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 800 0 0 {name=M2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 830 0 0 {name=l105 sig_type=std_logic lab=INT}
+C {lab_pin.sym} 600 800 0 0 {name=l106 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 640 770 0 0 {name=l107 sig_type=std_logic lab=S}
+C {lab_pin.sym} 640 800 0 0 {name=l108 sig_type=std_logic lab=S}
+T {own well tied to S; L for DIBL} 580 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 800 0 0 {name=C0 model=cap_cmim w=2.25u l=2.25u m=1 spiceprefix=X}
+C {lab_pin.sym} 880 770 0 0 {name=l109 sig_type=std_logic lab=X}
+C {lab_pin.sym} 880 830 0 0 {name=l110 sig_type=std_logic lab=VDD}
+T {8 fF; X totals about 10 fF} 840 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 800 0 0 {name=CK model=cap_cmim w=1.55u l=1.55u m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 770 0 0 {name=l111 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1140 830 0 0 {name=l112 sig_type=std_logic lab=AB}
+T {4 fF kick} 1100 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CVG model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 770 0 0 {name=l113 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1400 830 0 0 {name=l114 sig_type=std_logic lab=VDD}
+T {2 pF; holds VG against S} 1360 845 0 0 0.2 0.2 {}
+T {ESTIMATED LOADS} 60 930 0 0 0.3 0.3 {}
+C {capa.sym} 100 1000 0 0 {name=CW1 m=1 value=9f}
+C {lab_pin.sym} 100 970 0 0 {name=l115 sig_type=std_logic lab=S}
+C {lab_pin.sym} 100 1030 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {estimated n-well of M2 to substrate (kit varactor well, 0.67 fF/um of edge)} 60 1045 0 0 0.2 0.2 {}
+C {capa.sym} 360 1000 0 0 {name=CW2 m=1 value=0.5f}
+C {lab_pin.sym} 360 970 0 0 {name=l117 sig_type=std_logic lab=X}
+C {lab_pin.sym} 360 1030 0 0 {name=l118 sig_type=std_logic lab=VSS}
+T {estimated wire load} 320 1045 0 0 0.2 0.2 {}
+C {capa.sym} 620 1000 0 0 {name=CW3 m=1 value=0.5f}
+C {lab_pin.sym} 620 970 0 0 {name=l119 sig_type=std_logic lab=S}
+C {lab_pin.sym} 620 1030 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {estimated wire load} 580 1045 0 0 0.2 0.2 {}
+C {capa.sym} 880 1000 0 0 {name=CW4 m=1 value=1f}
+C {lab_pin.sym} 880 970 0 0 {name=l121 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 880 1030 0 0 {name=l122 sig_type=std_logic lab=VSS}
+T {estimated wire load} 840 1045 0 0 0.2 0.2 {}
+C {capa.sym} 1140 1000 0 0 {name=CW5 m=1 value=1f}
+C {lab_pin.sym} 1140 970 0 0 {name=l123 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 1140 1030 0 0 {name=l124 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1100 1045 0 0 0.2 0.2 {}
+C {capa.sym} 1400 1000 0 0 {name=CW6 m=1 value=0.5f}
+C {lab_pin.sym} 1400 970 0 0 {name=l125 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 1400 1030 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1360 1045 0 0 0.2 0.2 {}
+C {capa.sym} 1660 1000 0 0 {name=CW7 m=1 value=0.5f}
+C {lab_pin.sym} 1660 970 0 0 {name=l127 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 1660 1030 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1620 1045 0 0 0.2 0.2 {}
+C {capa.sym} 1920 1000 0 0 {name=CW8 m=1 value=1f}
+C {lab_pin.sym} 1920 970 0 0 {name=l129 sig_type=std_logic lab=INT}
+C {lab_pin.sym} 1920 1030 0 0 {name=l130 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1880 1045 0 0 0.2 0.2 {}

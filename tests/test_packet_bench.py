@@ -1,0 +1,166 @@
+import pytest
+
+from benches import dac, ngspice, packet, packet_rate
+
+
+def linear(base=4.30, step=0.05):
+    return [base + step * code for code in range(32)]
+
+
+# PACKET CHARGE
+
+def test_charges_are_differences_of_the_marks():
+    values = {f"mark_{index}": [mark] for index, mark in enumerate([0.0, 6.1, 11.2, 16.2])}
+    assert packet.charges(values, 3) == pytest.approx([6.1, 5.1, 5.0])
+
+
+def test_missing_mark_fails():
+    values = {"mark_0": [0.0], "mark_1": [5.0]}
+    with pytest.raises(ngspice.SimulationError):
+        packet.charges(values, 2)
+
+
+def test_steady_state_of_a_geometric_series():
+    # 5.0 + 0.8 * 0.1**k: the limit is 5.0, not the last term 5.0008
+    series = [5.0 + 0.8 * 0.1 ** k for k in range(1, 4)]
+    assert packet.steady(series) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_steady_state_settling_from_below():
+    series = [5.0 - 0.5 * 0.2 ** k for k in range(1, 4)]
+    assert packet.steady(series) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_steady_state_of_an_alternating_series():
+    series = [5.0 + 0.1 * (-0.25) ** k for k in range(1, 4)]
+    assert packet.steady(series) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_settled_series_is_its_value():
+    assert packet.steady([5.0, 5.0, 5.0]) == 5.0
+
+
+def test_series_within_the_noise_is_settled():
+    assert packet.steady([4.06619, 4.06616, 4.06610]) == 4.06610
+
+
+def test_series_that_does_not_settle_fails():
+    with pytest.raises(ValueError):
+        packet.steady([5.0, 5.2, 5.4])
+    with pytest.raises(ValueError):
+        packet.steady([5.0, 5.1, 4.9])
+    with pytest.raises(ValueError):
+        packet.steady([5.0, 5.1])
+
+
+def test_drift_sign_and_size():
+    assert packet.drift_pct(5.05, 5.00) == pytest.approx(1.0)
+    assert packet.drift_pct(4.95, 5.00) == pytest.approx(-1.0)
+    with pytest.raises(ValueError):
+        packet.drift_pct(5.0, 0.0)
+
+
+def test_dec_is_high_on_packet_cycles_only():
+    # packets on cycles 0, 1 and 4: DEC rises once, falls after cycle 1, rises for cycle 4
+    points = packet.dec_source([1, 3, 1]).split()
+    times = [float(word) for word in points[0::2]]
+    levels = points[1::2]
+    assert times == sorted(times)
+    assert levels.count("{vdd}") == 4
+    rises = [times[index] for index in range(1, len(levels)) if levels[index] == "{vdd}" and levels[index - 1] == "0"]
+    assert rises == pytest.approx([packet.rising(0) + 6e-9, packet.rising(4) + 6e-9])
+
+
+def test_dec_rejects_a_gap_of_zero():
+    with pytest.raises(ValueError):
+        packet.dec_source([1, 0])
+
+
+def test_windows_span_the_gaps():
+    spans = packet.windows([1, 3])
+    assert spans[0][1] - spans[0][0] == pytest.approx(packet.PERIOD)
+    assert spans[1][1] - spans[1][0] == pytest.approx(3 * packet.PERIOD)
+
+
+# TRIM DAC
+
+def test_range_and_step_of_a_linear_dac():
+    charges = linear()
+    middle = (4.30 + 4.30 + 31 * 0.05) / 2
+    assert dac.range_pct(charges) == pytest.approx(15.5 * 0.05 / middle * 100)
+    assert dac.step_pct(charges) == pytest.approx(0.05 / middle * 100)
+
+
+def test_largest_step_is_found_wherever_it_is():
+    for where in (0, 15, 30):
+        charges = linear()
+        for code in range(where + 1, 32):
+            charges[code] += 0.02
+        middle = (charges[0] + charges[-1]) / 2
+        assert dac.step_pct(charges) == pytest.approx(0.07 / middle * 100)
+
+
+def test_dac_running_the_wrong_way_has_negative_range():
+    # code 0 must give the smallest packet
+    charges = list(reversed(linear()))
+    assert dac.range_pct(charges) == pytest.approx(-dac.range_pct(linear()))
+    assert dac.range_pct(charges) < 0
+
+
+def test_falling_dac_is_judged_by_its_own_direction():
+    charges = list(reversed(linear()))
+    middle = (charges[0] + charges[-1]) / 2
+    assert dac.step_pct(charges) == pytest.approx(0.05 / middle * 100)
+
+
+def test_non_monotonic_code_shows_as_a_large_step():
+    charges = linear()
+    charges[20] = charges[18]
+    assert dac.step_pct(charges) == pytest.approx(100.0)
+
+
+def test_wrong_number_of_codes_fails():
+    with pytest.raises(ValueError):
+        dac.step_pct(linear()[:31])
+    with pytest.raises(ValueError):
+        dac.range_pct(linear() + [6.0])
+
+
+def test_non_positive_mid_span_fails():
+    with pytest.raises(ValueError):
+        dac.range_pct([-code for code in linear()])
+
+
+# PACKET RATE
+
+def test_rate_is_the_largest_departure_in_both_orders():
+    assert packet_rate.rate_pct([5.00, 5.01, 4.98, 5.00]) == pytest.approx(0.4)
+    assert packet_rate.rate_pct([5.00, 4.98, 5.01, 5.00]) == pytest.approx(0.4)
+
+
+def test_rate_needs_two_gaps():
+    with pytest.raises(ValueError):
+        packet_rate.rate_pct([5.0])
+
+
+def test_leakage_is_taken_out_per_cycle_of_the_window():
+    # 1 pA over 1,000 cycles of 50 ns is 0.05 fC
+    found = packet_rate.without_leakage([5.05, 5.0], [1000, 2], 1e-12)
+    assert found == pytest.approx([5.0, 5.0 - 1e-4])
+
+
+def test_leakage_needs_one_gap_per_charge():
+    with pytest.raises(ValueError):
+        packet_rate.without_leakage([5.0, 5.0], [2], 1e-12)
+
+
+
+def test_lost_operating_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "good.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    (tmp_path / "bad.log").write_text("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n")
+    packet.operating_point_held("good")
+    with pytest.raises(ngspice.SimulationError):
+        packet.operating_point_held("bad")
+    with pytest.raises(FileNotFoundError):
+        packet.operating_point_held("missing")
