@@ -45,6 +45,10 @@ Vphase3 phase3 0 pwl(0 0 160u 0 160.01u 1)
 Bclamp 0 cforce I='1m*(v(vref)+0.4-v(int))*v(phase3)'
 Vclampsense cforce int 0
 
+* X, S and the latches have no DC solution of their own, and the operating point then fails.
+* 10 TOhm from every node gives it one and draws 0.12 pA from INT, which the figure includes.
+.option rshunt=1e13
+
 .tran 1n 220u
 
 * MEASURES

@@ -36,6 +36,9 @@ vsdin sdin_source 0 0
 rsdin sdin_source sdin 1k
 
 * POWER-UP
+* X and S float in DC while a spill phase is open. 10 TOhm from every node gives the
+* operating point a solution.
+.option rshunt=1e13
 .ic v(xdut.int)=0 v(in)=0
 
 * MEASUREMENT

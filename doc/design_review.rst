@@ -106,8 +106,12 @@ Second review
        longer gap and Q0 depends on the packet rate, about 0.76 % between 40 and 10 nA
        with 20 fF on S.
      - costs INL (30 codes against a share of 8)
-     - See the packet generator's notes.
-     - packet_rate bench
+     - It held in the first packet generator (+5.9 % from a gap of 2 to 10 cycles, fast,
+       70 C). A 4 fF MIM capacitor from the non-overlap node AB to S now drops S by about
+       0.6 V after each spill, so M2 is off for the whole gap; S2 was lengthened to 1 µm
+       for its off-current. Gaps of 2 to 100 cycles now agree within 0.07 %; a gap of
+       1,000 cycles still reads 0.78 % high from S2's leakage collected on S.
+     - packet_rate bench and row (project's own, 0.2 %), listed as unmet
    * - S3
      - In the dark at the fast corner, 70 C, the leakage into INT exceeds what M1 and the
        pixel remove, so INT creeps up by about 70 mV a frame with nothing to stop it, and a
@@ -117,3 +121,51 @@ Second review
        above VREF at the fast corner and leaks below 1 pA with INT at VREF.
      - leakage bench, row dark_clamp_margin; the 0.1 nA frame after dark needs the channel
        model, which is not built yet
+
+Changes to the plan
+-------------------
+
+The built design departs from the plan in five places: the kick capacitor on node S (S2
+above), the upper clamp on INT with VREF added to the ports of direct_injection (S3), VLOW
+at about VDD − 2.25 V with bias branches of 0.81 µA in all, a clock gate in the counter
+(the first counter drew 12.1 µW against a budget line of 4 µW), and SDOUT retimed on the
+rising edge (S1). A reviewer who had no part in these changes read the specification and
+the built cells and worked cases through them, partly by hand and partly in short
+simulations of the cells at the slow and fast corners. Two findings follow. The cases that
+held are listed after them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the clock stopped low and DEC low, AB is low and S sits kicked about 0.7 V
+       below its end point, so M2 is off. S2's off-current (1.23 pA at fast, 70 C) then
+       charges S instead of INT during the leakage bench's 100 µs window and reaches INT
+       only at the next packet. The integration_leakage figure reads about 1.2 pA low.
+     - costs margin (measurement)
+     - Not fixed yet. The bench must add the charge collected on S to INT's slope. The
+       limit is 10 pA, and the figure with the missing 1.2 pA added stays below it.
+     - leakage bench (to be extended)
+   * - C2
+     - With packets on every cycle (power-up settling, overload above 100 nA) the
+       switch-gate drivers put more charge into VLOW than its 125 nA sink removes, so the
+       follower turns off and VLOW rises, 0.663 V to 0.879 V over 80 cycles at the slow
+       corner, and Q0 rises 0.3 %. At 40 nA the shift is about 0.02 % of Q0.
+     - costs margin
+     - Not fixed yet. A larger sink (about 0.25 µA) or a slew branch on VLOW.
+     - none yet; packet_rate models VLOW with a resistor
+
+Cases that held in that review: S never goes below VSS and no junction of M2 is forward
+biased; AB rises before S2 closes and falls after S2 opens at both corners; Q0 at gaps of 1
+and 2 cycles agrees within 0.06 %; the supply dependence after a 3.3 V trim stays inside
+its 0.5 % budget; the upper clamp draws 0.084 pA at INT = VREF (fast, 70 C), 1.07 pA at
+VREF + 0.4 V (slow, 0 C) and 0.19 pA at the packet ripple; S1 and S2 are fully on at the
+slow corner and see at most 2.18 V; the counter's clock gate cannot glitch a falling edge,
+a reset release near an edge changes only STATE[0], and the count stops at 16,382. Not
+worked: a supply-ramp power-up, the mismatch runs, and the gate-level counter in the flow.

@@ -1,0 +1,27 @@
+Channel and leakage benches stopped at the operating point
+==========================================================
+
+What failed
+-----------
+The channel bench at the slow corner and at the fast corner at 0 C, and the leakage bench
+at the typical and fast corners, stopped before the transient: gmin stepping, source
+stepping and the transient operating point all failed ("The operating point could not be
+simulated successfully"). The channel bench at the typical corner and the packet bench,
+whose INT is held by a source, ran.
+
+Cause
+-----
+While a spill phase is open (DEC high and CLK low in DC), S1 is off and M2 is in weak
+inversion, so X and S are tied to the rest of the circuit only by capacitors and
+femtoampere leakage, and the latches of the comparator and the phase logic have more than
+one DC solution. An operating point with 10 TOhm from every node to ground put X at 23 mV
+and S at 263 mV.
+
+Fix
+---
+The three decks that simulate the whole loop set ``.option rshunt=1e13``. 10 TOhm draws
+0.12 pA from INT at 1.2 V, which the leakage figure includes and which moves the 200-cycle
+count by about 1e-4 of a packet. Tried first and dropped: 100 TOhm (still failed at the
+fast corner at 0 C), node sets on INT, IN and VREF (converged at some corners only), and a
+supply ramp from zero with no operating point (VREF took more than 3 us to come up, which
+would have doubled the settling part of every channel run).

@@ -1,0 +1,81 @@
+# kompaktpixeladc
+
+kompaktpixeladc is a hard macro for a short-wave infrared (InGaAs) imager on IHP SG13G2. It is one
+digital-pixel channel that turns detector photocurrent into a 14-bit LFSR count by charge-packet
+subtraction. Full scale is 40 nA over a 2 ms frame, 16,000 packets of 5 fC. The analog blocks run
+from 3.3 V on sg13_hv devices, and the counter runs from 1.2 V on the kit's standard cells.
+
+The detector current discharges the integration node INT through the direct-injection transistor
+M1. At every rising clock edge the comparator checks INT against VREF. When INT is below VREF, the
+packet generator spills one packet Q0 into INT during the low half of the clock and the counter
+advances once. Q0 = C0 (VDD − VG + VTP) is set by the trim DAC, whose rppd string hangs from VDD
+through a replica pMOS P0 and carries the reference current, so the threshold of M2 cancels
+against P0's and the packet depends on a resistor ratio and C0 only.
+
+```
+            IN ── M1 ──┬── INT ─────────┬──────────── comparator ── DEC (3.3 V) ─┬─ level_shifter ── DECL, CLKL ── lfsr_counter ── SDOUT
+  detector ─┘   VB     CINT, clamps     │   packet_generator   │ VREF           │       (1.2 V)                SHIFT, RSTN, SDIN
+                                        └── (S1, S2, M2, C0) ◄─┼── CLK ──────────┘
+                                                ▲ VG, VLOW      │
+                      trim_dac (P0, rppd string, 32:1 tap select, bias branches) ◄── IREF, TRIM[4:0]
+```
+
+## Results
+
+All figures come from `signoff` runs on the schematics (no block is drawn yet), with junction
+areas from the kit's device models and estimated wire loads. The run that made each figure is named
+in the table. Rows that are not met stand in [signoff/pending](signoff/pending) with their reasons.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Domain | Direction | Use |
+|---|---|---|---|
+| VDD, VSS | 3.3 V ±10 % | supply | analog blocks, packet fill |
+| VDDL | 1.2 V ±10 % | supply | level shifter outputs, counter |
+| IN | analog | input | detector cathode; photocurrent flows out of IN |
+| IREF | analog | input | 1.00 µA sunk from the bottom of the DAC string (ratiometric) |
+| CLK | 3.3 V | input | 20 MHz, 50 % duty |
+| TRIM4 to TRIM0 | 3.3 V | input | static trim code; 0 gives the smallest Q0 |
+| SHIFT, RSTN, SDIN | 1.2 V | input | shift mode, counter reset (low), serial data from the neighbour |
+| SDOUT | 1.2 V | output | serial data to the next channel, retimed on the rising edge of CLKL |
+
+A frame is RSTN low for two clocks, the counted cycles, then SHIFT high for 14 cycles per chained
+channel. The most significant state bit is on SDOUT from the rising edge before the first shifting
+falling edge, and the bits leave most significant first. The count is decoded from the state with
+`model/lfsr.py`. RSTN must be released only after INT regulates (about 25 cycles after power-up at
+the typical corner, printed by the channel bench as `settle_ns`).
+
+## Use
+
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice with XSPICE
+and the Icarus d_cosim bridge, xschem, Icarus Verilog, Yosys, and the IHP SG13G2 kit under
+`$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means every miss stands on the pending list.
+
+Run the channel at the typical corner (netlists the schematics, builds the counter, trims, settles,
+counts 200 cycles at 40 nA, shifts the state out and prints the decoded count):
+
+    make channel
+
+Run the tests (builds everything, installs pytest from PyPI if it is missing):
+
+    make test
+
+CI runs `.ci/run`: it builds from source, runs `make test`, prints `signoff/pending`, and runs
+`signoff run` on every configuration in `signoff/`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+## Layout of the project
+
+| Folder | Holds |
+|---|---|
+| cells/ | xschem schematics and symbols of the five analog blocks |
+| spice/ | `channel.spice` (top level) and the d_cosim view of the counter |
+| rtl/, tb/ | `lfsr_counter.sv`, its d_cosim wrapper and Icarus testbenches |
+| flow/ | the Yosys script that maps the counter onto the kit's cells |
+| benches/ | one ngspice deck or Python command per bench, with its configuration fragment |
+| model/ | LFSR decoding and the trim search |
+| signoff/ | `channel.toml`, the copied limits, the pending list |
+| doc/ | `design_review.rst` and one note per design failure met |
+| tests/ | pytest for the Python code and the logic; `cases/` holds the decks written here |
