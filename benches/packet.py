@@ -64,7 +64,6 @@ def deck(code, gaps, loads=True):
     the ammeter vpacket, whose charge the integrator node charge holds in fC.
     """
     pins = " ".join(f"trim{bit}" for bit in reversed(range(5)))
-    spans = windows(gaps)
     lines = [
         f'.include "{ROOT}/benches/sources.spice"',
         ".options chgtol=1e-16",
@@ -81,6 +80,18 @@ def deck(code, gaps, loads=True):
         *(LOADS if loads else []),
         "vint int 0 1.2",
         "",
+        *stimulus(gaps),
+    ]
+    for bit in reversed(range(5)):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    lines += integrator(gaps)
+    return "\n".join(lines)
+
+
+def stimulus(gaps):
+    """Supply, clock and DEC sources of a packet run."""
+    return [
         "* SUPPLY AND INPUTS",
         "vsupply vdd 0 {vdd}",
         f"vclock clock_source 0 pulse(0 {{vdd}} {DELAY} 1n 1n 24n {PERIOD})",
@@ -88,10 +99,12 @@ def deck(code, gaps, loads=True):
         f"vdec dec_source 0 pwl({dec_source(gaps)})",
         "rdec dec_source dec 1k",
     ]
-    for bit in reversed(range(5)):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
-    lines += [
+
+
+def integrator(gaps, measures=()):
+    """The charge through the ammeter vpacket, integrated in fC, and marked at each window's edges."""
+    spans = windows(gaps)
+    lines = [
         "",
         "* CHARGE INTO INT",
         "fcharge 0 charge vpacket 1",
@@ -104,8 +117,8 @@ def deck(code, gaps, loads=True):
         "run",
     ]
     lines += [f"meas tran mark_{index} find v(charge) at={start}" for index, (start, _) in enumerate(spans)]
-    lines += [f"meas tran mark_{len(spans)} find v(charge) at={spans[-1][1]}", ".endc"]
-    return "\n".join(lines)
+    lines += [f"meas tran mark_{len(spans)} find v(charge) at={spans[-1][1]}", *measures, ".endc"]
+    return lines
 
 
 def charges(values, count):

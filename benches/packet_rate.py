@@ -26,7 +26,6 @@ SOURCES = [
 
 def deck(gaps):
     """The packet generator alone with INT held at 1.2 V; charge into INT integrated in fC."""
-    spans = packet.windows(gaps)
     lines = [
         ".options chgtol=1e-16",
         "",
@@ -37,26 +36,9 @@ def deck(gaps):
         *SOURCES,
         f".ic v(xpacket.s)={{vdd - {VG_DROP}}}",
         "",
-        "* SUPPLY AND INPUTS",
-        "vsupply vdd 0 {vdd}",
-        f"vclock clock_source 0 pulse(0 {{vdd}} {packet.DELAY} 1n 1n 24n {packet.PERIOD})",
-        "rclock clock_source clk 1k",
-        f"vdec dec_source 0 pwl({packet.dec_source(gaps)})",
-        "rdec dec_source dec 1k",
-        "",
-        "* CHARGE INTO INT",
-        "fcharge 0 charge vpacket 1",
-        "ccharge charge 0 1f",
-        "rcharge charge 0 1e16",
-        ".ic v(charge)=0",
-        "",
-        f".tran 1n {spans[-1][1] + 1e-9}",
-        ".control",
-        "run",
+        *packet.stimulus(gaps),
+        *packet.integrator(gaps, ["meas tran leak find i(vpacket) at=0"]),
     ]
-    lines += [f"meas tran mark_{index} find v(charge) at={start}" for index, (start, _) in enumerate(spans)]
-    lines += [f"meas tran mark_{len(spans)} find v(charge) at={spans[-1][1]}"]
-    lines += ["meas tran leak find i(vpacket) at=0", ".endc"]
     return "\n".join(lines)
 
 

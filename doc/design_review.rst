@@ -150,7 +150,8 @@ held are listed after them.
        only at the next packet. The integration_leakage figure reads about 1.2 pA low.
      - costs margin (measurement)
      - Not fixed yet. The bench must add the charge collected on S to INT's slope. The
-       limit is 10 pA, and the figure with the missing 1.2 pA added stays below it.
+       row is unmet at the fast corner anyway (37.8 pA, cause not found yet), so this
+       1.2 pA is listed with it.
      - leakage bench (to be extended)
    * - C2
      - With packets on every cycle (power-up settling, overload above 100 nA) the

@@ -26,7 +26,28 @@ All figures come from `signoff` runs on the schematics (no block is drawn yet), 
 areas from the kit's device models and estimated wire loads. The run that made each figure is named
 in the table. Rows that are not met stand in [signoff/pending](signoff/pending) with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| count_typical | 75 to 85 counts | 79 | typ | `signoff sim signoff/channel.toml channel --corner typ` |
+| count_corners | 75 to 85 counts | 79 to 80 | typ, slow, fast at 0 and 70 C | `signoff sim ... channel --corner slow` (and fast, typ) |
+| packet_charge | 4.90 to 5.10 fC | 4.990 to 5.047 fC | every corner at 2.97 and 3.63 V | `signoff sim ... packet --corner slow` (and typ, fast) |
+| packet_charge_mismatch | 4.90 to 5.10 fC | 5.003 to 5.035 fC | typ, 10 samples | `signoff sim ... packet --corner typ` |
+| packet_drift | ±5 % | −0.38 to +0.27 % | every corner at 0 and 70 C | packet runs above |
+| dac_range | ≥ 15 % | 14.66 % (unmet) | fast; 15.18 % typ, 15.52 % slow | `signoff sim ... dac --corner fast` (and typ, slow) |
+| dac_step | ≤ 1 % | 1.006 % (unmet) | slow; 0.985 % typ, 0.950 % fast | dac runs above |
+| dac_step_mismatch | ≤ 1 % | 0.995 % | typ, 10 samples | `signoff sim ... dac --corner typ` |
+| integration_leakage | ≤ 10 pA | 37.8 pA (unmet) | fast, 70 C; 1.5 pA typ, 7.8 pA slow | `signoff sim ... leakage --corner fast` (and typ, slow) |
+| power | ≤ 30 µW | 23.4 µW (VDDL 6.3 µW) | typ | `signoff sim ... power --corner typ` |
+| packet_rate (own) | ≤ 0.2 % | 0.78 % (unmet) | fast, gaps of 2 to 1,000 cycles | `signoff sim ... packet_rate --corner fast` |
+| dark_clamp_margin (own) | > 0 pA | 15.7 to 319 pA | every corner | leakage runs above |
+| decision_delay (own) | ≤ 10 ns | 1.42 to 1.75 ns | every corner | `signoff sim ... comparator --corner slow` (and typ, fast) |
+| inl, noise, model_agreement, trim_converges | see the limits | not built | | the channel model is not built yet |
+| logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
+
+The DAC misses come from the offset in the packet charge, which spreads over the corners by
+more than the narrow window between the range and step rows allows
+([doc/notes/trim_step_spread.rst](doc/notes/trim_step_spread.rst)). The stretch rows (INL of 4
+codes, the untrimmed spread) wait for the model.
 
 ## Ports
 
