@@ -28,7 +28,7 @@ in the table. Rows that are not met stand in [signoff/pending](signoff/pending) 
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| count_typical | 75 to 85 counts | 79 | typ | `signoff sim signoff/channel.toml channel --corner typ` |
+| count_typical | 75 to 85 counts | 80 | typ | `signoff run signoff/channel.toml` (CI); 79 in `signoff sim ... channel --corner typ` before the 10 TOhm shunt option |
 | count_corners | 75 to 85 counts | 79 to 80 | typ, slow, fast at 0 and 70 C | `signoff sim ... channel --corner slow` (and fast, typ) |
 | packet_charge | 4.90 to 5.10 fC | 4.990 to 5.047 fC | every corner at 2.97 and 3.63 V | `signoff sim ... packet --corner slow` (and typ, fast) |
 | packet_charge_mismatch | 4.90 to 5.10 fC | 5.003 to 5.035 fC | typ, 10 samples | `signoff sim ... packet --corner typ` |
