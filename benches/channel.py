@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from benches import cosim, ngspice, packet
-from model import lfsr, trim
+from model import lfsr
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 50e-9
@@ -12,7 +12,6 @@ DELAY = 10e-9               # first rising edge of CLK
 COUNTED = 200               # falling edges counted after RSTN is released
 RELEASE = 60                # rising edge at which RSTN is released
 PHOTO = 40e-9
-TARGET_FC = 5.02
 SAMPLE_AHEAD = 3e-9         # SDOUT is read this long before each shifting edge
 
 
@@ -105,9 +104,7 @@ def main():
     corner = ngspice.corner()
 
     # TRIM
-    code, q0_trim, _ = trim.search(lambda one: packet.q0_fc(one, vdd=3.3, temp=27), TARGET_FC)
-    print(f"trim_code = {code}")
-    print(f"q0_trim_fc = {q0_trim:.5f}")
+    code, _ = packet.trimmed()
 
     # CHANNEL
     values = ngspice.run(deck(code, corner["vddl"]), "channel", minutes=40)

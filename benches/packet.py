@@ -176,13 +176,19 @@ def drift_pct(charge, reference):
     return (charge - reference) / reference * 100
 
 
+def trimmed():
+    """Trim code and packet charge after the search at 27 C and 3.3 V on the run's process; both are printed."""
+    code, charge, _ = trim.search(lambda one: q0_fc(one, vdd=TRIM_VDD, temp=TRIM_TEMP), TARGET_FC)
+    print(f"trim_code = {code}")
+    print(f"q0_trim_fc = {charge:.5f}")
+    return code, charge
+
+
 def main():
     corner = ngspice.corner()
 
     # TRIM
-    code, q0_trim, _ = trim.search(lambda one: q0_fc(one, vdd=TRIM_VDD, temp=TRIM_TEMP), TARGET_FC)
-    print(f"trim_code = {code}")
-    print(f"q0_trim_fc = {q0_trim:.5f}")
+    code, q0_trim = trimmed()
 
     # CHARGE AT THE RUN'S SUPPLY AND TEMPERATURE
     same = corner["vdd"] == TRIM_VDD and corner["temp"] == TRIM_TEMP
