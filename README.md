@@ -40,6 +40,7 @@ in the table. Rows that are not met stand in [signoff/pending](signoff/pending) 
 | power | ≤ 30 µW | 23.4 µW (VDDL 6.3 µW) | typ | `signoff sim ... power --corner typ` |
 | packet_rate (own) | ≤ 0.2 % | 0.78 % (unmet) | fast, gaps of 2 to 1,000 cycles | `signoff sim ... packet_rate --corner fast` |
 | dark_clamp_margin (own) | > 0 pA | 15.7 to 319 pA | every corner | leakage runs above |
+| noise_estimate (own) | ≤ 1.5 fC | 3.15 fC (unmet); estimate from .noise plus 2N·kTC0 | slow, 70 C; 2.81 typ, 2.49 fast | `signoff sim ... noise --corner slow` (and typ, fast) |
 | decision_delay (own) | ≤ 10 ns | 1.42 to 1.75 ns | every corner | `signoff sim ... comparator --corner slow` (and typ, fast) |
 | inl, noise, model_agreement, trim_converges | see the limits | not built | | the channel model is not built yet |
 | logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
