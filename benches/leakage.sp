@@ -19,9 +19,10 @@ Rt2 t2s trim2 1k
 Rt1 t1s trim1 1k
 Rt0 t0s trim0 1k
 * Four clock cycles with INT held just above VREF leave DEC low and the packet phases idle.
-* The clock then stops low.
-Vclk clks 0 pwl(0 0 5u 0 5.001u {vdd} 5.025u {vdd} 5.026u 0 5.05u 0 5.051u {vdd} 5.075u {vdd} 5.076u 0
-+ 5.1u 0 5.101u {vdd} 5.125u {vdd} 5.126u 0 5.15u 0 5.151u {vdd} 5.175u {vdd} 5.176u 0)
+* They come right after the operating point, while the time step is still small: a clock
+* edge after a long idle stopped the run with 'timestep too small'. The clock then stops low.
+Vclk clks 0 pwl(0 0 0.1u 0 0.101u {vdd} 0.125u {vdd} 0.126u 0 0.15u 0 0.151u {vdd} 0.175u {vdd} 0.176u 0
++ 0.2u 0 0.201u {vdd} 0.225u {vdd} 0.226u 0 0.25u 0 0.251u {vdd} 0.275u {vdd} 0.276u 0)
 Rclk clks clk 1k
 
 * DETECTOR
@@ -34,35 +35,70 @@ Xpacket vdd 0 clk dec vg vlow int packet_generator
 Xdac vdd 0 iref trim4 trim3 trim2 trim1 trim0 vg vb vref vclamp vbn vlow trim_dac
 
 * BENCH PHASES
-* 0 to 20 us: INT held 20 mV above VREF
-* 20 to 140 us: INT free, slope taken from 30 to 130 us
-* 140 to 160 us: 100 pA into INT, which gives INT's total capacitance
-* 160 to 220 us: INT held 0.4 V above VREF, current drawn by everything on INT
-Vphase1 phase1 0 pwl(0 1 20u 1 20.01u 0)
+* 0 to 10 us: INT held 20 mV above VREF
+* 10 to 70 us: INT free, slopes taken from 20 to 70 us
+* 70 to 80 us: 100 pA into INT, and 0.5 fC into S at 70.5 us, which give their capacitances
+* 80 to 100 us: INT held 0.4 V above VREF, current drawn by everything on INT
+* The operating point is a converged DC solution, so IN starts at its DC level and M1
+* carries no settling current. The window is 50 us because INT then moves 4.5 mV at the
+* 10 pA limit, about forty times the solver's tolerance on the node, and IN's and S's
+* slopes are printed beside INT's to show what still moves.
+Vphase1 phase1 0 pwl(0 1 10u 1 10.01u 0)
 Bhold 0 int I='1m*(v(vref)+0.02-v(int))*v(phase1)'
-Itest 0 int pwl(0 0 140u 0 140.01u 100p 160u 100p 160.01u 0)
-Vphase3 phase3 0 pwl(0 0 160u 0 160.01u 1)
+Itest 0 int pwl(0 0 70u 0 70.01u 100p 80u 100p 80.01u 0)
+Itests 0 xpacket.s pwl(0 0 70.5u 0 70.501u 50n 70.511u 50n 70.512u 0)
+Vphase3 phase3 0 pwl(0 0 80u 0 80.01u 1)
 Bclamp 0 cforce I='1m*(v(vref)+0.4-v(int))*v(phase3)'
 Vclampsense cforce int 0
 
-* X, S and the latches have no DC solution of their own, and the operating point then fails.
-* 10 TOhm from every node gives it one and draws 0.12 pA from INT, which the figure includes.
+* X, S, IN and the latches have no DC solution of their own without it, and 1 POhm
+* converged at some corners only. 10 TOhm from every node, inner device nodes too, draws
+* about 1.5 pA from INT at the typical corner, which the figure includes.
 .option rshunt=1e13
 
-.tran 1n 220u
+.tran 5n 100u
 
 * MEASURES
-.meas tran v_free_start find v(int) at=30u
-.meas tran v_free_end find v(int) at=130u
-.meas tran v_test_start find v(int) at=142u
-.meas tran v_test_end find v(int) at=158u
-.meas tran slope_free param='(v_free_end-v_free_start)/100u'
-.meas tran slope_test param='(v_test_end-v_test_start)/16u'
+* Measures use no par() expression: its behavioural source broke the operating point at
+* the fast corner, which then came from ngspice's transient fallback with IN far from DC.
+.meas tran v_free_start find v(int) at=20u
+.meas tran v_free_end find v(int) at=70u
+.meas tran v_test_start find v(int) at=71u
+.meas tran v_test_end find v(int) at=79u
+.meas tran slope_free param='(v_free_end-v_free_start)/50u'
+.meas tran slope_test param='(v_test_end-v_test_start)/8u'
 .meas tran int_cap_ff param='100p/(slope_test-slope_free)*1e15'
-* Printed as a magnitude: INT may drift either way, and the row bounds its size.
-.meas tran leak_pa param='abs(int_cap_ff*1e-15*slope_free)*1e12'
 .meas tran int_drift_mv_per_ms param='slope_free'
-.meas tran int_above_vref_mv find par('(v(int)-v(vref))*1e3') at=130u
+
+* IN
+.meas tran in_start find v(in) at=20u
+.meas tran in_end find v(in) at=70u
+.meas tran in_drift_mv_per_ms param='(in_end-in_start)/50u'
+.meas tran in_v param='in_end'
+
+* S
+* S2's off-current collects on S while M2 is off and reaches INT with the next packet.
+.meas tran s_free_start find v(xpacket.s) at=20u
+.meas tran s_free_end find v(xpacket.s) at=70u
+.meas tran s_test_start find v(xpacket.s) at=70.49u
+.meas tran s_test_end find v(xpacket.s) at=70.53u
+.meas tran s_slope_free param='(s_free_end-s_free_start)/50u'
+* A short step, because a slow one is bent by whatever current S draws near its level.
+.meas tran s_cap_ff param='0.5/(s_test_end-s_test_start)'
+.meas tran s_drift_mv_per_ms param='s_slope_free'
+.meas tran s_charge_fc param='s_cap_ff*(s_free_end-s_free_start)'
+.meas tran s_pa param='s_cap_ff*1e-15*s_slope_free*1e12'
+
+* LEAKAGE
+* Net current into INT plus the current into S, which reaches INT with the next packet.
+* Printed as a magnitude: the sum may take either sign, and the row bounds its size.
+.meas tran int_pa param='int_cap_ff*1e-15*slope_free*1e12'
+.meas tran leak_pa param='abs(int_pa+s_pa)'
+.meas tran vref_end find v(vref) at=70u
+.meas tran int_above_vref_mv param='(v_free_end-vref_end)*1e3'
+
+* CLAMP
 * Positive when everything on INT sinks more than flows in with INT 0.4 V above VREF.
-.meas tran clamp_margin_pa avg par('i(Vclampsense)*1e12') from=200u to=220u
+.meas tran clamp_sense avg i(Vclampsense) from=90u to=100u
+.meas tran clamp_margin_pa param='clamp_sense*1e12'
 .end
