@@ -5,10 +5,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := direct_injection packet_generator comparator trim_dac level_shifter
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl test channel clean
+.PHONY: all cells rtl layout test channel clean
 .DELETE_ON_ERROR:
 
-all: cells rtl
+all: cells rtl layout
 
 # SCHEMATICS
 cells: $(NETLISTS)
@@ -20,6 +20,17 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	  -o $(CURDIR)/build/cells --netlist_filename $*.spice $*.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 	@grep -qi '^x' $@ || { echo "no devices in $@"; exit 1; }
+
+# LAYOUT
+# One drawing script for each drawn block; IHP's PCells need the kit's KLayout path.
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/*.py))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+	@test -s $@ || { echo "no layout in $@"; exit 1; }
 
 # LOGIC
 # The vvp file is the d_cosim counter; ngspice opens it from the run folder.

@@ -33,17 +33,5 @@ C {lab_pin.sym} 900 0 0 0 {name=l12 sig_type=std_logic lab=INT}
 C {lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=INT}
 C {lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {upper clamp; well tied to INT} 840 45 0 0 0.2 0.2 {}
-C {capa.sym} 100 200 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 100 170 0 0 {name=l15 sig_type=std_logic lab=INT}
-C {lab_pin.sym} 100 230 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {estimated n-well of MCU to substrate} 60 245 0 0 0.2 0.2 {}
-C {capa.sym} 360 200 0 0 {name=CW2 m=1 value=0.5f}
-C {lab_pin.sym} 360 170 0 0 {name=l17 sig_type=std_logic lab=INT}
-C {lab_pin.sym} 360 230 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {estimated wire load} 320 245 0 0 0.2 0.2 {}
-C {capa.sym} 620 200 0 0 {name=CW3 m=1 value=0.5f}
-C {lab_pin.sym} 620 170 0 0 {name=l19 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 620 230 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {estimated wire load} 580 245 0 0 0.2 0.2 {}
 T {Junction areas are left at 0, so the kit subcircuits fill as, ad, ps and pd from w and ng.} -220 -120 0 0 0.25 0.25 {}
 T {MCU starts to sink current from INT about 0.2 V above VREF (fast corner, 70 C) and leaks under 0.2 pA at VREF.} -220 -150 0 0 0.25 0.25 {}
