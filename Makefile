@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := direct_injection packet_generator comparator trim_dac level_shifter
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout test channel clean
+.PHONY: all cells rtl layout plots test channel clean
 .DELETE_ON_ERROR:
 
 all: cells rtl layout
@@ -31,6 +31,11 @@ build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
 	@test -s $@ || { echo "no layout in $@"; exit 1; }
+
+# The layout pictures are committed, so this target is run by hand after a layout change.
+plots: $(LAYOUTS)
+	for gds in $(LAYOUTS); do cell=$$(basename $$gds .gds); \
+	  klayout -zz -r doc/plots/layout_png.py -rd gds=$$gds -rd png=doc/layout_$$cell.png || exit 1; done
 
 # LOGIC
 # The vvp file is the d_cosim counter; ngspice opens it from the run folder.

@@ -46,7 +46,7 @@ Xdac vdd 0 iref trim4 trim3 trim2 trim1 trim0 vg vb vref vclamp vbn vlow trim_da
 Vphase1 phase1 0 pwl(0 1 10u 1 10.01u 0)
 Bhold 0 int I='1m*(v(vref)+0.02-v(int))*v(phase1)'
 Itest 0 int pwl(0 0 70u 0 70.01u 100p 80u 100p 80.01u 0)
-Itests 0 xpacket.s pwl(0 0 70.5u 0 70.501u 50n 70.511u 50n 70.512u 0)
+Itests 0 xpacket.s pwl(0 0 70.5u 0 70.501u 50n 70.51u 50n 70.511u 0)
 Vphase3 phase3 0 pwl(0 0 80u 0 80.01u 1)
 Bclamp 0 cforce I='1m*(v(vref)+0.4-v(int))*v(phase3)'
 Vclampsense cforce int 0

@@ -149,10 +149,10 @@ held are listed after them.
        charges S instead of INT during the leakage bench's 100 µs window and reaches INT
        only at the next packet. The integration_leakage figure reads about 1.2 pA low.
      - costs margin (measurement)
-     - Not fixed yet. The bench must add the charge collected on S to INT's slope. The
-       row is unmet at the fast corner anyway (37.8 pA, cause not found yet), so this
-       1.2 pA is listed with it.
-     - leakage bench (to be extended)
+     - The leakage bench adds the current onto S (its capacitance from a 0.5 fC step) to
+       INT's. The 37.8 pA was IN settling from a failed operating point, and the bench
+       now starts from a converged one.
+     - leakage bench (s_pa, leak_pa, in_drift_mv_per_ms)
    * - C2
      - With packets on every cycle (power-up settling, overload above 100 nA) the
        switch-gate drivers put more charge into VLOW than its 125 nA sink removes, so the

@@ -17,3 +17,6 @@ Fix
 ---
 A 1 ns print step, which also starts the step control small. The run then completed at
 all three corners in the scratch copy with stand-in bias sources.
+
+Later the clock cycles were moved to just after the operating point, where the step is
+still small, and the print step went back to 5 ns (leakage_bench_settling.rst).

@@ -22,9 +22,10 @@ against P0's and the packet depends on a resistor ratio and C0 only.
 
 ## Results
 
-All figures come from `signoff` runs on the schematics (no block is drawn yet), with junction
-areas from the kit's device models and estimated wire loads. The run that made each figure is named
-in the table. Rows that are not met stand in [signoff/pending](signoff/pending) with their reasons.
+Figures come from `signoff` runs on the schematics, with junction areas from the kit's device
+models and estimated wire loads, except where the table says that direct_injection is extracted
+from its layout (the only block drawn so far). The run that made each figure is named in the
+table. Rows that are not met stand in [signoff/pending](signoff/pending) with their reasons.
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
@@ -36,10 +37,11 @@ in the table. Rows that are not met stand in [signoff/pending](signoff/pending) 
 | dac_range | ≥ 15 % | 14.66 % (unmet) | fast; 15.18 % typ, 15.52 % slow | `signoff sim ... dac --corner fast` (and typ, slow) |
 | dac_step | ≤ 1 % | 1.006 % (unmet) | slow; 0.985 % typ, 0.950 % fast | dac runs above |
 | dac_step_mismatch | ≤ 1 % | 0.995 % | typ, 10 samples | `signoff sim ... dac --corner typ` |
-| integration_leakage | ≤ 10 pA | 37.8 pA (unmet) | fast, 70 C; 1.5 pA typ, 7.8 pA slow | `signoff sim ... leakage --corner fast` (and typ, slow) |
+| integration_leakage | ≤ 10 pA | 0.99 pA | fast, 70 C, direct_injection extracted; 1.52 pA typ, 0.29 pA slow | `signoff sim ... leakage --corner fast` (and typ, slow) |
+| input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, input stage alone, extracted | `signoff run signoff/direct_injection.toml` |
 | power | ≤ 30 µW | 23.4 µW (VDDL 6.3 µW) | typ | `signoff sim ... power --corner typ` |
 | packet_rate (own) | ≤ 0.2 % | 0.78 % (unmet) | fast, gaps of 2 to 1,000 cycles | `signoff sim ... packet_rate --corner fast` |
-| dark_clamp_margin (own) | > 0 pA | 15.7 to 319 pA | every corner | leakage runs above |
+| dark_clamp_margin (own) | > 0 pA | 42.7 to 295 pA | every corner | leakage runs above |
 | decision_delay (own) | ≤ 10 ns | 1.42 to 1.75 ns | every corner | `signoff sim ... comparator --corner slow` (and typ, fast) |
 | inl, noise, model_agreement, trim_converges | see the limits | not built | | the channel model is not built yet |
 | logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
@@ -48,6 +50,23 @@ The DAC misses come from the offset in the packet charge, which spreads over the
 more than the narrow window between the range and step rows allows
 ([doc/notes/trim_step_spread.rst](doc/notes/trim_step_spread.rst)). The stretch rows (INL of 4
 codes, the untrimmed spread) wait for the model.
+
+The leakage figures include about 1.5 pA (typical) drawn by the 10 TOhm shunt that the
+leakage bench needs for its operating point
+([doc/notes/leakage_bench_settling.rst](doc/notes/leakage_bench_settling.rst)).
+
+## Layout
+
+| Block | Area | Drawn by | Checks |
+|---|---|---|---|
+| direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
+
+![direct_injection layout](doc/layout_direct_injection.png)
+
+The devices sit under CINT, whose bottom plate (Metal5) is on VSS and shields them. The top
+plate (TopMetal1) comes down to INT through one via stack beside the capacitor, and INT is one
+Metal1 strip along the right-hand terminals of M1, MCL and MCU. `make layout` builds the GDS,
+and `make plots` redraws the committed picture from it.
 
 ## Ports
 
@@ -70,7 +89,7 @@ the typical corner, printed by the channel bench as `settle_ns`).
 
 ## Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice with XSPICE
+The project needs these tools on the PATH: `signoff` (the sign-off command), KLayout, ngspice with XSPICE
 and the Icarus d_cosim bridge, xschem, Icarus Verilog, Yosys, and the IHP SG13G2 kit under
 `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means every miss stands on the pending list.
@@ -92,11 +111,12 @@ CI runs `.ci/run`: it builds from source, runs `make test`, prints `signoff/pend
 | Folder | Holds |
 |---|---|
 | cells/ | xschem schematics and symbols of the five analog blocks |
+| layout/ | one KLayout script for each drawn block |
 | spice/ | `channel.spice` (top level) and the d_cosim view of the counter |
 | rtl/, tb/ | `lfsr_counter.sv`, its d_cosim wrapper and Icarus testbenches |
 | flow/ | the Yosys script that maps the counter onto the kit's cells |
 | benches/ | one ngspice deck or Python command per bench, with its configuration fragment |
 | model/ | LFSR decoding and the trim search |
-| signoff/ | `channel.toml`, the copied limits, the pending list |
-| doc/ | `design_review.rst` and one note per design failure met |
+| signoff/ | `channel.toml`, one configuration for each drawn block, the copied limits, the pending list |
+| doc/ | `design_review.rst`, one note per design failure met, layout pictures and their script |
 | tests/ | pytest for the Python code and the logic; `cases/` holds the decks written here |
