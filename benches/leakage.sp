@@ -31,8 +31,8 @@ Cdet in 0 100f
 * CHANNEL AROUND INT
 Xinput vdd 0 in int vb vclamp vref direct_injection
 Xcomparator vdd 0 clk int vref vbn dec comparator
-Xpacket vdd 0 clk dec vg vlow int packet_generator
-Xdac vdd 0 iref trim4 trim3 trim2 trim1 trim0 vg vb vref vclamp vbn vlow trim_dac
+Xpacket vdd 0 clk dec vg vlow int vbp packet_generator
+Xdac vdd 0 iref trim4 trim3 trim2 trim1 trim0 vg vb vref vclamp vbn vlow vbp trim_dac
 
 * BENCH PHASES
 * 0 to 10 us: INT held 20 mV above VREF

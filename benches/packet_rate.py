@@ -6,18 +6,21 @@ from pathlib import Path
 from benches import ngspice, packet
 
 ROOT = Path(__file__).resolve().parent.parent
-GAPS = [2, 10, 100, 1000]
-SETTLE = [2, 2, 2, 2]       # packets that bring S to its level before the long gaps
-REPEATS = 4                 # packets at the gap under test; the last three are extrapolated
+GAPS = [1, 2, 10, 100, 1000]
+SETTLE = [2, 2]             # packets that bring S to its level before the long gaps
+SETTLED_CYCLES = 150        # VG settles through the DAC's impedance and CVG in about 1 us
+REPEATS = 4                 # packets at least at the gap under test; the last three are extrapolated
 
-# The trim DAC is left out so that 1,000-cycle gaps stay short to simulate. VG and VLOW
-# come through the DAC's output impedance: the string above a mid-span tap and P0 for
-# VG, the follower and its 200 fF for VLOW.
-VG_DROP = 1.15              # VDD - VG near mid-span
+# The trim DAC is left out so that 1,000-cycle gaps stay short to simulate. Its output
+# stage stands in for it: P0 (the same 35 units) carries the reference current through a
+# mid-span tap drop to VG, so VG and VBP have the DAC's source impedance, and VLOW comes
+# from a follower's impedance with its 200 fF.
+TAP_DROP = 0.52             # IREF times the string above a mid-span tap
 VLOW_DROP = 2.25            # VDD - VLOW
 SOURCES = [
-    "vgate gate_source 0 {vdd - %g}" % VG_DROP,
-    "rgate gate_source vg 500k",
+    "xreplica vbp vbp vdd vdd sg13_hv_pmos w=140u l=2u ng=35",
+    "rtap vbp vg %gk" % (TAP_DROP * 1e3),
+    "xreference vg 0 reference_current",
     "vlow_source low_source 0 {vdd - %g}" % VLOW_DROP,
     "rlow low_source vlow 270k",
     "clow vlow vdd 200f",
@@ -29,15 +32,17 @@ def deck(gaps):
     lines = [
         ".options chgtol=1e-16",
         "",
+        f'.include "{ROOT}/benches/sources.spice"',
         "* DEVICE UNDER TEST",
-        "xpacket vdd 0 clk dec vg vlow int_packet packet_generator",
+        "xpacket vdd 0 clk dec vg vlow int_packet vbp packet_generator",
         "vpacket int_packet int 0",
         "vint int 0 1.2",
         *SOURCES,
-        f".ic v(xpacket.s)={{vdd - {VG_DROP}}}",
+        ".ic v(xpacket.s)={vdd - 1.2}",
         "",
         *packet.stimulus(gaps),
-        *packet.integrator(gaps, ["meas tran leak find i(vpacket) at=0"]),
+        *packet.integrator(gaps, ["meas tran leak find i(vpacket) at=0", "meas tran vg_rest find v(vg) at=1n",
+                                   f"meas tran vg_last find v(vg) at={packet.windows(gaps)[-1][0]}"]),
     ]
     return "\n".join(lines)
 
@@ -68,12 +73,13 @@ def main():
     ngspice.corner()
     found = []
     for gap in GAPS:
-        gaps = SETTLE + [gap] * REPEATS
+        gaps = SETTLE + [gap] * max(REPEATS, SETTLED_CYCLES // gap)
         values = ngspice.run(deck(gaps), f"rate_{gap}")
         packet.operating_point_held(f"rate_{gap}")
         leak = ngspice.one(values, "leak")
         charge = packet.steady(without_leakage(packet.charges(values, len(gaps)), gaps, leak))
         print(f"q0_gap{gap}_fc = {charge:.5f}")
+        print(f"vg_gap{gap}_mv = {(ngspice.one(values, 'vg_last') - ngspice.one(values, 'vg_rest')) * 1e3:.4f}")
         found.append(charge)
     print(f"leak_pa = {leak * 1e12:.3f}")
     print(f"rate_pct = {rate_pct(found):.4f}")

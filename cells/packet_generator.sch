@@ -11,8 +11,9 @@ C {ipin.sym} -200 120 0 0 {name=p4 lab=DEC}
 C {ipin.sym} -200 160 0 0 {name=p5 lab=VG}
 C {ipin.sym} -200 200 0 0 {name=p6 lab=VLOW}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=INT}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=VBP}
 T {Junction areas are left at 0, so the kit subcircuits fill as, ad, ps and pd from w and ng.} -220 -160 0 0 0.25 0.25 {}
-T {AB is high from before S2 closes until after it opens. Through CK it lifts S for the spill and drops it by about 0.6 V between packets, which turns M2 off so that S keeps its charge however long the gap.} -220 -130 0 0 0.25 0.25 {}
+T {AB is high from before S2 closes until after it opens. Through CK it lifts S for the spill and drops it by about 0.7 V between packets, which turns M2 off so that S keeps its charge however long the gap. M2 sits in its own n-well W, which the follower MF holds at S's end-of-spill level. S2 is split at M, which SH ties to W while S1 fills X, so S2's off-current goes to W and not to S.} -220 -130 0 0 0.25 0.25 {}
 T {SPILL REQUEST} 60 -70 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MI1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 sig_type=std_logic lab=DECB}
@@ -147,65 +148,90 @@ C {lab_pin.sym} 900 570 0 0 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 600 0 0 {name=l96 sig_type=std_logic lab=VDD}
 T {PACKET} 60 730 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 800 0 0 {name=S1 l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 830 0 0 {name=l97 sig_type=std_logic lab=X}
-C {lab_pin.sym} 80 800 0 0 {name=l98 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 120 770 0 0 {name=l99 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 120 800 0 0 {name=l100 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 830 0 0 {name=l201 sig_type=std_logic lab=X}
+C {lab_pin.sym} 80 800 0 0 {name=l202 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 120 770 0 0 {name=l203 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 800 0 0 {name=l204 sig_type=std_logic lab=VDD}
 T {fill; minimum for injection} 60 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 800 0 0 {name=S2 l=1u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 830 0 0 {name=l101 sig_type=std_logic lab=S}
-C {lab_pin.sym} 340 800 0 0 {name=l102 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 380 770 0 0 {name=l103 sig_type=std_logic lab=X}
-C {lab_pin.sym} 380 800 0 0 {name=l104 sig_type=std_logic lab=VDD}
-T {spill; 1 um cuts its off-current to 1 pA} 320 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 800 0 0 {name=M2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 830 0 0 {name=l105 sig_type=std_logic lab=INT}
-C {lab_pin.sym} 600 800 0 0 {name=l106 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 640 770 0 0 {name=l107 sig_type=std_logic lab=S}
-C {lab_pin.sym} 640 800 0 0 {name=l108 sig_type=std_logic lab=S}
-T {own well tied to S; L for DIBL} 580 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 880 800 0 0 {name=C0 model=cap_cmim w=2.25u l=2.25u m=1 spiceprefix=X}
-C {lab_pin.sym} 880 770 0 0 {name=l109 sig_type=std_logic lab=X}
-C {lab_pin.sym} 880 830 0 0 {name=l110 sig_type=std_logic lab=VDD}
-T {8 fF; X totals about 10 fF} 840 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 800 0 0 {name=CK model=cap_cmim w=1.55u l=1.55u m=1 spiceprefix=X}
-C {lab_pin.sym} 1140 770 0 0 {name=l111 sig_type=std_logic lab=S}
-C {lab_pin.sym} 1140 830 0 0 {name=l112 sig_type=std_logic lab=AB}
-T {4 fF kick} 1100 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CVG model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 770 0 0 {name=l113 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 1400 830 0 0 {name=l114 sig_type=std_logic lab=VDD}
-T {2 pF; holds VG against S} 1360 845 0 0 0.2 0.2 {}
-T {ESTIMATED LOADS} 60 930 0 0 0.3 0.3 {}
-C {capa.sym} 100 1000 0 0 {name=CW1 m=1 value=9f}
-C {lab_pin.sym} 100 970 0 0 {name=l115 sig_type=std_logic lab=S}
-C {lab_pin.sym} 100 1030 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {estimated n-well of M2 to substrate (kit varactor well, 0.67 fF/um of edge)} 60 1045 0 0 0.2 0.2 {}
-C {capa.sym} 360 1000 0 0 {name=CW2 m=1 value=0.5f}
-C {lab_pin.sym} 360 970 0 0 {name=l117 sig_type=std_logic lab=X}
-C {lab_pin.sym} 360 1030 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {estimated wire load} 320 1045 0 0 0.2 0.2 {}
-C {capa.sym} 620 1000 0 0 {name=CW3 m=1 value=0.5f}
-C {lab_pin.sym} 620 970 0 0 {name=l119 sig_type=std_logic lab=S}
-C {lab_pin.sym} 620 1030 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {estimated wire load} 580 1045 0 0 0.2 0.2 {}
-C {capa.sym} 880 1000 0 0 {name=CW4 m=1 value=1f}
-C {lab_pin.sym} 880 970 0 0 {name=l121 sig_type=std_logic lab=AB}
-C {lab_pin.sym} 880 1030 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {estimated wire load} 840 1045 0 0 0.2 0.2 {}
-C {capa.sym} 1140 1000 0 0 {name=CW5 m=1 value=1f}
-C {lab_pin.sym} 1140 970 0 0 {name=l123 sig_type=std_logic lab=BB}
-C {lab_pin.sym} 1140 1030 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1100 1045 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1000 0 0 {name=CW6 m=1 value=0.5f}
-C {lab_pin.sym} 1400 970 0 0 {name=l125 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 1400 1030 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1360 1045 0 0 0.2 0.2 {}
-C {capa.sym} 1660 1000 0 0 {name=CW7 m=1 value=0.5f}
-C {lab_pin.sym} 1660 970 0 0 {name=l127 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 1660 1030 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1620 1045 0 0 0.2 0.2 {}
-C {capa.sym} 1920 1000 0 0 {name=CW8 m=1 value=1f}
-C {lab_pin.sym} 1920 970 0 0 {name=l129 sig_type=std_logic lab=INT}
-C {lab_pin.sym} 1920 1030 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1880 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 800 0 0 {name=S2A l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 830 0 0 {name=l205 sig_type=std_logic lab=M}
+C {lab_pin.sym} 340 800 0 0 {name=l206 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 380 770 0 0 {name=l207 sig_type=std_logic lab=X}
+C {lab_pin.sym} 380 800 0 0 {name=l208 sig_type=std_logic lab=VDD}
+T {spill, X half; minimum} 320 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 800 0 0 {name=S2B l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 830 0 0 {name=l209 sig_type=std_logic lab=S}
+C {lab_pin.sym} 600 800 0 0 {name=l210 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 640 770 0 0 {name=l211 sig_type=std_logic lab=M}
+C {lab_pin.sym} 640 800 0 0 {name=l212 sig_type=std_logic lab=W}
+T {spill, S half; in the W well} 580 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 800 0 0 {name=SH l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 830 0 0 {name=l213 sig_type=std_logic lab=W}
+C {lab_pin.sym} 860 800 0 0 {name=l214 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 900 770 0 0 {name=l215 sig_type=std_logic lab=M}
+C {lab_pin.sym} 900 800 0 0 {name=l216 sig_type=std_logic lab=W}
+T {holds M at W while S1 fills} 840 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 800 0 0 {name=M2 l=2u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 830 0 0 {name=l217 sig_type=std_logic lab=INT}
+C {lab_pin.sym} 1120 800 0 0 {name=l218 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1160 770 0 0 {name=l219 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1160 800 0 0 {name=l220 sig_type=std_logic lab=W}
+T {8 units of 4/2; 64 um2 for 1/f} 1100 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=C0 model=cap_cmim w=2.25u l=2.25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 770 0 0 {name=l221 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1400 830 0 0 {name=l222 sig_type=std_logic lab=VDD}
+T {8 fF; X totals about 9 fF} 1360 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1660 800 0 0 {name=CK model=cap_cmim w=1.55u l=1.55u m=1 spiceprefix=X}
+C {lab_pin.sym} 1660 770 0 0 {name=l223 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1660 830 0 0 {name=l224 sig_type=std_logic lab=AB}
+T {4 fF kick} 1620 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 800 0 0 {name=CVG model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 770 0 0 {name=l225 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1920 830 0 0 {name=l226 sig_type=std_logic lab=VDD}
+T {2 pF; holds VG against S} 1880 845 0 0 0.2 0.2 {}
+T {WELL FOLLOWER} 60 930 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1000 0 0 {name=MF l=2u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1030 0 0 {name=l227 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 1000 0 0 {name=l228 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 120 970 0 0 {name=l229 sig_type=std_logic lab=W}
+C {lab_pin.sym} 120 1000 0 0 {name=l230 sig_type=std_logic lab=W}
+T {M2 unit; at its end-of-spill density} 60 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1000 0 0 {name=MFB l=2u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1030 0 0 {name=l231 sig_type=std_logic lab=W}
+C {lab_pin.sym} 340 1000 0 0 {name=l232 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 380 970 0 0 {name=l233 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 1000 0 0 {name=l234 sig_type=std_logic lab=VDD}
+T {3 P0 units, 86 nA} 320 1045 0 0 0.2 0.2 {}
+T {ESTIMATED LOADS} 60 1130 0 0 0.3 0.3 {}
+C {capa.sym} 100 1200 0 0 {name=CW1 m=1 value=30f}
+C {lab_pin.sym} 100 1170 0 0 {name=l235 sig_type=std_logic lab=W}
+C {lab_pin.sym} 100 1230 0 0 {name=l236 sig_type=std_logic lab=VSS}
+T {estimated n-well of M2, MF, S2B and SH} 60 1245 0 0 0.2 0.2 {}
+C {capa.sym} 360 1200 0 0 {name=CW2 m=1 value=0.5f}
+C {lab_pin.sym} 360 1170 0 0 {name=l237 sig_type=std_logic lab=X}
+C {lab_pin.sym} 360 1230 0 0 {name=l238 sig_type=std_logic lab=VSS}
+T {estimated wire load} 320 1245 0 0 0.2 0.2 {}
+C {capa.sym} 620 1200 0 0 {name=CW3 m=1 value=2f}
+C {lab_pin.sym} 620 1170 0 0 {name=l239 sig_type=std_logic lab=S}
+C {lab_pin.sym} 620 1230 0 0 {name=l240 sig_type=std_logic lab=VSS}
+T {estimated wire load} 580 1245 0 0 0.2 0.2 {}
+C {capa.sym} 880 1200 0 0 {name=CW4 m=1 value=1f}
+C {lab_pin.sym} 880 1170 0 0 {name=l241 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 880 1230 0 0 {name=l242 sig_type=std_logic lab=VSS}
+T {estimated wire load} 840 1245 0 0 0.2 0.2 {}
+C {capa.sym} 1140 1200 0 0 {name=CW5 m=1 value=1f}
+C {lab_pin.sym} 1140 1170 0 0 {name=l243 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 1140 1230 0 0 {name=l244 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1100 1245 0 0 0.2 0.2 {}
+C {capa.sym} 1400 1200 0 0 {name=CW6 m=1 value=0.5f}
+C {lab_pin.sym} 1400 1170 0 0 {name=l245 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 1400 1230 0 0 {name=l246 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1360 1245 0 0 0.2 0.2 {}
+C {capa.sym} 1660 1200 0 0 {name=CW7 m=1 value=0.5f}
+C {lab_pin.sym} 1660 1170 0 0 {name=l247 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 1660 1230 0 0 {name=l248 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1620 1245 0 0 0.2 0.2 {}
+C {capa.sym} 1920 1200 0 0 {name=CW8 m=1 value=1f}
+C {lab_pin.sym} 1920 1170 0 0 {name=l249 sig_type=std_logic lab=INT}
+C {lab_pin.sym} 1920 1230 0 0 {name=l250 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1880 1245 0 0 0.2 0.2 {}

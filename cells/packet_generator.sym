@@ -31,3 +31,6 @@ T {VLOW} -75 104 0 0 0.2 0.2 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=INT dir=inout}
 L 4 -100 130 -80 130 {}
 T {INT} -75 124 0 0 0.2 0.2 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=VBP dir=in}
+L 4 -100 150 -80 150 {}
+T {VBP} -75 144 0 0 0.2 0.2 {}

@@ -7,9 +7,9 @@ G {}
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 300 -80 300 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 320 -80 320 -80 -20 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
-T {@name} -60 305 0 0 0.3 0.3 {}
+T {@name} -60 325 0 0 0.3 0.3 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
 L 4 -100 10 -80 10 {}
 T {VDD} -75 4 0 0 0.2 0.2 {}
@@ -52,3 +52,6 @@ T {VBN} -75 244 0 0 0.2 0.2 {}
 B 5 -102.5 267.5 -97.5 272.5 {name=VLOW dir=out}
 L 4 -100 270 -80 270 {}
 T {VLOW} -75 264 0 0 0.2 0.2 {}
+B 5 -102.5 287.5 -97.5 292.5 {name=VBP dir=out}
+L 4 -100 290 -80 290 {}
+T {VBP} -75 284 0 0 0.2 0.2 {}

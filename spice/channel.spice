@@ -4,9 +4,9 @@
 
 * ANALOG BLOCKS
 xinput VDD VSS IN INT VB VCLAMP VREF direct_injection
-xpacket VDD VSS CLK DEC VG VLOW INT packet_generator
+xpacket VDD VSS CLK DEC VG VLOW INT VBP packet_generator
 xcomparator VDD VSS CLK INT VREF VBN DEC comparator
-xdac VDD VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VG VB VREF VCLAMP VBN VLOW trim_dac
+xdac VDD VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VG VB VREF VCLAMP VBN VLOW VBP trim_dac
 xshifter VDD VDDL VSS CLK DEC CLKL DECL level_shifter
 
 * COUNTER
