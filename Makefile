@@ -5,10 +5,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := direct_injection packet_generator comparator trim_dac level_shifter
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl test channel clean
+DRAWN := comparator
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+
+.PHONY: all cells rtl layout test channel clean
 .DELETE_ON_ERROR:
 
-all: cells rtl
+all: cells rtl layout
 
 # SCHEMATICS
 cells: $(NETLISTS)
@@ -20,6 +23,14 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	  -o $(CURDIR)/build/cells --netlist_filename $*.spice $*.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 	@grep -qi '^x' $@ || { echo "no devices in $@"; exit 1; }
+
+# LAYOUT
+# One script a drawn block, run in KLayout with the kit's PCells; layout/kit.py holds the shared steps.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/kit.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -zz -r $< -rd out=$@
 
 # LOGIC
 # The vvp file is the d_cosim counter; ngspice opens it from the run folder.

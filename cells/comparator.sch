@@ -152,26 +152,6 @@ C {lab_pin.sym} 340 800 0 0 {name=l101 sig_type=std_logic lab=DEC}
 C {lab_pin.sym} 380 800 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 770 0 0 {name=l103 sig_type=std_logic lab=DECB}
 C {lab_pin.sym} 380 830 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {capa.sym} 620 800 0 0 {name=CW1 m=1 value=0.5f}
-C {lab_pin.sym} 620 770 0 0 {name=l105 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 620 830 0 0 {name=l106 sig_type=std_logic lab=VSS}
-T {estimated wire load} 580 845 0 0 0.2 0.2 {}
-C {capa.sym} 880 800 0 0 {name=CW2 m=1 value=0.5f}
-C {lab_pin.sym} 880 770 0 0 {name=l107 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 880 830 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {estimated wire load} 840 845 0 0 0.2 0.2 {}
-C {capa.sym} 1140 800 0 0 {name=CW3 m=1 value=0.5f}
-C {lab_pin.sym} 1140 770 0 0 {name=l109 sig_type=std_logic lab=PA}
-C {lab_pin.sym} 1140 830 0 0 {name=l110 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1100 845 0 0 0.2 0.2 {}
-C {capa.sym} 1400 800 0 0 {name=CW4 m=1 value=0.5f}
-C {lab_pin.sym} 1400 770 0 0 {name=l111 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1400 830 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1360 845 0 0 0.2 0.2 {}
-C {capa.sym} 100 1000 0 0 {name=CW5 m=1 value=1f}
-C {lab_pin.sym} 100 970 0 0 {name=l113 sig_type=std_logic lab=DEC}
-C {lab_pin.sym} 100 1030 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {estimated wire load} 60 1045 0 0 0.2 0.2 {}
 T {Junction areas are left at 0, so the kit subcircuits fill as, ad, ps and pd from w and ng.} -220 -120 0 0 0.25 0.25 {}
 T {OA falls when INT is below VREF, which sets DEC. The SR latch holds DEC while CLK is low and both latch outputs are reset high.} -220 -150 0 0 0.25 0.25 {}
 T {The preamplifier keeps the latch kickback off INT.} -220 -180 0 0 0.25 0.25 {}
