@@ -8,13 +8,13 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 DRAWN := comparator
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all cells rtl layout test channel clean
+.PHONY: all cells rtl layout pictures test channel clean
 .DELETE_ON_ERROR:
 
 all: cells rtl layout
 
 # SCHEMATICS
-cells: $(NETLISTS)
+cells: $(NETLISTS) $(CELLS:%=build/cells/%.include.spice)
 
 # xschem exits 0 on some failures, so an empty netlist is caught here.
 build/cells/%.spice: cells/%.sch cells/%.sym
@@ -31,6 +31,17 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/layout
 	$(KLAYOUT) -zz -r $< -rd out=$@
+
+# A netlist with its .subckt lines live, for a drawn block's bench to include a neighbour
+# that stays a schematic.
+build/cells/%.include.spice: build/cells/%.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+# The layout pictures in doc/ are committed; make pictures renews them.
+pictures: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/picture.py
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd out=$@
 
 # LOGIC
 # The vvp file is the d_cosim counter; ngspice opens it from the run folder.

@@ -40,6 +40,7 @@ in the table. Rows that are not met stand in [signoff/pending](signoff/pending) 
 | power | ≤ 30 µW | 23.4 µW (VDDL 6.3 µW) | typ | `signoff sim ... power --corner typ` |
 | packet_rate (own) | ≤ 0.2 % | 0.78 % (unmet) | fast, gaps of 2 to 1,000 cycles | `signoff sim ... packet_rate --corner fast` |
 | dark_clamp_margin (own) | > 0 pA | 15.7 to 319 pA | every corner | leakage runs above |
+| comparator area (own) | | 559 µm² (35.97 × 15.55 µm) | extracted layout | `signoff run signoff/comparator.toml` (comparator_power 17.6 µW at typ, limit 30 µW) |
 | decision_delay (own) | ≤ 10 ns | 1.42 to 1.75 ns | every corner | `signoff sim ... comparator --corner slow` (and typ, fast) |
 | inl, noise, model_agreement, trim_converges | see the limits | not built | | the channel model is not built yet |
 | logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
@@ -71,7 +72,7 @@ the typical corner, printed by the channel bench as `settle_ns`).
 ## Use
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice with XSPICE
-and the Icarus d_cosim bridge, xschem, Icarus Verilog, Yosys, and the IHP SG13G2 kit under
+and the Icarus d_cosim bridge, xschem, KLayout, Icarus Verilog, Yosys, and the IHP SG13G2 kit under
 `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means every miss stands on the pending list.
 
