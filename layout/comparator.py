@@ -179,5 +179,5 @@ def main(out):
     print(f"comparator: {area.width():.2f} x {area.height():.2f} um = {area.area():.1f} um2")
 
 
-PMOS_SHIFT = 0.2
+PMOS_SHIFT = 0.2  # pMOS row offset that keeps its Metal2 stubs clear of the nMOS row's (0 to 0.4 pass the check)
 main(globals().get("out") or "build/layout/comparator.gds")
