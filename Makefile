@@ -5,13 +5,16 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := direct_injection packet_generator comparator trim_dac level_shifter
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells rtl layout plots test channel clean
+DRAWN := comparator direct_injection
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+
+.PHONY: all cells rtl layout pictures test channel clean
 .DELETE_ON_ERROR:
 
 all: cells rtl layout
 
 # SCHEMATICS
-cells: $(NETLISTS)
+cells: $(NETLISTS) $(CELLS:%=build/cells/%.include.spice)
 
 # xschem exits 0 on some failures, so an empty netlist is caught here.
 build/cells/%.spice: cells/%.sch cells/%.sym
@@ -22,20 +25,23 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -qi '^x' $@ || { echo "no devices in $@"; exit 1; }
 
 # LAYOUT
-# One drawing script for each drawn block; IHP's PCells need the kit's KLayout path.
-LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/*.py))
+# One script a drawn block, run in KLayout with the kit's PCells; layout/kit.py holds the shared steps.
+layout: $(DRAWN:%=build/layout/%.gds)
 
-layout: $(LAYOUTS)
-
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
-	@test -s $@ || { echo "no layout in $@"; exit 1; }
+	$(KLAYOUT) -zz -r $< -rd out=$@
 
-# The layout pictures are committed, so this target is run by hand after a layout change.
-plots: $(LAYOUTS)
-	for gds in $(LAYOUTS); do cell=$$(basename $$gds .gds); \
-	  klayout -zz -r doc/plots/layout_png.py -rd gds=$$gds -rd png=doc/layout_$$cell.png || exit 1; done
+# A netlist with its .subckt lines live, for a drawn block's bench to include a neighbour
+# that stays a schematic.
+build/cells/%.include.spice: build/cells/%.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+# The layout pictures in doc/ are committed; make pictures renews them.
+pictures: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/picture.py
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd out=$@
 
 # LOGIC
 # The vvp file is the d_cosim counter; ngspice opens it from the run folder.
