@@ -57,7 +57,7 @@ def dec_source(gaps):
     return " ".join(f"{time:.6g} {'{vdd}' if high else 0}" for time, high in points)
 
 
-def deck(code, gaps, loads=True):
+def deck(code, gaps, loads=True, analysis=None):
     """Packet generator and trim DAC, with the comparator and the input stage as INT's load.
 
     INT is held at 1.2 V. The packet generator's current into INT runs through
@@ -85,7 +85,7 @@ def deck(code, gaps, loads=True):
     for bit in reversed(range(5)):
         level = "{vdd}" if code >> bit & 1 else "0"
         lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
-    lines += integrator(gaps)
+    lines += integrator(gaps) if analysis is None else analysis
     return "\n".join(lines)
 
 

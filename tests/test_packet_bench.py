@@ -164,3 +164,39 @@ def test_lost_operating_point_fails(tmp_path, monkeypatch):
         packet.operating_point_held("bad")
     with pytest.raises(FileNotFoundError):
         packet.operating_point_held("missing")
+
+
+def test_offset_fit_recovers_a_known_line():
+    drops = [0.42 + 0.006 * code for code in range(32)]
+    charges = [8.5 * (drop + 0.050) for drop in drops]
+    capacitance, offset = dac.offset_fit(drops, charges)
+    assert capacitance == pytest.approx(8.5)
+    assert offset == pytest.approx(50.0)
+
+
+def test_offset_fit_sign_of_the_offset():
+    drops = [0.42 + 0.006 * code for code in range(32)]
+    _, offset = dac.offset_fit(drops, [8.5 * (drop - 0.020) for drop in drops])
+    assert offset == pytest.approx(-20.0)
+
+
+def test_offset_fit_rejects_bad_input():
+    with pytest.raises(ValueError):
+        dac.offset_fit([0.4, 0.5], [4.0])
+    with pytest.raises(ValueError):
+        dac.offset_fit([0.5, 0.5, 0.5], [4.0, 4.1, 4.2])
+    with pytest.raises(ValueError):
+        dac.offset_fit([0.4, 0.5, 0.6], [5.0, 4.5, 4.0])
+
+
+def test_sweep_sets_each_code_on_the_trim_pins():
+    deck = dac.sweep(3.3, codes=[5, 26])
+    lines = deck.splitlines()
+    first = lines.index("alter vtrim4 dc=0")
+    assert lines[first:first + 5] == ["alter vtrim4 dc=0", "alter vtrim3 dc=0", "alter vtrim2 dc=3.3",
+                                      "alter vtrim1 dc=0", "alter vtrim0 dc=3.3"]
+    second = lines.index("alter vtrim4 dc=3.3")
+    assert lines[second:second + 5] == ["alter vtrim4 dc=3.3", "alter vtrim3 dc=3.3", "alter vtrim2 dc=0",
+                                        "alter vtrim1 dc=3.3", "alter vtrim0 dc=0"]
+    assert "meas tran code26_mark_0 find v(charge)" in deck
+    assert deck.count("\ntran 1n ") == 2

@@ -68,7 +68,7 @@ leakage bench needs for its operating point
 The devices sit under CINT, whose bottom plate (Metal5) is on VSS and shields them. The top
 plate (TopMetal1) comes down to INT through one via stack beside the capacitor, and INT is one
 Metal1 strip along the right-hand terminals of M1, MCL and MCU. `make layout` builds the GDS,
-and `make plots` redraws the committed picture from it.
+and `make pictures` redraws the committed pictures from them.
 
 ## Ports
 
