@@ -2,7 +2,10 @@
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py -rd out=FILE.gds
 #
 # Rows from the bottom: substrate tap (VSS), tail MT, nMOS row, routing channel, pMOS row, well tap (VDD).
-# Source and drain strips reach the channel on Metal2, each net runs on its own Metal3 track there.
+# The input pair sits over the tail; the latch and its SR logic sit beside it, each half the
+# mirror image of the other about one axis (A on the left, B on the right). Source and drain
+# strips reach the channel on Metal2; in the channel each net runs on Metal3 only as far as its
+# own strips and gates, so tracks are local, and a track holds several nets side by side.
 import os
 import sys
 
@@ -15,7 +18,7 @@ MARGIN = 0.6  # ThickGateOx beyond everything
 
 # NMOS ROW
 # name, w, l, (left strip, gate, right strip). The input pair is split into halves,
-# placed A B B A between dummies; the latch halves mirror each other.
+# placed A B B A between dummies, over the tail.
 PAIR = [
     ("DL", 1, 1, ("TAIL", "TAIL", "TAIL")),
     ("MA1", 1, 1, ("TAIL", "INT", "PA")),
@@ -24,45 +27,47 @@ PAIR = [
     ("MA2", 1, 1, ("PA", "INT", "TAIL")),
     ("DR", 1, 1, ("TAIL", "TAIL", "TAIL")),
 ]
-LATCH = [
+CLOCK = ("MC", 0.5, 0.6, ("VSS", "CLK", "S"))  # left of the mirrored block, on node S's bar
+
+# The A half of each mirrored row, from the outside in; the B half is drawn from it.
+SWAP = {"PA": "PB", "OA": "OB", "DA": "DB", "SET": "RESET", "DEC": "DECB", "Q2": "Q1",
+        "MIA": "MIB", "MNA": "MNB", "MSN": "MRN", "MQ7": "MQ3", "MQ8": "MQ4",
+        "MPA": "MPB", "MRA": "MRB", "MSP": "MRP", "MQ5": "MQ1", "MQ6": "MQ2"}
+SWAP.update({b: a for a, b in list(SWAP.items())})
+NMOS_A = [
+    ("MQ8", 0.3, 0.6, ("VSS", "DEC", "DECB")),
+    ("MQ7", 0.3, 0.6, ("DECB", "SET", "VSS")),
+    ("MSN", 0.3, 0.6, ("VSS", "OA", "SET")),
     ("MIA", 0.3, 0.6, ("S", "PA", "DA")),
     ("MNA", 0.3, 0.6, ("DA", "OB", "OA")),
-    ("MNB", 0.3, 0.6, ("OB", "OA", "DB")),
-    ("MIB", 0.3, 0.6, ("DB", "PB", "S")),
 ]
-GROUNDED = [
-    ("MC", 0.5, 0.6, ("VSS", "CLK", "S")),
-    ("MSN", 0.3, 0.6, ("VSS", "OA", "SET")),
-    ("MRN", 0.3, 0.6, ("VSS", "OB", "RESET")),
-    ("MQ3", 0.3, 0.6, ("VSS", "RESET", "DEC")),
-    ("MQ4", 0.3, 0.6, ("VSS", "DECB", "DEC")),
-    ("MQ7", 0.3, 0.6, ("VSS", "SET", "DECB")),
-    ("MQ8", 0.3, 0.6, ("VSS", "DEC", "DECB")),
-]
-
-# PMOS ROW
-PMOS_LATCH = [
-    ("MLA", 0.5, 2, ("VDD", "PA", "PA")),
-    ("MLB", 0.5, 2, ("PB", "PB", "VDD")),
+PMOS_A = [
+    ("MQ6", 0.3, 0.5, ("DECB", "DEC", "Q2")),
+    ("MQ5", 0.3, 0.5, ("Q2", "SET", "VDD")),
+    ("MSP", 0.3, 0.5, ("VDD", "OA", "SET")),
     ("MRA", 0.3, 0.5, ("VDD", "CLK", "OA")),
     ("MPA", 0.3, 0.5, ("OA", "OB", "VDD")),
-    ("MPB", 0.3, 0.5, ("VDD", "OA", "OB")),
-    ("MRB", 0.3, 0.5, ("OB", "CLK", "VDD")),
 ]
-PMOS_LOGIC = [
-    ("MSP", 0.3, 0.5, ("VDD", "OA", "SET")),
-    ("MRP", 0.3, 0.5, ("RESET", "OB", "VDD")),
-    ("MQ1", 0.3, 0.5, ("VDD", "RESET", "Q1")),
-    ("MQ2", 0.3, 0.5, ("Q1", "DECB", "DEC")),
-    ("MQ5", 0.3, 0.5, ("VDD", "SET", "Q2")),
-    ("MQ6", 0.3, 0.5, ("Q2", "DEC", "DECB")),
+LOADS = [
+    ("MLA", 0.5, 2, ("VDD", "PA", "PA")),
+    ("MLB", 0.5, 2, ("PB", "PB", "VDD")),
 ]
 
-# Channel tracks from the bottom (None is left empty). The preamplifier's outputs PA and PB
-# have high impedance: they lie between the quiet inputs and empty tracks, away from the
-# latch's full swings, each with like neighbours. The latch's nodes OA and OB, which regenerate
-# from a few millivolts, have an empty track each side, away from CLK.
-TRACKS = ["PA", "INT", "VREF", "PB", None, None, "OA", "CLK", "OB", None, "SET", "RESET", "DEC", "DECB"]
+
+def mirrored(half):
+    """The whole row: the A half, then its mirror image with A and B exchanged."""
+    other = [(SWAP.get(name, name), w, l, tuple(SWAP.get(net, net) for net in reversed(nets)))
+             for name, w, l, nets in reversed(half)]
+    return half + other
+
+
+# Channel tracks from the bottom; nets on one track lie side by side. PA and PB have high
+# impedance: they lie between the quiet inputs, with equal lengths. OA and OB, which
+# regenerate from a few millivolts, have empty tracks each side and mirror each other in x;
+# SET and RESET share a track, each on its own half. CLK is at the top, away from PA and PB.
+TRACKS = [["INT"], ["PA"], ["VREF"], ["PB"], [], [], ["OA"], [], ["OB"], [], ["SET", "RESET"],
+          ["DECB"], ["DEC"], ["CLK"]]
+EQUAL = [("PA", "PB")]  # nets whose tracks span the same x, so that they load alike
 JOINED = {"DA", "DB", "Q1", "Q2"}  # neighbouring strips, joined on Metal1
 PORTS_ON_TRACKS = ["CLK", "INT", "VREF", "DEC"]
 
@@ -100,22 +105,29 @@ def main(out):
             drawing.box("Metal1", strip.left, strip.bottom, strip.right, strip.top, "TAIL")
             stubs.append(("TAIL", strip.center().x, strip.center().y, "bar"))
 
-    # NMOS ROW
+    # NMOS ROW: the pair at the tail's right end, then MC and the mirrored latch
     nmos_y = bars["S"] + 0.45
-    left = PAIR + LATCH
-    gap = kit.snap(max(GAP, (tail.activ.right + 0.6 - 0.4 - width(left, 0)) / (len(left) - 1)))
-    nmos = place_row(drawing, left, "nmosHV", 0.4, nmos_y, gap)
-    nmos += place_row(drawing, GROUNDED, "nmosHV", kit.snap(nmos[-1][1].activ.right + GAP + 0.3), nmos_y, GAP)
+    pair_x = kit.snap(tail.activ.right - width(PAIR, GAP))
+    nmos = place_row(drawing, PAIR, "nmosHV", pair_x, nmos_y, GAP)
+    latch_n = mirrored(NMOS_A)
+    clock_x = kit.snap(tail.activ.right + 0.6)
+    nmos += place_row(drawing, [CLOCK], "nmosHV", clock_x, nmos_y, GAP)
+    block_x = kit.snap(nmos[-1][1].activ.right + GAP)
+    nmos += place_row(drawing, latch_n, "nmosHV", block_x, nmos_y, GAP)
+    axis = block_x + width(latch_n, GAP) / 2
     nmos_top = max(device.activ.top for _, device, _ in nmos)
 
     # CHANNEL
     first_track = nmos_top + 0.49 + 0.45
-    track_y = {net: first_track + PITCH * n for n, net in enumerate(TRACKS) if net}
-    channel_top = track_y[TRACKS[-1]]
+    track_y = {net: first_track + PITCH * n for n, nets in enumerate(TRACKS) for net in nets}
+    channel_top = first_track + PITCH * (len(TRACKS) - 1)
 
-    # PMOS ROW
+    # PMOS ROW: the loads over the pair, the mirrored latch about the same axis
     pmos_y = channel_top + 0.45 + 0.49
-    pmos = place_row(drawing, PMOS_LATCH + PMOS_LOGIC, "pmosHV", 0.4 + PMOS_SHIFT, pmos_y, GAP)
+    loads_x = kit.snap(pair_x + width(PAIR, GAP) / 2 - width(LOADS, PGAP) / 2 + LOAD_SHIFT)
+    pmos = place_row(drawing, LOADS, "pmosHV", loads_x, pmos_y, PGAP)
+    latch_p = mirrored(PMOS_A)
+    pmos += place_row(drawing, latch_p, "pmosHV", kit.snap(axis - width(latch_p, PGAP) / 2), pmos_y, PGAP)
     pmos_top = max(device.activ.top for _, device, _ in pmos)
     well_tap = (pmos_top + 0.45, pmos_top + 0.95)
 
@@ -145,13 +157,23 @@ def main(out):
 
     # STUBS AND TRACKS
     reach = {}
+    vias = {}  # net: x of its Via2s; a stub that lands next to one of its net's joins it on Metal2
     for net, x, y, goal in stubs:
         drawing.via1(x, y, net)
         end = bars[net] if goal == "bar" else track_y[net]
         drawing.box("Metal2", x - 0.1, min(y, end) - 0.145, x + 0.1, max(y, end) + 0.145, net)
         if goal == "track":
-            drawing.via2(x, end)
+            near = [v for v in vias.setdefault(net, []) if abs(v - x) < 0.45]
+            if near:
+                drawing.box("Metal2", min(x, near[0]) - 0.1, end - 0.145, max(x, near[0]) + 0.1, end + 0.145, net)
+            else:
+                drawing.via2(x, end)
+                vias[net].append(x)
         reach.setdefault((goal, net), []).append(x)
+    for group in EQUAL:
+        xs = [x for net in group for x in reach[("track", net)]]
+        for net in group:
+            reach[("track", net)] += [min(xs), max(xs)]
     for (goal, net), xs in reach.items():
         if goal == "bar":
             drawing.box("Metal2", min(xs) - 0.1, bars[net] - 0.1, max(xs) + 0.1, bars[net] + 0.1, net)
@@ -170,14 +192,23 @@ def main(out):
     pmos_right = max(device.activ.right for _, device, _ in pmos)
     drawing.tap(pmos_left, well_tap[0], pmos_right, well_tap[1], "VDD")
     drawing.label("Metal1", "VDD", pmos_left + 0.5, sum(well_tap) / 2)
+    # One pSD over the pMOS row, so that the devices' own implants leave no notch between them
+    psd = drawing.layer("pSD")
+    row = kit.pya.Region(drawing.top.begin_shapes_rec(psd)) & kit.pya.Region(
+        kit.pya.DBox(pmos_left - 1, pmos_y - 1, pmos_right + 1, well_tap[0]).to_itype(drawing.layout.dbu))
+    for group in (pmos[:len(LOADS)], pmos[len(LOADS):]):
+        x1, x2 = group[0][1].activ.left, group[-1][1].activ.right
+        cover = (row & kit.pya.Region(kit.pya.DBox(x1 - 1, pmos_y - 1, x2 + 1, well_tap[0]).to_itype(drawing.layout.dbu))).bbox()
+        drawing.top.shapes(psd).insert(cover)
     drawing.box("NWell", pmos_left - 0.62, pmos_y - 0.62, pmos_right + 0.62, well_tap[1] + 0.62)
     drawing.box("ThickGateOx", -MARGIN, -MARGIN, right + MARGIN, well_tap[1] + 0.62 + MARGIN)
 
     drawing.check()
     drawing.write(out)
     area = drawing.top.dbbox()
-    print(f"comparator: {area.width():.2f} x {area.height():.2f} um = {area.area():.1f} um2")
+    print(f"comparator: {area.width():.2f} x {area.height():.2f} um = {area.area():.1f} um2, latch axis at x = {axis:.3f} um")
 
 
-PMOS_SHIFT = 0.2  # pMOS row offset that keeps its Metal2 stubs clear of the nMOS row's (0 to 0.4 pass the check)
+PGAP = float(globals().get("pgap") or 0.4)  # pMOS gap: its columns line up with the nMOS row's
+LOAD_SHIFT = float(globals().get("lshift") or -2.0)  # the loads left of the pair's centre keep their Metal2 clear of its stubs
 main(globals().get("out") or "build/layout/comparator.gds")

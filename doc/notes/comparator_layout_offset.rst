@@ -24,9 +24,28 @@ rises with the switched charge and with the crowbar current of the slow edges.
 
 Fix
 ---
-So far: node S moved onto a Metal2 bar under the latch, PA, INT, VREF and PB placed
+First: node S moved onto a Metal2 bar under the latch, PA, INT, VREF and PB placed
 together at the bottom of the channel, CLK between OA and OB, and empty tracks beside
-PA, PB, OA and OB. The remaining -14.8 mV comes from the unequal lengths of the tracks
-(PB and OB reach further right than PA and OA). Still to do: route PA, PB, OA, OB, DA and
-DB locally on Metal1 and Metal2 inside a mirrored latch, so that the long tracks carry
-only CLK, DEC, SET, RESET and the inputs.
+PA, PB, OA and OB. That left -14.8 mV from the unequal lengths of the tracks.
+
+Redraw (layout/comparator.py): the input pair (A B B A with dummies) sits at the tail's right
+end; MC, then the latch and its SR logic sit beside it, the B half drawn as the mirror image
+of the A half about one axis (the script builds it from the A half with A and B exchanged),
+in the nMOS and the pMOS row alike. A channel track now holds several nets side by side, each
+only as long as its own strips and gates (SET and RESET share one track, each on its half);
+PA and PB are drawn to the same span; OA and OB mirror each other in x with empty tracks
+around them and two empty tracks between PB and OA (with one, OA took 0.46 fF from PB and OB
+nothing from PA, and the trip point was -2.9 mV); CLK runs on the top track.
+Figures at typical, `signoff run signoff/comparator.toml` (DRC, LVS, pex, row pass): trip point
+-0.9 mV (the ramp resolves 2 mV), wiring 53.5 fF (was 64.7), comparator_power 15.5 uW.
+
+Still open
+----------
+Power: 15.5 uW against 6.5 uW for the schematic. The extracted netlist with no wiring
+capacitors draws 5.8 uW; without the capacitors on OA, OB, SET and RESET only, 8.0 uW;
+without those on DEC and DECB only, 12.3 uW. The Metal2 stubs of OA and OB, about 3 to 4 um
+each across the channel, carry most of it: the latch and its inverters want their drains and
+gates joined on Metal1 inside the rows rather than through the shared channel.
+Offset at slow: with the comparator's layout key in signoff/channel.toml its bench (INT 2 mV
+either side of VREF) gets no DEC edge at the slow corner; at 6 mV either side DEC comes 4.85 ns
+after the clock. The key stays commented out until that holds.

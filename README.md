@@ -43,7 +43,7 @@ table. Rows that are not met stand in [signoff/pending](signoff/pending) with th
 | packet_rate (own) | ≤ 0.2 % | 0.78 % (unmet) | fast, gaps of 2 to 1,000 cycles | `signoff sim ... packet_rate --corner fast` |
 | dark_clamp_margin (own) | > 0 pA | 42.7 to 295 pA | every corner | leakage runs above |
 | noise_estimate (own) | ≤ 1.5 fC | 3.15 fC (unmet); estimate from .noise plus 2N·kTC0 | slow, 70 C; 2.81 typ, 2.49 fast | `signoff sim ... noise --corner slow` (and typ, fast) |
-| comparator area (own) | | 559 µm² (35.97 × 15.55 µm) | extracted layout | `signoff run signoff/comparator.toml` (comparator_power 17.6 µW at typ, limit 30 µW) |
+| comparator area (own) | | 648 µm² (41.68 × 15.55 µm) | extracted layout | `signoff run signoff/comparator.toml` passes DRC, LVS, pex (comparator_power 15.5 µW at typ, limit 30 µW; trip point -0.9 mV); the channel still simulates the schematic comparator |
 | decision_delay (own) | ≤ 10 ns | 1.42 to 1.75 ns | every corner | `signoff sim ... comparator --corner slow` (and typ, fast) |
 | inl, noise, model_agreement, trim_converges | see the limits | not built | | the channel model is not built yet |
 | logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
