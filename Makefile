@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := direct_injection packet_generator comparator trim_dac level_shifter
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-DRAWN := comparator direct_injection
+DRAWN := comparator direct_injection packet_generator
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 .PHONY: all cells rtl layout pictures test channel clean

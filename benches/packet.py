@@ -10,7 +10,7 @@ from model import trim
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 50e-9
 DELAY = 10e-9               # first rising edge of CLK
-PACKETS = 4
+PACKETS = 8
 TARGET_FC = 5.02
 SETTLED = 5e-5              # relative change taken as settled; 0.5 % of a DAC step
 TRIM_VDD = 3.3

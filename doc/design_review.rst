@@ -159,8 +159,9 @@ held are listed after them.
        follower turns off and VLOW rises, 0.663 V to 0.879 V over 80 cycles at the slow
        corner, and Q0 rises 0.3 %. At 40 nA the shift is about 0.02 % of Q0.
      - costs margin
-     - Not fixed yet. A larger sink (about 0.25 µA) or a slew branch on VLOW.
-     - none yet; packet_rate models VLOW with a resistor
+     - VLOW's sink MLS doubled to about 0.23 µA (2 µm / 4 µm from VBN).
+     - packet and dac benches (packets on every cycle); packet_rate still models VLOW
+       with a resistor
 
 Cases that held in that review: S never goes below VSS and no junction of M2 is forward
 biased; AB rises before S2 closes and falls after S2 opens at both corners; Q0 at gaps of 1
@@ -170,3 +171,110 @@ VREF + 0.4 V (slow, 0 C) and 0.19 pA at the packet ripple; S1 and S2 are fully o
 slow corner and see at most 2.18 V; the counter's clock gate cannot glitch a falling edge,
 a reset release near an edge changes only STATE[0], and the count stops at 16,382. Not
 worked: a supply-ramp power-up, the mismatch runs, and the gate-level counter in the flow.
+
+Review of the first build
+-------------------------
+
+The review of the first build (findings B1 to B7, and D1 to D5 on its amendments) is
+carried by the plan. This table says what in the project answers each one now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - ID
+     - What was done
+     - Test or run that covers it
+   * - B1
+     - M2 is 8 units of 4/2 µm (64 µm²), P0 35 units at the same L (280 µm²).
+     - noise bench (benches/noise.py, row noise_estimate); the model's noise row is not
+       built
+   * - B2
+     - M2's well is node W, held by the follower MF; CC (5 fF from A) cancels the kick
+       that S puts on VG through M2's gate.
+     - packet_rate bench (VG printed at each gap)
+   * - B3
+     - The leakage bench starts from a converged operating point and prints IN's slope
+       and the charge collected on S.
+     - leakage bench at the fast corner (leak_pa, in_drift_mv_per_ms, s_pa)
+   * - B4
+     - P0 at M2's L and near e times its end density; the offset is fitted and printed.
+       The offset still moves with temperature (doc/notes/trim_step_spread.rst).
+     - dac bench (offset_mv, range_pct, step_pct); dac_range and dac_step stay on
+       signoff/pending
+   * - B5
+     - S2 is split at M, which SH ties to W while S1 fills X.
+     - packet_rate bench at the fast corner, 70 C
+   * - B6
+     - VLOW's sink doubled (C2 above).
+     - packet and dac benches
+   * - B7
+     - The DAC's 32 codes run in one ngspice session by alter; the leakage window is
+       50 µs after the operating point.
+     - .ci/run prints its wall time
+   * - D1, D2
+     - P0 and MF are M2's unit device at L = 2 µm; P0 near e times M2's end density.
+     - packet bench (packet_drift at 0 and 70 C), dac bench
+   * - D3
+     - Unit step chosen so that the range holds at every corner; the step row misses at
+       the slow corner (signoff/pending).
+     - dac bench
+   * - D4
+     - Only the fitted 1/f part of M2's and P0's spectra enters the noise estimate.
+     - tests/test_noise_bench.py, noise bench
+   * - D5
+     - As B3.
+     - leakage bench
+
+Changes to the packet generator
+-------------------------------
+
+The packet generator now departs from the plan in four places: the follower MF and its
+bias MFB sit inside the block and take their bias from a new port VBP (the gate of P0),
+S2's middle node M is tied to W by SH on S1's phase, the bias mirrors are whole units of
+P0, and CC from A to VG cancels the kick of S on VG. A reviewer who had no part in them
+read the specification, the plan and the changed cells and worked cases through them, by
+hand and in short ngspice runs at the slow and fast corners (packet and packet_rate
+benches, own decks of the trim DAC and packet generator with a packet on every cycle, and
+a supply ramp at the slow corner). Three findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 23 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The packet charge followed the packet rate: 5.0512 fC at a gap of 1 cycle against
+       5.0144 fC at 10 (fast, 70 C, packet_rate bench), 0.73 % against the 0.2 % row,
+       with VG 2.7 mV lower at the start of a window at a gap of 1.
+     - blocks packet_rate, costs INL
+     - CC, 5 fF from A (the complement of AB) to VG, cancels the charge that S's kick
+       puts on VG through M2's gate. With the trim DAC in place, a gap of 1 against 20
+       cycles then differs by 0.02 % at fast and 0.18 % at slow (own runs).
+     - packet_rate bench
+   * - E2
+     - The packet bench gave no figure at the fast corner: four packets did not settle
+       geometrically (4.6123, 4.6065, 4.6110 fC).
+     - blocks packet_charge at fast
+     - Eight packets a run in the packet and dac benches, with E1 fixed.
+     - packet and dac benches at every corner
+   * - E3
+     - At the end of each spill G2's edge lifts node M, which floats until SH turns on,
+       0.57 V above W at fast and 0.61 V at slow, so its junction to the W well conducts
+       and W ripples about 30 mV on every packet.
+     - costs margin
+     - Not fixed yet. One way: capacitance on M, or SH turned on with G2's rising edge.
+     - none yet (signoff/pending, packet_generator_m_node)
+
+Cases that held in that review: S's junction to W is at most 52 mV forward; MFB, MF, P0
+and the bias mirrors keep at least 0.43 V of VSG and 0.49 V of VSD at both corners; VREF
+is 1.235 V at slow and 1.245 V at fast; every switch has at least 1.45 V of VSG when on;
+M2's end-of-spill current is 68 to 82 nA, a P0 density ratio of 2.8 to 3.4; code 31 gives
+6.18 fC at slow and 0 C and code 0 gives 3.94 fC at fast and 70 C, so the trim codes lie
+inside the range; nothing latches at power-up, and the follower starts from 0 V. Not
+worked in that review: the noise, leakage, dac, channel and power benches, the typical
+corner, mismatch, start-up at the fast corner, and the gap of 1,000 cycles.

@@ -1,0 +1,367 @@
+# Charge-packet generator (cells/packet_generator.sch), drawn from the kit's PCells.
+# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/packet_generator.py -rd out=FILE.gds
+#
+# Rows from the bottom: substrate tap (VSS), phase logic nMOS, routing channel, phase logic
+# pMOS with MFB, S2A and S1 (VDD well), well tap (VDD), then the W well: the follower MF with
+# SH and S2B beside it, the gate bar VG shared with M2 above, and M2. C0 and CK stand right of
+# the switches, so X and S stay a few um long; CVG (VG to VDD) lies over the rest.
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
+
+GAP = 0.3  # Activ to Activ between devices in a row
+PITCH = 0.44  # Metal3 tracks
+MARGIN = 0.6  # ThickGateOx beyond everything
+WELL = 0.62  # NWell beyond Activ, and NWell to NWell of one net
+WELLS_APART = 1.8  # NWell to NWell of two nets
+
+# name, w, l, (left strip, gate, right strip)
+NMOS = [
+    ("MI1", 0.3, 0.6, ("VSS", "DEC", "DECB")),
+    ("MN1", 0.3, 0.6, ("VSS", "CLK", "P")),
+    ("MN2", 0.3, 0.6, ("P", "DECB", "VSS")),
+    ("MA6", 0.3, 4, ("VSS", "BB", "A2")),
+    ("MA4", 0.3, 0.6, ("A2", "CLK", "AB")),
+    ("MA5", 0.3, 0.6, ("AB", "DECB", "A2")),
+    ("MB4", 0.3, 4, ("VSS", "AB", "B1")),
+    ("MB3", 0.3, 0.6, ("B1", "P", "BB")),
+    ("MC1", 0.3, 0.6, ("VSS", "AB", "A")),
+    ("MC3", 0.3, 0.6, ("VSS", "BB", "B")),
+    ("MD1", 0.3, 0.6, ("G1", "A", "VLOW")),
+    ("MD3", 0.3, 0.6, ("VLOW", "B", "G2")),
+]
+PMOS = [
+    ("MI2", 0.3, 0.5, ("VDD", "DEC", "DECB")),
+    ("MN3", 0.6, 0.5, ("VDD", "CLK", "N1")),
+    ("MN4", 0.6, 0.5, ("N1", "DECB", "P")),
+    ("MA1", 0.3, 0.5, ("VDD", "CLK", "A1")),
+    ("MA2", 0.3, 0.5, ("A1", "DECB", "AB")),
+    ("MA3", 0.3, 0.5, ("AB", "BB", "VDD")),
+    ("MB1", 0.3, 0.5, ("VDD", "P", "BB")),
+    ("MB2", 0.3, 0.5, ("BB", "AB", "VDD")),
+    ("MC2", 0.3, 0.5, ("VDD", "AB", "A")),
+    ("MC4", 0.3, 0.5, ("VDD", "BB", "B")),
+    ("MD2", 0.3, 0.5, ("VDD", "A", "G1")),
+    ("MD4", 0.3, 0.5, ("VDD", "B", "G2")),
+]
+SWITCHES = [  # the VDD-well halves, at the row's right end under their W-well partners
+    ("S2A", 0.15, 0.45, ("M", "G2", "X")),
+    ("S1", 0.15, 0.45, ("X", "G1", "VDD")),
+]
+LOCAL = {"N1", "A1", "B1", "X"}  # neighbouring strips joined on Metal1, no track
+# Tracks from the bottom: the bias VBP beside the static VLOW, the clock and DEC at the top, away from it.
+TRACKS = ["VBP", "VLOW", None, "G1", "G2", "A", "B", "A2", "AB", "BB", "P", "DECB", "DEC", "CLK"]
+PORTS_ON_TRACKS = ["VBP", "VLOW", "CLK", "DEC"]
+
+
+def activ_width(w, l):
+    return l + (0.74 if w < 0.3 else 0.68)
+
+
+def stub_xs(devices, x, gap):
+    """x of each Metal2 stub a row would draw, with its net."""
+    found = []
+    for _, w, l, nets in devices:
+        width = activ_width(w, l)
+        gate = x + (0.37 if w < 0.3 else 0.34) + l / 2
+        for where, net in ((x + 0.15, nets[0]), (gate, nets[1]), (x + width - 0.15, nets[2])):
+            if net not in LOCAL and net not in ("VDD", "VSS"):
+                found.append((where, net))
+        x += width + gap
+    return found
+
+
+def crossing(nmos, pmos, track_y):
+    """Pairs of nMOS (upward) and pMOS (downward) stubs of two nets that would meet in the channel."""
+    faults = 0
+    for xn, one in nmos:
+        for xp, other in pmos:
+            if one != other and abs(xn - xp) < 0.41 and track_y[one] + 0.5 > track_y[other]:
+                faults += 1
+    return faults
+
+
+def place_row(drawing, devices, x, y, gap, pcell):
+    placed = []
+    for name, w, l, nets in devices:
+        device = drawing.device(pcell, x, y, w=f"{w}u", l=f"{l}u", ng=1)
+        placed.append((name, device, nets))
+        x = device.activ.right + gap
+    return placed
+
+
+def stack(drawing, x, y, bottom, top):
+    """The kit's via stack with pads on the middle metals that meet the least area."""
+    cell = drawing.layout.create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top,
+                                                                 "vn_columns": 1, "vn_rows": 1})
+    drawing.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    names = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    for name in names[names.index(bottom):names.index(top) if top in names else 5]:
+        number = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}[name]
+        pad = 0.2 if name in ("Metal1", "Metal5") else 0.2
+        drawing.top.shapes(drawing.layout.layer(*number)).insert(pya.DBox(x - pad, y - pad, x + pad, y + pad))
+
+
+def mim(drawing, x, y, size):
+    """cap_cmim with its MIM's lower left corner at x, y. Returns its top plate (TopMetal1)."""
+    cell = drawing.layout.create_cell("cmim", "SG13_dev", {"w": f"{size}u", "l": f"{size}u"})
+    drawing.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    plate = next(shape.dbox for shape in cell.each_shape(drawing.layout.layer(126, 0)))
+    return plate.moved(x, y)
+
+
+def bridge(drawing, x, y, plate):
+    """TopMetal1 from a via stack's pad at x, y over the whole top plate, one rectangle (TM1.a)."""
+    extra(drawing, "TopMetal1", x - 0.82, min(y - 0.82, plate.bottom), plate.right, max(y + 0.82, plate.top))
+
+
+def extra(drawing, name, x1, y1, x2, y2):
+    number = {"Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}[name]
+    drawing.top.shapes(drawing.layout.layer(*number)).insert(
+        pya.DBox(*map(kit.snap, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))))
+
+
+def main(out):
+    drawing = kit.Drawing("packet_generator")
+    stubs = []  # (net, x, y of the Via1)
+
+    # NMOS ROW
+    rail_top = 0.5
+    nmos_y = 1.0
+    nmos = place_row(drawing, NMOS, 0.4, nmos_y, GAP, "nmosHV")
+    nmos_top = nmos_y + 0.3
+    first_track = nmos_top + 0.49 + 0.45
+    track_y = {net: first_track + PITCH * n for n, net in enumerate(TRACKS) if net}
+    channel_top = first_track + PITCH * (len(TRACKS) - 1)
+
+    # PMOS ROW: the offset that keeps its stubs clear of the nMOS row's
+    pmos_devices = PMOS + [("MFB", 12, 2, ("VDD", "VBP", "W"))] + SWITCHES
+    nmos_stubs = stub_xs(NMOS, 0.4, GAP)
+
+    # Each pMOS device at the first place past its neighbour where no stub of it meets an nMOS stub
+    mfb_device = ("MFB", 4, 2, ("VBP", "VBP", "VBP"))  # stands in for MFB: its middle gate's stub
+    where, x = [], 0.4
+    for device in PMOS + [mfb_device] + SWITCHES:
+        w, l = device[1], device[2]
+        offset = (3.72 - 0.34 - l / 2) if device is mfb_device else 0
+        while crossing(nmos_stubs, [(sx + offset, net) for sx, net in stub_xs([device], x, GAP)
+                                    if device is not mfb_device or sx == x + 0.34 + l / 2], track_y):
+            x = kit.snap(x + 0.05)
+        where.append(x)
+        x = kit.snap(x + (7.44 if device is mfb_device else activ_width(w, l)) + GAP + (0.3 if device is mfb_device else 0))
+    pmos_y = channel_top + 0.45 + 0.49
+    pmos = [(name, drawing.device("pmosHV", x, pmos_y, w=f"{w}u", l=f"{l}u", ng=1), nets)
+            for (name, w, l, nets), x in zip(PMOS, where)]
+    mfb = drawing.device("pmosHV", where[len(PMOS)], pmos_y, w="12u", l="2u", ng=3)  # 3 P0 units, 86 nA into W
+    switches = [(name, drawing.device("pmosHV", x, pmos_y, w=f"{w}u", l=f"{l}u", ng=1), nets)
+                for (name, w, l, nets), x in zip(SWITCHES, where[len(PMOS) + 1:])]
+    pmos_top = mfb.activ.top
+    pmos_right = switches[-1][1].activ.right
+    tap_y = (pmos_top + 0.45, pmos_top + 0.95)
+
+    # TERMINALS OF THE TWO LOGIC ROWS
+    for rows, side, supply, rail in ((nmos, +1, "VSS", rail_top), (pmos + switches, -1, "VDD", tap_y[0])):
+        for name, device, nets in rows:
+            edge = device.activ.top if side > 0 else device.activ.bottom
+            for strip, net in zip((device.strips[0], device.strips[-1]), (nets[0], nets[2])):
+                drawing.box("Metal1", strip.left, strip.bottom, strip.right, strip.top, net)
+                if net == supply:
+                    drawing.box("Metal1", strip.left, strip.center().y, strip.right, rail, net)
+                elif net not in LOCAL and net != "M":
+                    # Via pad on the side away from the gate contacts
+                    y = device.activ.top - 0.23 if side > 0 else device.activ.bottom + 0.23
+                    stubs.append((net, strip.center().x, y))
+            gx, gy = drawing.gate_contact(device.gates[0], edge, side, nets[1])
+            stubs.append((nets[1], gx, gy))
+    for rows in (nmos, pmos, switches):
+        for (_, one, nets), (_, other, next_nets) in zip(rows, rows[1:]):
+            if nets[2] == next_nets[0] and nets[2] not in ("VDD", "VSS"):
+                a, b = one.strips[-1], other.strips[0]
+                drawing.box("Metal1", a.left, a.bottom, b.right, a.top, nets[2])
+
+    # MFB: sources up to the tap, gates on one bar, drains up to W
+    for n, strip in enumerate(mfb.strips):
+        net = "VDD" if n % 2 == 0 else "W"
+        drawing.box("Metal1", strip.left, strip.bottom, strip.right, tap_y[0] if net == "VDD" else strip.top, net)
+    pads = [drawing.gate_contact(gate, mfb.activ.bottom, -1, "VBP") for gate in mfb.gates]
+    drawing.box("Metal1", pads[0][0] - 0.155, pads[0][1] - 0.155, pads[-1][0] + 0.155, pads[0][1] + 0.155, "VBP")
+    stubs.append(("VBP", pads[1][0], pads[1][1]))
+
+    # CHANNEL
+    reach = {}
+    for net, x, y in stubs:
+        drawing.via1(x, y, net)
+        drawing.box("Metal2", x - 0.1, min(y, track_y[net]) - 0.145, x + 0.1, max(y, track_y[net]) + 0.145, net)
+        near = [other for other in reach.get(net, []) if abs(other - x) < 0.41]
+        if near:  # an nMOS and a pMOS stub of one net side by side: one via, their Metal2 joined
+            drawing.box("Metal2", min(x, near[0]) - 0.1, track_y[net] - 0.145, max(x, near[0]) + 0.1,
+                        track_y[net] + 0.145, net)
+        else:
+            drawing.via2(x, track_y[net])
+        reach.setdefault(net, []).append(x)
+
+    # W WELL: MF and its neighbours SH and S2B, the shared gate bar, M2 above
+    vdd_well_top = tap_y[1] + WELL
+    jog_y = vdd_well_top + 0.9  # M's Metal3 jog from S2A up to SH and S2B
+    mf_y = kit.snap(vdd_well_top + WELLS_APART + WELL + 0.5)
+    mf_x = kit.snap(pmos_right - 19.34)  # SH and S2B just right of the VDD well, so their gates come straight up
+    mf = drawing.device("pmosHV", mf_x, mf_y, w="32u", l="2u", ng=8)  # follower: M2's unit, W on its sources
+    pair = place_row(drawing, [("SH", 0.15, 0.45, ("W", "G1", "M")), ("S2B", 0.15, 0.45, ("M", "G2", "S"))],
+                     mf.activ.right + 1.2, mf_y, GAP, "pmosHV")
+    # second W tap between MF and SH, so that no part of the well is 20 um from a tap
+    drawing.box("Activ", mf.activ.right + 0.45, mf_y, mf.activ.right + 0.75, mf_y + 0.6)
+    drawing.box("Cont", mf.activ.right + 0.52, mf_y + 0.07, mf.activ.right + 0.68, mf_y + 0.23)
+    m2_y = mf.activ.top + 0.68
+    m2 = drawing.device("pmosHV", mf_x, m2_y, w="32u", l="2u", ng=8)  # 8 units of 4/2, 64 um2 for 1/f
+
+    # Gate bar VG between MF and M2, one contact a finger
+    bar_y = mf.activ.top + 0.34
+    for gate in mf.gates:
+        drawing.box("GatPoly", gate.left, mf.activ.top, gate.right, m2_y)
+        drawing.box("Cont", gate.center().x - 0.08, bar_y - 0.08, gate.center().x + 0.08, bar_y + 0.08)
+    vg_x = mf_x - 3.0
+    drawing.box("Metal1", vg_x, bar_y - 0.155, mf.gates[-1].right, bar_y + 0.155, "VG")
+    drawing.label("Metal1", "VG", mf.gates[3].center().x, bar_y)
+
+    # MF: W (even strips) on a Metal2 bar low, VSS (odd) on one high, out to the left and down
+    w_bar, vss_bar = mf_y + 1.0, mf_y + 3.0
+    for n, strip in enumerate(mf.strips):
+        drawing.box("Metal1", strip.left, strip.bottom, strip.right, strip.top, "W" if n % 2 == 0 else "VSS")
+        drawing.via1(strip.center().x, w_bar if n % 2 == 0 else vss_bar, "W" if n % 2 == 0 else "VSS")
+    spine = 0.25
+    drawing.box("Metal2", mf.strips[0].center().x - 0.145, w_bar - 0.1, mf.strips[-1].center().x + 0.145, w_bar + 0.1, "W")
+    drawing.box("Metal2", spine - 0.1, vss_bar - 0.1, mf.strips[-1].right, vss_bar + 0.1, "VSS")
+    drawing.box("Metal2", spine - 0.1, rail_top / 2 - 0.145, spine + 0.1, vss_bar + 0.1, "VSS")
+    drawing.via1(spine, rail_top / 2, "VSS", height=0.3)
+    drawing.label("Metal2", "W", mf.strips[2].center().x, w_bar)
+    # MFB's drains up to the W bar
+    for strip in mfb.strips[1::2]:
+        x = strip.center().x
+        drawing.via1(x, strip.top - 0.5, "W")
+        drawing.box("Metal2", x - 0.1, strip.top - 0.645, x + 0.1, w_bar + 0.1, "W")
+
+    # W tap left of MF, joined to its first source
+    tap_x = (mf_x - 0.9, mf_x - 0.4)
+    drawing.box("Activ", tap_x[0], mf_y, tap_x[1], mf_y + 4)
+    drawing.box("Metal1", tap_x[0], mf_y, mf.strips[0].right, mf_y + 4, "W")
+    for n in range(8):
+        yc = mf_y + 0.25 + n * 0.5
+        xc = sum(tap_x) / 2
+        drawing.box("Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+
+    # SH and S2B: W joined to MF's last source, M between them, gates from the channel below
+    sh, s2b = pair[0][1], pair[1][1]
+    drawing.box("Metal1", mf.strips[-1].left, sh.strips[0].bottom, sh.strips[0].right, sh.strips[0].top, "W")
+    drawing.box("Metal1", sh.strips[1].left, sh.strips[1].bottom, s2b.strips[0].right, sh.strips[1].top, "M")
+    for device, net in ((sh, "G1"), (s2b, "G2")):
+        gx, gy = drawing.gate_contact(device.gates[0], device.activ.bottom, -1, net)
+        drawing.via1(gx, gy, net, height=0.31, width=0.31)
+        drawing.box("Metal2", gx - 0.1, track_y[net] - 0.145, gx + 0.1, gy + 0.145, net)
+        drawing.via2(gx, track_y[net])
+        reach[net].append(gx)
+
+    # M: from S2A's left strip by a Metal3 jog to SH's drain
+    s2a = switches[0][1]
+    mx, mtop = s2a.strips[0].center().x, s2a.activ.bottom + 0.23
+    drawing.via1(mx, mtop, "M")
+    drawing.box("Metal2", mx - 0.1, mtop - 0.145, mx + 0.1, jog_y + 0.145, "M")
+    drawing.via2(mx, jog_y)
+    hx, hy = sh.strips[1].center().x, sh.activ.bottom + 0.23
+    drawing.box("Metal3", mx - 0.145, jog_y - 0.1, hx + 0.145, jog_y + 0.1, "M")
+    drawing.via2(hx, jog_y)
+    drawing.via1(hx, hy, "M")
+    drawing.box("Metal2", hx - 0.1, jog_y - 0.145, hx + 0.1, hy + 0.145, "M")
+
+    # M2: drains (even strips) up to the INT bar, sources (odd) on the S bar across to S2B
+    s_bar = m2_y + 2.0
+    int_bar = (m2.activ.top + 0.25, m2.activ.top + 0.55)
+    for n, strip in enumerate(m2.strips):
+        if n % 2 == 0:
+            drawing.box("Metal1", strip.left, strip.bottom, strip.right, int_bar[1], "INT")
+        else:
+            drawing.box("Metal1", strip.left, strip.bottom, strip.right, strip.top, "S")
+            drawing.via1(strip.center().x, s_bar, "S")
+    drawing.box("Metal1", m2.strips[0].left, int_bar[0], m2.strips[-1].right, int_bar[1], "INT")
+    drawing.label("Metal1", "INT", m2.strips[4].center().x, sum(int_bar) / 2)
+    sx, sy = s2b.strips[1].center().x, s2b.activ.bottom + 0.23
+    drawing.via1(sx, sy, "S")
+    drawing.box("Metal2", sx - 0.1, sy - 0.145, sx + 0.1, s_bar + 0.1, "S")
+
+    # CAPACITORS BESIDE THE SWITCHES
+    stack_x = kit.snap(max(sx, pmos_right) + 2.2)
+    # C0: X on its top plate, VDD below; X reaches it on Metal3 at the switches' height
+    xx, xy = s2a.strips[1].center().x + 0.44, s2a.activ.bottom + 0.23
+    xx = (s2a.strips[1].center().x + switches[1][1].strips[0].center().x) / 2
+    drawing.via1(xx, xy, "X", width=0.4)
+    drawing.box("Metal2", xx - 0.2, xy - 0.2, xx + 0.2, xy + 0.2, "X")
+    drawing.via2(xx, xy)
+    drawing.box("Metal3", xx - 0.145, xy - 0.1, stack_x + 0.145, xy + 0.1, "X")
+    drawing.label("Metal3", "X", (xx + stack_x) / 2, xy)
+    stack(drawing, stack_x, xy, "Metal1", "TopMetal1")
+    c0_x, c0_y = stack_x + 1.15, kit.snap(xy - 1.125)
+    bridge(drawing, stack_x, xy, mim(drawing, c0_x, c0_y, 2.25))  # C0, 8 fF
+    # C0's lower plate on the VDD tap
+    stack(drawing, c0_x + 1.5, sum(tap_y) / 2, "Metal1", "Metal5")
+    extra(drawing, "Metal5", c0_x - 0.6, c0_y - 0.6, c0_x + 2.85, sum(tap_y) / 2 + 0.4)
+    # CK: S on its top plate, AB below, at the S bar's height
+    stack(drawing, stack_x, s_bar, "Metal1", "TopMetal1")
+    drawing.box("Metal2", m2.strips[1].center().x - 0.145, s_bar - 0.1, stack_x, s_bar + 0.1, "S")
+    drawing.label("Metal2", "S", sx, s_bar)
+    ck_x, ck_y = stack_x + 1.15, kit.snap(s_bar - 0.775)
+    bridge(drawing, stack_x, s_bar, mim(drawing, ck_x, ck_y, 1.55))  # CK, 4 fF kick
+    # AB up the right-hand side on Metal3 into CK's lower plate
+    ab_x = kit.snap(c0_x + 2.85 + 0.6)
+    ab_top = ck_y - 0.3
+    stack(drawing, ab_x, ab_top, "Metal3", "Metal5")
+    extra(drawing, "Metal5", ck_x - 0.6, ab_top - 0.3, ab_x + 0.4, ck_y + 2.15)
+    drawing.box("Metal3", ab_x - 0.1, track_y["AB"] - 0.1, ab_x + 0.1, ab_top + 0.2, "AB")
+    reach["AB"].append(ab_x)
+
+    # TRACKS
+    for net, xs in reach.items():
+        y = track_y[net]
+        middle = (min(xs) + max(xs)) / 2
+        drawing.box("Metal3", min(min(xs) - 0.145, middle - 0.4), y - 0.1, max(max(xs) + 0.145, middle + 0.4), y + 0.1, net)
+    for net in PORTS_ON_TRACKS:
+        xs = reach[net]
+        drawing.label("Metal3", net, (min(xs) + max(xs)) / 2, track_y[net])
+
+    # pSD as one piece along each row (pSD.b)
+    drawing.box("pSD", pmos[0][1].activ.left - 0.18, pmos_y - 0.4, pmos_right + 0.18, pmos_y + 1.0)
+    drawing.box("pSD", sh.activ.left - 0.18, mf_y - 0.4, s2b.activ.right + 0.18, mf_y + 0.7)
+
+    # TAPS AND WELLS
+    right = pmos_right + 0.2
+    drawing.tap(0, 0, right, rail_top, "VSS", implant="pSD")
+    drawing.label("Metal1", "VSS", 0.6, rail_top / 2)
+    pmos_left = pmos[0][1].activ.left
+    drawing.tap(pmos_left, tap_y[0], pmos_right, tap_y[1], "VDD")
+    drawing.box("Metal1", pmos_right, tap_y[0], c0_x + 1.75, tap_y[1], "VDD")
+    drawing.label("Metal1", "VDD", pmos_left + 0.5, sum(tap_y) / 2)
+    drawing.box("NWell", pmos_left - WELL, pmos_y - WELL, pmos_right + WELL, vdd_well_top)
+    drawing.box("NWell", tap_x[0] - WELL, mf_y - WELL, s2b.activ.right + WELL, m2.activ.top + WELL)
+
+    # CVG over the logic, its top plate reached at the VG bar's left end
+    top_y = int_bar[1]
+    cvg_x = kit.snap(stack_x - 0.82 - 1.64 - 35.64)
+    mim(drawing, cvg_x, 0.0, 36)  # CVG, 2 pF
+    vg_stack = kit.snap(cvg_x - 1.2)
+    drawing.box("Metal1", vg_stack - 0.2, bar_y - 0.155, vg_x, bar_y + 0.155, "VG")
+    stack(drawing, vg_stack, bar_y, "Metal1", "TopMetal1")
+    extra(drawing, "TopMetal1", vg_stack - 0.82, bar_y - 0.82, cvg_x + 1.0, bar_y + 0.82)
+    stack(drawing, pmos_left + 3.0, sum(tap_y) / 2, "Metal1", "Metal5")  # CVG's lower plate on VDD
+
+    drawing.box("ThickGateOx", min(tap_x[0], 0) - WELL - MARGIN, -MARGIN,
+                max(c0_x + 2.0, s2b.activ.right) + WELL + MARGIN, max(top_y, m2.activ.top + WELL) + MARGIN)
+
+    drawing.check()
+    drawing.write(out)
+    area = drawing.top.dbbox()
+    print(f"packet_generator: {area.width():.2f} x {area.height():.2f} um = {area.area():.1f} um2")
+
+
+main(globals().get("out") or "build/layout/packet_generator.gds")

@@ -61,9 +61,13 @@ leakage bench needs for its operating point
 
 | Block | Area | Drawn by | Checks |
 |---|---|---|---|
+| comparator | 648 µm² (41.68 × 15.55 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 15.5 µW at typ); the channel simulates the schematic comparator until its wiring power and its offset at the slow corner are reduced ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
 | direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
+| packet_generator | 1,779 µm² (47.8 × 37.2 µm) | `layout/packet_generator.py` | a first drawing, not signed off: it lacks CC, and its extracted packets came out 39 % above the schematic's ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)); the channel simulates the schematic |
 
+![comparator layout](doc/layout_comparator.png)
 ![direct_injection layout](doc/layout_direct_injection.png)
+![packet_generator layout](doc/layout_packet_generator.png)
 
 The devices sit under CINT, whose bottom plate (Metal5) is on VSS and shields them. The top
 plate (TopMetal1) comes down to INT through one via stack beside the capacitor, and INT is one
