@@ -12,7 +12,10 @@ PERIOD = 50e-9
 DELAY = 10e-9               # first rising edge of CLK
 PACKETS = 8
 TARGET_FC = 5.02
-SETTLED = 5e-5              # relative change taken as settled; 0.5 % of a DAC step
+# VG recovers through the DAC's impedance and CVG in about 1 us, so consecutive packets
+# keep drifting by up to 0.02 % a packet after S and W have settled. The drift is common to
+# every code of a DAC sweep, so it hardly moves a step.
+SETTLED = 1e-3              # relative change taken as settled
 TRIM_VDD = 3.3
 TRIM_TEMP = 27
 

@@ -177,10 +177,10 @@ C {lab_pin.sym} 1120 800 0 0 {name=l218 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1160 770 0 0 {name=l219 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1160 800 0 0 {name=l220 sig_type=std_logic lab=W}
 T {8 units of 4/2; 64 um2 for 1/f} 1100 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=C0 model=cap_cmim w=2.25u l=2.25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=C0 model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 770 0 0 {name=l221 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1400 830 0 0 {name=l222 sig_type=std_logic lab=VDD}
-T {8 fF; X totals about 9 fF} 1360 845 0 0 0.2 0.2 {}
+T {8.7 fF; X totals about 10 fF} 1360 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1660 800 0 0 {name=CK model=cap_cmim w=1.55u l=1.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 1660 770 0 0 {name=l223 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1660 830 0 0 {name=l224 sig_type=std_logic lab=AB}
@@ -200,12 +200,20 @@ C {lab_pin.sym} 80 1000 0 0 {name=l228 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 120 970 0 0 {name=l229 sig_type=std_logic lab=W}
 C {lab_pin.sym} 120 1000 0 0 {name=l230 sig_type=std_logic lab=W}
 T {M2 unit; at its end-of-spill density} 60 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 1000 0 0 {name=MFB l=2u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1000 0 0 {name=MFB l=2u w=36u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1030 0 0 {name=l231 sig_type=std_logic lab=W}
 C {lab_pin.sym} 340 1000 0 0 {name=l232 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 380 970 0 0 {name=l233 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 1000 0 0 {name=l234 sig_type=std_logic lab=VDD}
-T {3 P0 units, 86 nA} 320 1045 0 0 0.2 0.2 {}
+T {9 P0 units, 90 nA} 320 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 1000 0 0 {name=CM model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 620 970 0 0 {name=l252 sig_type=std_logic lab=M}
+C {lab_pin.sym} 620 1030 0 0 {name=l253 sig_type=std_logic lab=W}
+T {5 fF; G2's edge moves M by 0.15 V, not 0.6 V} 580 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 1000 0 0 {name=CW model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 880 970 0 0 {name=l254 sig_type=std_logic lab=W}
+C {lab_pin.sym} 880 1030 0 0 {name=l255 sig_type=std_logic lab=VSS}
+T {100 fF; holds W against S and M} 840 1045 0 0 0.2 0.2 {}
 T {ESTIMATED LOADS} 60 1130 0 0 0.3 0.3 {}
 C {capa.sym} 100 1200 0 0 {name=CW1 m=1 value=30f}
 C {lab_pin.sym} 100 1170 0 0 {name=l235 sig_type=std_logic lab=W}

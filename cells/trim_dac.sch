@@ -23,108 +23,108 @@ T {Junction areas are left at 0, so the kit subcircuits fill as, ad, ps and pd f
 T {VG = VDD - VSG(P0) - IREF R(code). Code 0 selects T0, the tap nearest P0, and gives the smallest packet; each unit moves VG by about 5.8 mV.} -220 -160 0 0 0.25 0.25 {}
 T {Every bias is a mirror of P0 or of the VBN diode, so all of them follow IREF. The mirrors are whole units of P0, so that their ratios hold over temperature. VBP, the gate of P0, also biases the well follower of the packet generator.} -220 -130 0 0 0.25 0.25 {}
 T {REPLICA AND STRING} 60 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=P0 l=2u w=140u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 0 0 0 {name=P0 l=2u w=400u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 30 0 0 {name=l1 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 120 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {M2 unit 4/2; well at its source; 1 uA at e times M2 end density} 60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=RB w=0.5u l=856u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {M2 unit 4/2; well at its source; 1 uA, near M2 end density (temperature of the DAC step)} 60 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=RB w=0.5u l=843u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 -30 0 0 {name=l5 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 360 30 0 0 {name=l6 sig_type=std_logic lab=T0}
 T {base section} 320 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=RU1 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=RU1 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l7 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 620 30 0 0 {name=l8 sig_type=std_logic lab=T1}
-T {unit, 5.7 kOhm; 86 um2 for 0.2 % sigma} 580 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 880 0 0 0 {name=RU2 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {unit, 5.2 kOhm; 78 um2 for 0.2 % sigma} 580 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 880 0 0 0 {name=RU2 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 -30 0 0 {name=l9 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 880 30 0 0 {name=l10 sig_type=std_logic lab=T2}
-C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=RU3 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=RU3 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 -30 0 0 {name=l11 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1140 30 0 0 {name=l12 sig_type=std_logic lab=T3}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RU4 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RU4 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l13 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 1400 30 0 0 {name=l14 sig_type=std_logic lab=T4}
-C {sg13g2_pr/rppd.sym} 1660 0 0 0 {name=RU5 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 0 0 0 {name=RU5 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 -30 0 0 {name=l15 sig_type=std_logic lab=T4}
 C {lab_pin.sym} 1660 30 0 0 {name=l16 sig_type=std_logic lab=T5}
-C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=RU6 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=RU6 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -30 0 0 {name=l17 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 1920 30 0 0 {name=l18 sig_type=std_logic lab=T6}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RU7 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RU7 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=l19 sig_type=std_logic lab=T6}
 C {lab_pin.sym} 100 230 0 0 {name=l20 sig_type=std_logic lab=T7}
-C {sg13g2_pr/rppd.sym} 360 200 0 0 {name=RU8 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 200 0 0 {name=RU8 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 170 0 0 {name=l21 sig_type=std_logic lab=T7}
 C {lab_pin.sym} 360 230 0 0 {name=l22 sig_type=std_logic lab=T8}
-C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=RU9 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=RU9 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 170 0 0 {name=l23 sig_type=std_logic lab=T8}
 C {lab_pin.sym} 620 230 0 0 {name=l24 sig_type=std_logic lab=T9}
-C {sg13g2_pr/rppd.sym} 880 200 0 0 {name=RU10 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 200 0 0 {name=RU10 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 170 0 0 {name=l25 sig_type=std_logic lab=T9}
 C {lab_pin.sym} 880 230 0 0 {name=l26 sig_type=std_logic lab=T10}
-C {sg13g2_pr/rppd.sym} 1140 200 0 0 {name=RU11 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 200 0 0 {name=RU11 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 170 0 0 {name=l27 sig_type=std_logic lab=T10}
 C {lab_pin.sym} 1140 230 0 0 {name=l28 sig_type=std_logic lab=T11}
-C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RU12 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RU12 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l29 sig_type=std_logic lab=T11}
 C {lab_pin.sym} 1400 230 0 0 {name=l30 sig_type=std_logic lab=T12}
-C {sg13g2_pr/rppd.sym} 1660 200 0 0 {name=RU13 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 200 0 0 {name=RU13 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 170 0 0 {name=l31 sig_type=std_logic lab=T12}
 C {lab_pin.sym} 1660 230 0 0 {name=l32 sig_type=std_logic lab=T13}
-C {sg13g2_pr/rppd.sym} 1920 200 0 0 {name=RU14 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 200 0 0 {name=RU14 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 170 0 0 {name=l33 sig_type=std_logic lab=T13}
 C {lab_pin.sym} 1920 230 0 0 {name=l34 sig_type=std_logic lab=T14}
-C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=RU15 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=RU15 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 370 0 0 {name=l35 sig_type=std_logic lab=T14}
 C {lab_pin.sym} 100 430 0 0 {name=l36 sig_type=std_logic lab=T15}
-C {sg13g2_pr/rppd.sym} 360 400 0 0 {name=RU16 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 400 0 0 {name=RU16 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 370 0 0 {name=l37 sig_type=std_logic lab=T15}
 C {lab_pin.sym} 360 430 0 0 {name=l38 sig_type=std_logic lab=T16}
-C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=RU17 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=RU17 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 370 0 0 {name=l39 sig_type=std_logic lab=T16}
 C {lab_pin.sym} 620 430 0 0 {name=l40 sig_type=std_logic lab=T17}
-C {sg13g2_pr/rppd.sym} 880 400 0 0 {name=RU18 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 400 0 0 {name=RU18 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 370 0 0 {name=l41 sig_type=std_logic lab=T17}
 C {lab_pin.sym} 880 430 0 0 {name=l42 sig_type=std_logic lab=T18}
-C {sg13g2_pr/rppd.sym} 1140 400 0 0 {name=RU19 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 400 0 0 {name=RU19 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 370 0 0 {name=l43 sig_type=std_logic lab=T18}
 C {lab_pin.sym} 1140 430 0 0 {name=l44 sig_type=std_logic lab=T19}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RU20 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RU20 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l45 sig_type=std_logic lab=T19}
 C {lab_pin.sym} 1400 430 0 0 {name=l46 sig_type=std_logic lab=T20}
-C {sg13g2_pr/rppd.sym} 1660 400 0 0 {name=RU21 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 400 0 0 {name=RU21 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 370 0 0 {name=l47 sig_type=std_logic lab=T20}
 C {lab_pin.sym} 1660 430 0 0 {name=l48 sig_type=std_logic lab=T21}
-C {sg13g2_pr/rppd.sym} 1920 400 0 0 {name=RU22 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 400 0 0 {name=RU22 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 370 0 0 {name=l49 sig_type=std_logic lab=T21}
 C {lab_pin.sym} 1920 430 0 0 {name=l50 sig_type=std_logic lab=T22}
-C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=RU23 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=RU23 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 570 0 0 {name=l51 sig_type=std_logic lab=T22}
 C {lab_pin.sym} 100 630 0 0 {name=l52 sig_type=std_logic lab=T23}
-C {sg13g2_pr/rppd.sym} 360 600 0 0 {name=RU24 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 600 0 0 {name=RU24 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 570 0 0 {name=l53 sig_type=std_logic lab=T23}
 C {lab_pin.sym} 360 630 0 0 {name=l54 sig_type=std_logic lab=T24}
-C {sg13g2_pr/rppd.sym} 620 600 0 0 {name=RU25 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 600 0 0 {name=RU25 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 570 0 0 {name=l55 sig_type=std_logic lab=T24}
 C {lab_pin.sym} 620 630 0 0 {name=l56 sig_type=std_logic lab=T25}
-C {sg13g2_pr/rppd.sym} 880 600 0 0 {name=RU26 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 600 0 0 {name=RU26 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 570 0 0 {name=l57 sig_type=std_logic lab=T25}
 C {lab_pin.sym} 880 630 0 0 {name=l58 sig_type=std_logic lab=T26}
-C {sg13g2_pr/rppd.sym} 1140 600 0 0 {name=RU27 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 600 0 0 {name=RU27 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 570 0 0 {name=l59 sig_type=std_logic lab=T26}
 C {lab_pin.sym} 1140 630 0 0 {name=l60 sig_type=std_logic lab=T27}
-C {sg13g2_pr/rppd.sym} 1400 600 0 0 {name=RU28 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 600 0 0 {name=RU28 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l61 sig_type=std_logic lab=T27}
 C {lab_pin.sym} 1400 630 0 0 {name=l62 sig_type=std_logic lab=T28}
-C {sg13g2_pr/rppd.sym} 1660 600 0 0 {name=RU29 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 600 0 0 {name=RU29 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 570 0 0 {name=l63 sig_type=std_logic lab=T28}
 C {lab_pin.sym} 1660 630 0 0 {name=l64 sig_type=std_logic lab=T29}
-C {sg13g2_pr/rppd.sym} 1920 600 0 0 {name=RU30 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 600 0 0 {name=RU30 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 570 0 0 {name=l65 sig_type=std_logic lab=T29}
 C {lab_pin.sym} 1920 630 0 0 {name=l66 sig_type=std_logic lab=T30}
-C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=RU31 w=2u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=RU31 w=2u l=39.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 770 0 0 {name=l67 sig_type=std_logic lab=T30}
 C {lab_pin.sym} 100 830 0 0 {name=l68 sig_type=std_logic lab=IREF}
 T {TAP SELECTOR} 60 930 0 0 0.3 0.3 {}
@@ -497,48 +497,48 @@ C {lab_pin.sym} 340 2800 0 0 {name=l354 sig_type=std_logic lab=TRIM4}
 C {lab_pin.sym} 380 2770 0 0 {name=l355 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 2800 0 0 {name=l356 sig_type=std_logic lab=VDD}
 T {BIAS BRANCHES} 60 2930 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 3000 0 0 {name=MBN1 l=2u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 3000 0 0 {name=MBN1 l=2u w=20u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 3030 0 0 {name=l357 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 80 3000 0 0 {name=l358 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 120 2970 0 0 {name=l359 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 3000 0 0 {name=l360 sig_type=std_logic lab=VDD}
-T {114 nA, four P0 units} 60 3045 0 0 0.2 0.2 {}
+T {50 nA, five P0 units} 60 3045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 3000 0 0 {name=DBN l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 2970 0 0 {name=l365 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 600 3000 0 0 {name=l366 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 640 3030 0 0 {name=l367 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 3000 0 0 {name=l368 sig_type=std_logic lab=VSS}
 T {comparator tail reference} 580 3045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 3000 0 0 {name=MVB l=2u w=36u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 3000 0 0 {name=MVB l=2u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 3030 0 0 {name=l369 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 860 3000 0 0 {name=l370 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 900 2970 0 0 {name=l371 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 3000 0 0 {name=l372 sig_type=std_logic lab=VDD}
-T {0.26 uA, nine P0 units} 840 3045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 3000 0 0 {name=DVB l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.1 uA, ten P0 units} 840 3045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 3000 0 0 {name=DVB l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 2970 0 0 {name=l373 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1120 3000 0 0 {name=l374 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1160 3030 0 0 {name=l375 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 3000 0 0 {name=l376 sig_type=std_logic lab=VSS}
 T {replica of the M1 bias} 1100 3045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3000 0 0 {name=MVC1 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3000 0 0 {name=MVC1 l=2u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 3030 0 0 {name=l377 sig_type=std_logic lab=VCLAMP}
 C {lab_pin.sym} 1380 3000 0 0 {name=l378 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1420 2970 0 0 {name=l379 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 3000 0 0 {name=l380 sig_type=std_logic lab=VDD}
-T {57 nA, two P0 units} 1360 3045 0 0 0.2 0.2 {}
+T {60 nA, six P0 units} 1360 3045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 3200 0 0 {name=DVC l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 3170 0 0 {name=l393 sig_type=std_logic lab=VCLAMP}
 C {lab_pin.sym} 340 3200 0 0 {name=l394 sig_type=std_logic lab=VCLAMP}
 C {lab_pin.sym} 380 3230 0 0 {name=l395 sig_type=std_logic lab=N07}
 C {lab_pin.sym} 380 3200 0 0 {name=l396 sig_type=std_logic lab=VSS}
 T {replica of the lower clamp} 320 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 3200 0 0 {name=MVR l=2u w=36u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 3200 0 0 {name=MVR l=2u w=104u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 3230 0 0 {name=l397 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 600 3200 0 0 {name=l398 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 640 3170 0 0 {name=l399 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 640 3200 0 0 {name=l400 sig_type=std_logic lab=VDD}
-T {0.26 uA, nine P0 units} 580 3245 0 0 0.2 0.2 {}
+T {0.26 uA, 26 P0 units} 580 3245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 880 3200 0 0 {name=RR1 w=0.5u l=3892u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 3170 0 0 {name=l401 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 880 3230 0 0 {name=l402 sig_type=std_logic lab=N07}
@@ -553,12 +553,12 @@ C {lab_pin.sym} 340 3400 0 0 {name=l406 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 380 3430 0 0 {name=l407 sig_type=std_logic lab=VLOW}
 C {lab_pin.sym} 380 3400 0 0 {name=l408 sig_type=std_logic lab=VSS}
 T {VLOW follower from the string foot} 320 3445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 3400 0 0 {name=MLS l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 3400 0 0 {name=MLS l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 3370 0 0 {name=l409 sig_type=std_logic lab=VLOW}
 C {lab_pin.sym} 600 3400 0 0 {name=l410 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 640 3430 0 0 {name=l411 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 3400 0 0 {name=l412 sig_type=std_logic lab=VSS}
-T {0.23 uA sink; a packet on every cycle} 580 3445 0 0 0.2 0.2 {}
+T {0.25 uA sink; a packet on every cycle} 580 3445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 880 3400 0 0 {name=CL model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 880 3370 0 0 {name=l413 sig_type=std_logic lab=VLOW}
 C {lab_pin.sym} 880 3430 0 0 {name=l414 sig_type=std_logic lab=VDD}

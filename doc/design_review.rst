@@ -267,8 +267,10 @@ a supply ramp at the slow corner). Three findings follow.
        0.57 V above W at fast and 0.61 V at slow, so its junction to the W well conducts
        and W ripples about 30 mV on every packet.
      - costs margin
-     - Not fixed yet. One way: capacitance on M, or SH turned on with G2's rising edge.
-     - none yet (signoff/pending, packet_generator_m_node)
+     - CM, 5 fF from M to W, holds M within 0.15 V of W at G2's edge (0.59 V before, slow
+       corner, own run), and CW, 100 fF from W to VSS, cuts W's ripple from 25 to 18 mV.
+       The step share's spread over the corners fell from ±2.4 % to ±1.4 % with them.
+     - packet and dac benches
 
 Cases that held in that review: S's junction to W is at most 52 mV forward; MFB, MF, P0
 and the bias mirrors keep at least 0.43 V of VSG and 0.49 V of VSD at both corners; VREF

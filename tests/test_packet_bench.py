@@ -44,6 +44,10 @@ def test_series_within_the_noise_is_settled():
     assert packet.steady([4.06619, 4.06616, 4.06610]) == 4.06610
 
 
+def test_slow_drift_below_the_threshold_gives_the_last_packet():
+    assert packet.steady([5.0270, 5.0276, 5.0280]) == 5.0280
+
+
 def test_series_that_does_not_settle_fails():
     with pytest.raises(ValueError):
         packet.steady([5.0, 5.2, 5.4])
