@@ -39,13 +39,54 @@ nothing from PA, and the trip point was -2.9 mV); CLK runs on the top track.
 Figures at typical, `signoff run signoff/comparator.toml` (DRC, LVS, pex, row pass): trip point
 -0.9 mV (the ramp resolves 2 mV), wiring 53.5 fF (was 64.7), comparator_power 15.5 uW.
 
+Second redraw
+-------------
+The redraw above still took every latch and SR net through the shared channel on a Metal2 riser
+and a Metal3 track. Its block drew 15.5 uW in benches/comparator_power.sp against 6.5 uW for the
+schematic (without the wiring capacitors on OA, OB, SET and RESET alone, 8.0 uW), and with its
+layout key the channel's decision_delay run at slow got no DEC edge at 2 mV either side of VREF
+(4.85 ns at 6 mV), so its offset at slow lay between 2 and 6 mV.
+
+Cause: the risers of OA, OB, SET and RESET crossed a channel about 7 um high, and OA and OB each
+carried about 8 fF, DEC and DECB about 10 fF (5.6 fF between them on neighbouring tracks). The
+slow latch edges then drew crowbar current in the SR inverters as well as the switched charge.
+
+Fix (layout/comparator.py): the latch and its SR logic are two facing rows, nMOS under pMOS
+column by column, 2.8 to 3.3 um apart. A column's two gates are one poly strip with its contact
+in the gap, and its drains meet on Metal1 there (straight, or with one jog at the lowest level).
+OA, OB, DEC and DECB cross-couple on short Metal2 lines, each on its own level, with DEC and DECB
+outside OA and OB. The latch's input pair sits at the axis, sharing the S strip, and MC sits
+straight under it, so S needs no bar. PA and PB reach the mirrored input gates on Metal3 under
+the latch and each crosses S once. CLK runs over the pMOS row and down the right side to MC. The
+preamplifier keeps its A B B A pair with dummies, its channel (INT, PA, VREF, PB) and its loads.
+
+A first version of this drawing ran S on a Metal2 bar beside PB's via and DEC next to OB only:
+PB took 0.21 fF from S against 0.04 fF for PA, OB 0.81 fF from DEC against 0.21 fF for OA, and
+the trip point moved to +21 mV at typical (9.4 uW). Mirroring the levels and moving MC under the
+axis took the figures below.
+
+Results of the extracted layout:
+
+=====================================  ==========  ==========================================
+Figure                                 Corner      Run
+=====================================  ==========  ==========================================
+comparator_power 8.51 uW (was 15.5)    typ         ``signoff run signoff/comparator.toml``
+wiring 38.6 fF (was 53.5), 467 um2     typ         same run
+trip point +1.32 mV                    typ         INT ramp of +-10 mV over 8 us (0.125 mV a
+                                                   cycle) in a scratch copy of
+                                                   benches/comparator_power.sp
+trip point +0.94 mV                    slow        same ramp
+trip point +1.82 mV                    fast        same ramp
+decision_delay 2.63 ns                 slow        ``signoff sim signoff/channel.toml comparator
+                                                   --corner slow`` with the layout key
+power POWER_TYP                        typ         ``signoff sim signoff/channel.toml power
+                                                   --corner typ`` with the layout key
+=====================================  ==========  ==========================================
+
 Still open
 ----------
-Power: 15.5 uW against 6.5 uW for the schematic. The extracted netlist with no wiring
-capacitors draws 5.8 uW; without the capacitors on OA, OB, SET and RESET only, 8.0 uW;
-without those on DEC and DECB only, 12.3 uW. The Metal2 stubs of OA and OB, about 3 to 4 um
-each across the channel, carry most of it: the latch and its inverters want their drains and
-gates joined on Metal1 inside the rows rather than through the shared channel.
-Offset at slow: with the comparator's layout key in signoff/channel.toml its bench (INT 2 mV
-either side of VREF) gets no DEC edge at the slow corner; at 6 mV either side DEC comes 4.85 ns
-after the clock. The key stays commented out until that holds.
+The trip point is +1.32 mV at typical and +1.82 mV at fast against the 1 mV aim (+0.94 mV at slow). The switching nodes now load PA and
+PB alike within 0.04 fF. What is left unequal is the preamplifier's channel, unchanged since the
+first redraw: PA takes 1.48 fF from INT and 0.46 fF from VREF, PB 0.85 fF from VREF and 0.04 fF
+from INT, and PB 0.42 fF more from VSS. The comparator_power figure sits 2.0 uW above the
+schematic's. OA and DEC still share 0.64 fF on their parallel Metal2 lines (OB and DECB alike).

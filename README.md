@@ -23,8 +23,8 @@ against P0's and the packet depends on a resistor ratio and C0 only.
 ## Results
 
 Figures come from `signoff` runs on the schematics, with junction areas from the kit's device
-models and estimated wire loads, except where the table says that direct_injection is extracted
-from its layout (the only block drawn so far). The run that made each figure is named in the
+models and estimated wire loads, except where the table says that direct_injection or the
+comparator is extracted from its layout. The run that made each figure is named in the
 table. Rows that are not met stand in [signoff/pending](signoff/pending) with their reasons.
 
 | Row | Limit | Result | Where | Run |
@@ -43,8 +43,8 @@ table. Rows that are not met stand in [signoff/pending](signoff/pending) with th
 | packet_rate (own) | ≤ 0.2 % | 0.78 % (unmet) | fast, gaps of 2 to 1,000 cycles | `signoff sim ... packet_rate --corner fast` |
 | dark_clamp_margin (own) | > 0 pA | 42.7 to 295 pA | every corner | leakage runs above |
 | noise_estimate (own) | ≤ 1.5 fC | 3.15 fC (unmet); estimate from .noise plus 2N·kTC0 | slow, 70 C; 2.81 typ, 2.49 fast | `signoff sim ... noise --corner slow` (and typ, fast) |
-| comparator area (own) | | 648 µm² (41.68 × 15.55 µm) | extracted layout | `signoff run signoff/comparator.toml` passes DRC, LVS, pex (comparator_power 15.5 µW at typ, limit 30 µW; trip point -0.9 mV); the channel still simulates the schematic comparator |
-| decision_delay (own) | ≤ 10 ns | 1.42 to 1.75 ns | every corner | `signoff sim ... comparator --corner slow` (and typ, fast) |
+| comparator area (own) | | 467 µm² (41.85 × 11.16 µm) | extracted layout | `signoff run signoff/comparator.toml` passes DRC, LVS, pex (comparator_power 8.51 µW at typ, schematic 6.5 µW, limit 30 µW); trip point +1.32 mV typ, +0.94 mV slow, +1.82 mV fast (scratch INT ramp, 0.125 mV a cycle) |
+| decision_delay (own) | ≤ 10 ns | 2.63 ns | slow, comparator extracted; 1.42 to 1.75 ns on the schematic at every corner | `signoff sim ... comparator --corner slow`; typ and fast not rerun with the layout |
 | inl, noise, model_agreement, trim_converges | see the limits | not built | | the channel model is not built yet |
 | logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
 
@@ -61,7 +61,7 @@ leakage bench needs for its operating point
 
 | Block | Area | Drawn by | Checks |
 |---|---|---|---|
-| comparator | 648 µm² (41.68 × 15.55 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 15.5 µW at typ); the channel simulates the schematic comparator until its wiring power and its offset at the slow corner are reduced ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
+| comparator | 467 µm² (41.85 × 11.16 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 8.51 µW at typ); the channel simulates the extracted comparator; latch and SR logic in facing rows with shared gates, trip point +1.32 mV at typ against a 1 mV aim ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
 | direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
 | packet_generator | 1,779 µm² (47.8 × 37.2 µm) | `layout/packet_generator.py` | a first drawing, not signed off: it lacks CC, and its extracted packets came out 39 % above the schematic's ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)); the channel simulates the schematic |
 
