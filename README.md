@@ -39,7 +39,7 @@ table. Rows that are not met stand in [signoff/pending](signoff/pending) with th
 | dac_step_mismatch | ≤ 1 % | 0.995 % | typ, 10 samples | `signoff sim ... dac --corner typ` |
 | integration_leakage | ≤ 10 pA | 0.99 pA | fast, 70 C, direct_injection extracted; 1.52 pA typ, 0.29 pA slow | `signoff sim ... leakage --corner fast` (and typ, slow) |
 | input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, input stage alone, extracted | `signoff run signoff/direct_injection.toml` |
-| power | ≤ 30 µW | 23.4 µW (VDDL 6.3 µW) | typ | `signoff sim ... power --corner typ` |
+| power | ≤ 30 µW | 27.27 µW (VDDL 6.47 µW) | typ, comparator extracted; 23.4 µW with the schematic comparator | `signoff sim ... power --corner typ` |
 | packet_rate (own) | ≤ 0.2 % | 0.78 % (unmet) | fast, gaps of 2 to 1,000 cycles | `signoff sim ... packet_rate --corner fast` |
 | dark_clamp_margin (own) | > 0 pA | 42.7 to 295 pA | every corner | leakage runs above |
 | noise_estimate (own) | ≤ 1.5 fC | 3.15 fC (unmet); estimate from .noise plus 2N·kTC0 | slow, 70 C; 2.81 typ, 2.49 fast | `signoff sim ... noise --corner slow` (and typ, fast) |
