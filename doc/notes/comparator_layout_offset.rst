@@ -79,7 +79,7 @@ trip point +0.94 mV                    slow        same ramp
 trip point +1.82 mV                    fast        same ramp
 decision_delay 2.63 ns                 slow        ``signoff sim signoff/channel.toml comparator
                                                    --corner slow`` with the layout key
-power 27.27 uW (VDDL 6.47)                 typ         ``signoff sim signoff/channel.toml power
+power 27.27 uW (VDDL 6.47)             typ         ``signoff sim signoff/channel.toml power
                                                    --corner typ`` with the layout key
 =====================================  ==========  ==========================================
 
