@@ -3,8 +3,10 @@
 #
 # Rows from the bottom: substrate tap (VSS), phase logic nMOS, routing channel, phase logic
 # pMOS with MFB, S2A and S1 (VDD well), well tap (VDD), then the W well: the follower MF with
-# SH and S2B beside it, the gate bar VG shared with M2 above, and M2. C0 and CK stand right of
-# the switches, so X and S stay a few um long; CVG (VG to VDD) lies over the rest.
+# SH and S2B beside it, the gate bar VG shared with M2 above, and M2. M2's sources (S) join on
+# Metal1 along its upper Activ edge, away from the gate bar, and its drains (INT) on Metal2 above
+# that. C0, CM and CK stand right of the switches, so X, M and S stay short; CVG (VG to VDD) lies
+# over the rest, with CW (W to VSS) and CC (VG to A) on its left.
 import os
 import sys
 
@@ -18,6 +20,7 @@ PITCH = 0.44  # Metal3 tracks
 MARGIN = 0.6  # ThickGateOx beyond everything
 WELL = 0.62  # NWell beyond Activ, and NWell to NWell of one net
 WELLS_APART = 1.8  # NWell to NWell of two nets
+MFB_FINGERS = 9  # 4/2 each, P0's unit
 
 # name, w, l, (left strip, gate, right strip)
 NMOS = [
@@ -139,24 +142,24 @@ def main(out):
     channel_top = first_track + PITCH * (len(TRACKS) - 1)
 
     # PMOS ROW: the offset that keeps its stubs clear of the nMOS row's
-    pmos_devices = PMOS + [("MFB", 12, 2, ("VDD", "VBP", "W"))] + SWITCHES
     nmos_stubs = stub_xs(NMOS, 0.4, GAP)
 
     # Each pMOS device at the first place past its neighbour where no stub of it meets an nMOS stub
     mfb_device = ("MFB", 4, 2, ("VBP", "VBP", "VBP"))  # stands in for MFB: its middle gate's stub
+    mfb_width = 0.68 + MFB_FINGERS * 2 + (MFB_FINGERS - 1) * 0.38
     where, x = [], 0.4
     for device in PMOS + [mfb_device] + SWITCHES:
         w, l = device[1], device[2]
-        offset = (3.72 - 0.34 - l / 2) if device is mfb_device else 0
+        offset = (mfb_width / 2 - 0.34 - l / 2) if device is mfb_device else 0
         while crossing(nmos_stubs, [(sx + offset, net) for sx, net in stub_xs([device], x, GAP)
                                     if device is not mfb_device or sx == x + 0.34 + l / 2], track_y):
             x = kit.snap(x + 0.05)
         where.append(x)
-        x = kit.snap(x + (7.44 if device is mfb_device else activ_width(w, l)) + GAP + (0.3 if device is mfb_device else 0))
+        x = kit.snap(x + (mfb_width if device is mfb_device else activ_width(w, l)) + GAP + (0.3 if device is mfb_device else 0))
     pmos_y = channel_top + 0.45 + 0.49
     pmos = [(name, drawing.device("pmosHV", x, pmos_y, w=f"{w}u", l=f"{l}u", ng=1), nets)
             for (name, w, l, nets), x in zip(PMOS, where)]
-    mfb = drawing.device("pmosHV", where[len(PMOS)], pmos_y, w="12u", l="2u", ng=3)  # 3 P0 units, 86 nA into W
+    mfb = drawing.device("pmosHV", where[len(PMOS)], pmos_y, w=f"{4 * MFB_FINGERS}u", l="2u", ng=MFB_FINGERS)  # 9 P0 units, 90 nA into W
     switches = [(name, drawing.device("pmosHV", x, pmos_y, w=f"{w}u", l=f"{l}u", ng=1), nets)
                 for (name, w, l, nets), x in zip(SWITCHES, where[len(PMOS) + 1:])]
     pmos_top = mfb.activ.top
@@ -189,7 +192,7 @@ def main(out):
         drawing.box("Metal1", strip.left, strip.bottom, strip.right, tap_y[0] if net == "VDD" else strip.top, net)
     pads = [drawing.gate_contact(gate, mfb.activ.bottom, -1, "VBP") for gate in mfb.gates]
     drawing.box("Metal1", pads[0][0] - 0.155, pads[0][1] - 0.155, pads[-1][0] + 0.155, pads[0][1] + 0.155, "VBP")
-    stubs.append(("VBP", pads[1][0], pads[1][1]))
+    stubs.append(("VBP", pads[len(pads) // 2][0], pads[len(pads) // 2][1]))
 
     # CHANNEL
     reach = {}
@@ -227,13 +230,18 @@ def main(out):
     drawing.box("Metal1", vg_x, bar_y - 0.155, mf.gates[-1].right, bar_y + 0.155, "VG")
     drawing.label("Metal1", "VG", mf.gates[3].center().x, bar_y)
 
+    # Stack columns: X's just right of the VDD well, CVG's right edge as far left of it as TopMetal1 allows
+    stack_x = kit.snap(pmos_right + 0.75)
+    cvg_x = kit.snap(stack_x - 0.82 - 1.64 - 35.64)
+    w_stack = kit.snap(cvg_x - 2.25)  # CW's top plate, TopMetal1 1.64 clear of CVG's
+
     # MF: W (even strips) on a Metal2 bar low, VSS (odd) on one high, out to the left and down
     w_bar, vss_bar = mf_y + 1.0, mf_y + 3.0
     for n, strip in enumerate(mf.strips):
         drawing.box("Metal1", strip.left, strip.bottom, strip.right, strip.top, "W" if n % 2 == 0 else "VSS")
         drawing.via1(strip.center().x, w_bar if n % 2 == 0 else vss_bar, "W" if n % 2 == 0 else "VSS")
     spine = 0.25
-    drawing.box("Metal2", mf.strips[0].center().x - 0.145, w_bar - 0.1, mf.strips[-1].center().x + 0.145, w_bar + 0.1, "W")
+    drawing.box("Metal2", w_stack - 0.2, w_bar - 0.1, mf.strips[-1].center().x + 0.145, w_bar + 0.1, "W")
     drawing.box("Metal2", spine - 0.1, vss_bar - 0.1, mf.strips[-1].right, vss_bar + 0.1, "VSS")
     drawing.box("Metal2", spine - 0.1, rail_top / 2 - 0.145, spine + 0.1, vss_bar + 0.1, "VSS")
     drawing.via1(spine, rail_top / 2, "VSS", height=0.3)
@@ -264,7 +272,7 @@ def main(out):
         drawing.via2(gx, track_y[net])
         reach[net].append(gx)
 
-    # M: from S2A's left strip by a Metal3 jog to SH's drain
+    # M: from S2A's left strip by a Metal3 jog to SH's drain, CM's top plate on the jog
     s2a = switches[0][1]
     mx, mtop = s2a.strips[0].center().x, s2a.activ.bottom + 0.23
     drawing.via1(mx, mtop, "M")
@@ -272,55 +280,82 @@ def main(out):
     drawing.via2(mx, jog_y)
     hx, hy = sh.strips[1].center().x, sh.activ.bottom + 0.23
     drawing.box("Metal3", mx - 0.145, jog_y - 0.1, hx + 0.145, jog_y + 0.1, "M")
+    drawing.label("Metal3", "M", (mx + hx) / 2, jog_y)
     drawing.via2(hx, jog_y)
     drawing.via1(hx, hy, "M")
     drawing.box("Metal2", hx - 0.1, jog_y - 0.145, hx + 0.1, hy + 0.145, "M")
+    stack(drawing, hx, jog_y, "Metal3", "TopMetal1")
+    cm_x, cm_y = hx + 1.15, kit.snap(jog_y - 0.5)  # lower plate clear of C0's
+    cm = mim(drawing, cm_x, cm_y, 1.8)  # CM, 5 fF
+    bridge(drawing, hx, jog_y, cm)
+    # CM's lower plate (W) from the W bar's right end, above the M stack
+    stack(drawing, hx, w_bar, "Metal2", "Metal5")
+    drawing.box("Metal2", mf.strips[-1].center().x, w_bar - 0.1, hx + 0.2, w_bar + 0.1, "W")
+    extra(drawing, "Metal5", hx - 0.31, w_bar - 0.31, cm_x + 1.0, w_bar + 0.31)
+    extra(drawing, "Metal5", cm_x + 0.2, cm_y + 1.8, cm_x + 1.0, w_bar + 0.31)
 
-    # M2: drains (even strips) up to the INT bar, sources (odd) on the S bar across to S2B
-    s_bar = m2_y + 2.0
-    int_bar = (m2.activ.top + 0.25, m2.activ.top + 0.55)
+    # M2: sources (odd strips) up to a Metal1 bar past the Activ's upper edge, away from the gate bar;
+    # drains (even) by Via1 up to a Metal2 bar above it
+    s_bar = (m2.activ.top + 0.5, m2.activ.top + 0.8)  # 0.3 clear of the gates' end caps
+    int_bar = m2.activ.top + 1.8
     for n, strip in enumerate(m2.strips):
         if n % 2 == 0:
-            drawing.box("Metal1", strip.left, strip.bottom, strip.right, int_bar[1], "INT")
+            drawing.box("Metal1", strip.left, strip.bottom, strip.right, strip.top, "INT")
+            drawing.via1(strip.center().x, strip.top - 0.35, "INT")
+            drawing.box("Metal2", strip.center().x - 0.1, strip.top - 0.495, strip.center().x + 0.1, int_bar + 0.1, "INT")
         else:
-            drawing.box("Metal1", strip.left, strip.bottom, strip.right, strip.top, "S")
-            drawing.via1(strip.center().x, s_bar, "S")
-    drawing.box("Metal1", m2.strips[0].left, int_bar[0], m2.strips[-1].right, int_bar[1], "INT")
-    drawing.label("Metal1", "INT", m2.strips[4].center().x, sum(int_bar) / 2)
+            drawing.box("Metal1", strip.left, strip.bottom, strip.right, s_bar[1], "S")
+    drawing.box("Metal2", m2.strips[0].center().x - 0.1, int_bar - 0.1, m2.strips[-1].center().x + 0.1, int_bar + 0.1, "INT")
+    drawing.label("Metal2", "INT", m2.strips[4].center().x, int_bar)
+    # S: the bar out to above S2B, CK's stack there, down on Metal2 to S2B's source
     sx, sy = s2b.strips[1].center().x, s2b.activ.bottom + 0.23
+    sy_top = sum(s_bar) / 2
+    drawing.box("Metal1", m2.strips[1].left, s_bar[0], sx + 0.2, s_bar[1], "S")
+    drawing.label("Metal1", "S", (m2.strips[-2].center().x + sx) / 2, sy_top)
     drawing.via1(sx, sy, "S")
-    drawing.box("Metal2", sx - 0.1, sy - 0.145, sx + 0.1, s_bar + 0.1, "S")
+    drawing.box("Metal2", sx - 0.1, sy - 0.145, sx + 0.1, sy_top + 0.145, "S")
+    stack(drawing, sx, sy_top, "Metal1", "TopMetal1")
+    ck_x, ck_y = sx + 1.15, kit.snap(sy_top - 0.775)
+    ck = mim(drawing, ck_x, ck_y, 1.55)  # CK, 4 fF kick
+    bridge(drawing, sx, sy_top, ck)
 
-    # CAPACITORS BESIDE THE SWITCHES
-    stack_x = kit.snap(max(sx, pmos_right) + 2.2)
-    # C0: X on its top plate, VDD below; X reaches it on Metal3 at the switches' height
-    xx, xy = s2a.strips[1].center().x + 0.44, s2a.activ.bottom + 0.23
-    xx = (s2a.strips[1].center().x + switches[1][1].strips[0].center().x) / 2
+    # C0: X on its top plate, VDD below; X reaches its stack on Metal3 past S1
+    xx, xy = (s2a.strips[1].center().x + switches[1][1].strips[0].center().x) / 2, s2a.activ.bottom + 0.23
     drawing.via1(xx, xy, "X", width=0.4)
     drawing.box("Metal2", xx - 0.2, xy - 0.2, xx + 0.2, xy + 0.2, "X")
     drawing.via2(xx, xy)
     drawing.box("Metal3", xx - 0.145, xy - 0.1, stack_x + 0.145, xy + 0.1, "X")
     drawing.label("Metal3", "X", (xx + stack_x) / 2, xy)
     stack(drawing, stack_x, xy, "Metal1", "TopMetal1")
-    c0_x, c0_y = stack_x + 1.15, kit.snap(xy - 1.125)
-    bridge(drawing, stack_x, xy, mim(drawing, c0_x, c0_y, 2.25))  # C0, 8 fF
+    c0_x, c0_y = stack_x + 1.15, kit.snap(xy - 1.2)
+    bridge(drawing, stack_x, xy, mim(drawing, c0_x, c0_y, 2.4))  # C0, 8.7 fF
     # C0's lower plate on the VDD tap
-    stack(drawing, c0_x + 1.5, sum(tap_y) / 2, "Metal1", "Metal5")
-    extra(drawing, "Metal5", c0_x - 0.6, c0_y - 0.6, c0_x + 2.85, sum(tap_y) / 2 + 0.4)
-    # CK: S on its top plate, AB below, at the S bar's height
-    stack(drawing, stack_x, s_bar, "Metal1", "TopMetal1")
-    drawing.box("Metal2", m2.strips[1].center().x - 0.145, s_bar - 0.1, stack_x, s_bar + 0.1, "S")
-    drawing.label("Metal2", "S", sx, s_bar)
-    ck_x, ck_y = stack_x + 1.15, kit.snap(s_bar - 0.775)
-    bridge(drawing, stack_x, s_bar, mim(drawing, ck_x, ck_y, 1.55))  # CK, 4 fF kick
+    stack(drawing, c0_x + 2.6, sum(tap_y) / 2, "Metal1", "Metal5")  # right of G2's Metal2
+    extra(drawing, "Metal5", c0_x - 0.6, c0_y - 0.6, c0_x + 3.0, sum(tap_y) / 2 + 0.31)
     # AB up the right-hand side on Metal3 into CK's lower plate
-    ab_x = kit.snap(c0_x + 2.85 + 0.6)
+    ab_x = kit.snap(max(c0_x + 3.0, cm_x + 2.4, ck_x + 2.15) + 0.6)
     ab_top = ck_y - 0.3
     stack(drawing, ab_x, ab_top, "Metal3", "Metal5")
     extra(drawing, "Metal5", ck_x - 0.6, ab_top - 0.3, ab_x + 0.4, ck_y + 2.15)
     drawing.box("Metal3", ab_x - 0.1, track_y["AB"] - 0.1, ab_x + 0.1, ab_top + 0.2, "AB")
     reach["AB"].append(ab_x)
 
+    # CW left of CVG: W from the W bar's left end on its top plate, VSS from the spine on its left
+    cw_x, cw_y = kit.snap(w_stack - 0.31 - 0.25 - 0.6 - 8.0), kit.snap(w_bar + 0.5 - 8.0)
+    cw = mim(drawing, cw_x, cw_y, 8.0)  # CW, 100 fF
+    stack(drawing, w_stack, w_bar, "Metal2", "TopMetal1")
+    extra(drawing, "TopMetal1", cw.left, cw.bottom, w_stack + 0.82, max(cw.top, w_bar + 0.82))
+    cw_vss = cw_y + 4.0
+    stack(drawing, spine, cw_vss, "Metal2", "Metal5")
+    extra(drawing, "Metal5", spine - 0.31, cw_vss - 0.31, cw_x, cw_vss + 0.31)
+    # CC below CW: VG on its top plate, joined to CVG's; A from its track into the lower plate
+    cc_x, cc_y = cw_x + 8.0 - 1.8, kit.snap(cw_y - 3.3)  # TopMetal1 1.64 and Metal5 0.3 clear of CW's
+    cc = mim(drawing, cc_x, cc_y, 1.8)  # CC, 5 fF
+    extra(drawing, "TopMetal1", cc.left, cc.center().y - 0.82, cvg_x + 1.0, cc.center().y + 0.82)
+    ax = cc_x + 0.9
+    stack(drawing, ax, track_y["A"], "Metal3", "Metal5")
+    extra(drawing, "Metal5", ax - 0.31, track_y["A"] - 0.31, ax + 0.31, cc_y)
+    reach["A"].append(ax)
     # TRACKS
     for net, xs in reach.items():
         y = track_y[net]
@@ -340,23 +375,22 @@ def main(out):
     drawing.label("Metal1", "VSS", 0.6, rail_top / 2)
     pmos_left = pmos[0][1].activ.left
     drawing.tap(pmos_left, tap_y[0], pmos_right, tap_y[1], "VDD")
-    drawing.box("Metal1", pmos_right, tap_y[0], c0_x + 1.75, tap_y[1], "VDD")
+    drawing.box("Metal1", pmos_right, tap_y[0], c0_x + 2.9, tap_y[1], "VDD")
     drawing.label("Metal1", "VDD", pmos_left + 0.5, sum(tap_y) / 2)
     drawing.box("NWell", pmos_left - WELL, pmos_y - WELL, pmos_right + WELL, vdd_well_top)
     drawing.box("NWell", tap_x[0] - WELL, mf_y - WELL, s2b.activ.right + WELL, m2.activ.top + WELL)
 
     # CVG over the logic, its top plate reached at the VG bar's left end
-    top_y = int_bar[1]
-    cvg_x = kit.snap(stack_x - 0.82 - 1.64 - 35.64)
+    top_y = int_bar + 0.1
     mim(drawing, cvg_x, 0.0, 36)  # CVG, 2 pF
     vg_stack = kit.snap(cvg_x - 1.2)
     drawing.box("Metal1", vg_stack - 0.2, bar_y - 0.155, vg_x, bar_y + 0.155, "VG")
     stack(drawing, vg_stack, bar_y, "Metal1", "TopMetal1")
     extra(drawing, "TopMetal1", vg_stack - 0.82, bar_y - 0.82, cvg_x + 1.0, bar_y + 0.82)
-    stack(drawing, pmos_left + 3.0, sum(tap_y) / 2, "Metal1", "Metal5")  # CVG's lower plate on VDD
+    stack(drawing, cvg_x + 3.0, sum(tap_y) / 2, "Metal1", "Metal5")  # CVG's lower plate on VDD
 
     drawing.box("ThickGateOx", min(tap_x[0], 0) - WELL - MARGIN, -MARGIN,
-                max(c0_x + 2.0, s2b.activ.right) + WELL + MARGIN, max(top_y, m2.activ.top + WELL) + MARGIN)
+                max(pmos_right, s2b.activ.right) + WELL + MARGIN, max(top_y, m2.activ.top + WELL) + MARGIN)
 
     drawing.check()
     drawing.write(out)
