@@ -10,7 +10,7 @@ from model import trim
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 50e-9
 DELAY = 10e-9               # first rising edge of CLK
-PACKETS = 8
+PACKETS = 5
 TARGET_FC = 5.02
 # VG recovers through the DAC's impedance and CVG in about 1 us, so consecutive packets
 # keep drifting by up to 0.02 % a packet after S and W have settled. The drift is common to

@@ -260,7 +260,7 @@ a supply ramp at the slow corner). Three findings follow.
      - The packet bench gave no figure at the fast corner: four packets did not settle
        geometrically (4.6123, 4.6065, 4.6110 fC).
      - blocks packet_charge at fast
-     - Eight packets a run in the packet and dac benches, with E1 fixed.
+     - Five packets a run in the packet and dac benches (eight gave the same range and step within 0.02 % and 0.001 %), with E1 and E3 fixed.
      - packet and dac benches at every corner
    * - E3
      - At the end of each spill G2's edge lifts node M, which floats until SH turns on,

@@ -19,7 +19,7 @@ consecutive packets keep drifting by up to 0.02 % a packet for about 100 cycles.
 Fix
 ---
 CM (5 fF, M to W) keeps M within 0.15 V of W, and CW (100 fF, W to VSS) holds W; the first
-three packets then agree within 0.03 %. The benches take eight packets, and a series
+three packets then agree within 0.03 %. The benches take five packets, and a series
 whose last two changes are below 0.1 % of its value is taken as settled at its last packet
 (the VG drift is common to every code of a DAC sweep). Series that change faster must still
 settle geometrically.

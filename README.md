@@ -10,7 +10,9 @@ M1. At every rising clock edge the comparator checks INT against VREF. When INT 
 packet generator spills one packet Q0 into INT during the low half of the clock and the counter
 advances once. Q0 = C0 (VDD − VG + VTP) is set by the trim DAC, whose rppd string hangs from VDD
 through a replica pMOS P0 and carries the reference current, so the threshold of M2 cancels
-against P0's and the packet depends on a resistor ratio and C0 only.
+against P0's and the packet depends on a resistor ratio and C0 only. M2 sits in its own n-well W, which a
+follower of M2's own device holds at S's end-of-spill level, and the spill switch S2 is split
+at a node M that is tied to W between packets, so S2's off-current never reaches S.
 
 ```
             IN ── M1 ──┬── INT ─────────┬──────────── comparator ── DEC (3.3 V) ─┬─ level_shifter ── DECL, CLKL ── lfsr_counter ── SDOUT
