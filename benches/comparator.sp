@@ -5,15 +5,24 @@ Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 
 * BIAS
-* VBN replica as the trim DAC makes it
+* VBN as the trim DAC makes it: five P0 units, 50 nA, into the VBN diode
 Vbias vbias 0 {vdd}
-Ibn vbias vbn 0.1u
+Ibn vbias vbn 50n
 Xbn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u
 Vref vref 0 1.2
 
 * INPUT AND CLOCK
-* INT steps 2 mV either side of VREF each cycle, through the integrator's 100 fF
-Vint ints 0 pwl(0 1.202 60n 1.202 61n 1.198 110n 1.198 111n 1.202 160n 1.202 161n 1.198 210n 1.198 211n 1.202)
+* The loop regulates INT at the comparator's own trip point, so the steps are taken about
+* that point, found first by a slow ramp up and down. The drawn comparator remembers its
+* last decision by up to about 3 mV when decisions alternate every cycle, more than the
+* slow ramp shows, so the steps are 4 mV either side. INT is fed through the
+* integrator's 100 fF.
+Vtrip trip 0 0
+Vramp ramp 0 pwl(0 -10m 4u 10m 8u -10m)
+Vstep step 0 pwl(0 4m 60n 4m 61n -4m 110n -4m 111n 4m 160n 4m 161n -4m 210n -4m 211n 4m)
+Vgain gain 0 0
+Vramp_gain ramp_gain 0 1
+Bint ints 0 v = v(vref) + v(trip) + v(ramp_gain) * v(ramp) + v(gain) * v(step)
 Rint ints int 10k
 Cint int 0 100f
 Vclk clks 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
@@ -28,18 +37,33 @@ Cphase dec 0 5f
 Ccounter1 clkl 0 5f
 Ccounter2 decl 0 5f
 
-.tran 0.02n 260n
-
-* MEASURES
+* RUNS
 * Edge times in s, figures in ns; the current leaves out the VBN replica
-.meas tran t_dec_rise trig v(clk) val={vdd/2} td=60n rise=1 targ v(dec) val={vdd/2} td=60n rise=1
-.meas tran t_dec_fall trig v(clk) val={vdd/2} td=110n rise=1 targ v(dec) val={vdd/2} td=110n fall=1
-.meas tran delay_ns param='max(t_dec_rise,t_dec_fall)*1e9'
-.meas tran t_clkl_rise trig v(clk) val={vdd/2} td=100n rise=1 targ v(clkl) val={vddl/2} td=100n rise=1
-.meas tran t_clkl_fall trig v(clk) val={vdd/2} td=100n fall=1 targ v(clkl) val={vddl/2} td=100n fall=1
-.meas tran t_decl_rise trig v(dec) val={vdd/2} td=60n rise=1 targ v(decl) val={vddl/2} td=60n rise=1
-.meas tran t_decl_fall trig v(dec) val={vdd/2} td=110n fall=1 targ v(decl) val={vddl/2} td=110n fall=1
-.meas tran clkl_skew_ns param='(t_clkl_fall-t_clkl_rise)*1e9'
-.meas tran comparator_ua avg par('-i(Vdd)*1e6') from=60n to=260n
-.meas tran shifter_uw avg par('-i(Vddl)*{vddl}*1e6') from=60n to=260n
+.control
+tran 0.1n 8u
+let decn = v(dec) / v(vdd)
+meas tran t_up when decn=0.5 fall=1
+meas tran t_down when decn=0.5 rise=1 td=4u
+let up_mv = (t_up / 4u) * 20 - 10
+let down_mv = 10 - ((t_down - 4u) / 4u) * 20
+let trip_mv = (up_mv + down_mv) / 2
+let hysteresis_mv = up_mv - down_mv
+print trip_mv hysteresis_mv
+alter vtrip dc = trip_mv / 1000
+alter vramp_gain dc = 0
+alter vgain dc = 1
+tran 0.02n 260n
+let vhalf = v(vdd)[0] / 2
+let lhalf = v(vddl)[0] / 2
+meas tran t_dec_rise trig v(clk) val=$&vhalf td=60n rise=1 targ v(dec) val=$&vhalf td=60n rise=1
+meas tran t_dec_fall trig v(clk) val=$&vhalf td=110n rise=1 targ v(dec) val=$&vhalf td=110n fall=1
+let delay_ns = max(t_dec_rise, t_dec_fall) * 1e9
+print delay_ns
+meas tran t_clkl_rise trig v(clk) val=$&vhalf td=100n rise=1 targ v(clkl) val=$&lhalf td=100n rise=1
+meas tran t_clkl_fall trig v(clk) val=$&vhalf td=100n fall=1 targ v(clkl) val=$&lhalf td=100n fall=1
+let clkl_skew_ns = (t_clkl_fall - t_clkl_rise) * 1e9
+print clkl_skew_ns
+let comparator_current = -vdd#branch * 1e6
+meas tran comparator_ua avg comparator_current from=60n to=260n
+.endc
 .end

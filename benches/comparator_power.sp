@@ -10,15 +10,14 @@ Vshift vshift 0 {vdd}
 Vddl vddl 0 {vddl}
 
 * BIAS
-* The trim DAC's bias branches: a four-finger pMOS diode at the reference current, one finger
-* into the VREF resistors (0.25 uA), two fingers in series into the VBN diode (0.125 uA).
+* The trim DAC's bias branches: P0's 100 units at the reference current, 26 units into the
+* VREF resistors (0.26 uA), five units into the VBN diode (50 nA).
 Xreference np 0 reference_current
-Xdiode np np vbias vbias sg13_hv_pmos w=4u l=2u ng=4
-Xvref vref np vbias vbias sg13_hv_pmos w=1u l=2u ng=1
+Xdiode np np vbias vbias sg13_hv_pmos w=400u l=2u ng=100
+Xvref vref np vbias vbias sg13_hv_pmos w=104u l=2u ng=26
 Xrr1 vref n07 0 rppd w=0.5u l=3892u b=0
 Xrr2 n07 0 0 rppd w=0.5u l=4359u b=0
-Xvbn1 bn1 np vbias vbias sg13_hv_pmos w=1u l=2u ng=1
-Xvbn2 vbn np bn1 vbias sg13_hv_pmos w=1u l=2u ng=1
+Xvbn1 vbn np vbias vbias sg13_hv_pmos w=20u l=2u ng=5
 Xvbn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1
 
 * INPUT AND CLOCK

@@ -12,13 +12,13 @@ SETTLED_CYCLES = 150        # VG settles through the DAC's impedance and CVG in 
 REPEATS = 4                 # packets at least at the gap under test; the last three are extrapolated
 
 # The trim DAC is left out so that 1,000-cycle gaps stay short to simulate. Its output
-# stage stands in for it: P0 (the same 35 units) carries the reference current through a
+# stage stands in for it: P0 (the same 100 units) carries the reference current through a
 # mid-span tap drop to VG, so VG and VBP have the DAC's source impedance, and VLOW comes
 # from a follower's impedance with its 200 fF.
 TAP_DROP = 0.52             # IREF times the string above a mid-span tap
 VLOW_DROP = 2.25            # VDD - VLOW
 SOURCES = [
-    "xreplica vbp vbp vdd vdd sg13_hv_pmos w=140u l=2u ng=35",
+    "xreplica vbp vbp vdd vdd sg13_hv_pmos w=400u l=2u ng=100",
     "rtap vbp vg %gk" % (TAP_DROP * 1e3),
     "xreference vg 0 reference_current",
     "vlow_source low_source 0 {vdd - %g}" % VLOW_DROP,

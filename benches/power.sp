@@ -37,9 +37,10 @@ rsdin sdin_source sdin 1k
 
 * POWER-UP
 * X and S float in DC while a spill phase is open. 10 TOhm from every node gives the
-* operating point a solution.
+* operating point a solution. With INT at 0 V the operating point also needs W and M near
+* their working level.
 .option rshunt=1e13
-.ic v(xdut.int)=0 v(in)=0
+.ic v(xdut.int)=0 v(in)=0 v(xdut.xpacket.w)={vdd-0.55} v(xdut.xpacket.m)={vdd-0.55}
 
 * MEASUREMENT
 * Average over 80 cycles once the loop has settled and the counter runs.

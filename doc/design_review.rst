@@ -280,3 +280,58 @@ M2's end-of-spill current is 68 to 82 nA, a P0 density ratio of 2.8 to 3.4; code
 inside the range; nothing latches at power-up, and the follower starts from 0 V. Not
 worked in that review: the noise, leakage, dac, channel and power benches, the typical
 corner, mismatch, start-up at the fast corner, and the gap of 1,000 cycles.
+
+Second review of the packet generator and the DAC window
+--------------------------------------------------------
+
+The DAC window then moved P0 to 100 units (about 0.9 times M2's end density, not e), the
+bias mirrors to whole units at that density, added CW, CM and CC, and re-cut C0 and the
+string. A reviewer who had no part in these changes read the specification, the plan,
+the changed cells and the notes, and worked cases in own ngspice runs at the slow and
+fast corners (trim by hand, packets at 0 and 70 C and both supply ends, a supply ramp at
+the slow corner, gaps of one packet a cycle against VG at rest). Four findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 23 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Trimmed at 27 C and 3.3 V to code 8 (5.011 fC) at the slow corner, Q0 is 4.912 fC
+       at 70 C and 2.97 V, 0.24 % above the 4.90 fC headroom line; a trim half a step
+       low gives 4.894 fC.
+     - costs the counter's headroom (inl)
+     - Not fixed yet. A trim target near 5.04 fC, or less supply dependence when hot.
+     - packet bench (drift at 70 C); the model's 40 nA count is not built
+   * - F2
+     - After a supply ramp at the slow corner VG is still 56 mV from its final value at
+       cycle 158 and VREF 0.2 V low; VREF settles with about 2.3 µs (26 units into the
+       5.1 MOhm divider), W charges at 0.26 V/µs.
+     - costs start-up (RSTN after about 500 cycles)
+     - Not fixed yet. A lower-resistance VREF divider, or RSTN released later.
+     - none yet; the channel bench starts from an operating point
+   * - F3
+     - A fixed 5 fF CC over-cancels at the ends of the code range: with a packet on every
+       cycle VG sits 2.06 mV above rest (slow, code 31) and 2.60 mV (fast, code 0), about
+       0.35 % and 0.60 % of Q0 against an isolated packet.
+     - costs INL (about 24 codes by hand scaling)
+     - Not fixed yet. CC of about 2.5 to 3 fF, rechecked at both code ends.
+     - packet_rate bench at the fast corner; the model's inl row is not built
+   * - F4
+     - The packet_rate bench still stood in for the DAC with 35 units of P0.
+     - costs evidence for packet_rate
+     - The stand-in is now 100 units.
+     - packet_rate bench
+
+Cases that held in that review: P0 is in weak inversion at both corners (VSG 0.636 V
+against a threshold of 0.755 V at slow); MFB keeps at least 0.436 V across it; VREF is
+1.255 V at slow and 1.267 V at fast; the comparator's tail carries 232 to 288 nA with at
+least 0.47 V across it; VLOW is 0.85 V at slow and 1.69 V at fast; the static bias current
+is about 2.06 µA; every operating point converged and every packet series settled. Not
+worked: the typical corner, start-up at the fast corner, gaps of 2, 10 and 100 cycles as
+charge runs, the decision time with the new tail, noise through the larger mirrors,
+mismatch, leakage and power.

@@ -90,3 +90,13 @@ PB alike within 0.04 fF. What is left unequal is the preamplifier's channel, unc
 first redraw: PA takes 1.48 fF from INT and 0.46 fF from VREF, PB 0.85 fF from VREF and 0.04 fF
 from INT, and PB 0.42 fF more from VSS. The comparator_power figure sits 2.0 uW above the
 schematic's. OA and DEC still share 0.64 fF on their parallel Metal2 lines (OB and DECB alike).
+
+Hysteresis at the decision bench
+--------------------------------
+With the bias of the present trim DAC (VBN at 50 nA, tail at 250 nA), the channel's
+comparator bench stepped INT 2 mV either side of VREF and got no DEC edge at the typical and
+fast corners in the whole sign-off run: the drawn comparator trips 1.1 to 2.5 mV above VREF
+and remembers its last decision, by about 1.3 mV on a slow ramp and by more when decisions
+alternate every cycle. The loop regulates INT at the comparator's own trip point, so the
+bench now finds that point with a slow ramp up and down, prints it with the hysteresis, and
+steps INT 4 mV either side of it: 2.41 ns at typ, 2.73 ns at slow and 2.49 ns at fast.

@@ -24,35 +24,37 @@ at a node M that is tied to W between packets, so S2's off-current never reaches
 
 ## Results
 
-Figures come from `signoff` runs on the schematics, with junction areas from the kit's device
-models and estimated wire loads, except where the table says that direct_injection or the
-comparator is extracted from its layout. The run that made each figure is named in the
-table. Rows that are not met stand in [signoff/pending](signoff/pending) with their reasons.
+The figures come from one whole `signoff run signoff/channel.toml` on this build, except
+where the run column says otherwise. The packet generator, the trim DAC and the level shifter
+are simulated as schematics with junction areas from the kit's device models and estimated
+wire loads; direct_injection and the comparator are simulated from their extracted layouts.
+Rows that are not met stand in [signoff/pending](signoff/pending) with their reasons.
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| count_typical | 75 to 85 counts | 80 | typ | `signoff run signoff/channel.toml` (CI); 79 in `signoff sim ... channel --corner typ` before the 10 TOhm shunt option |
-| count_corners | 75 to 85 counts | 79 to 80 | typ, slow, fast at 0 and 70 C | `signoff sim ... channel --corner slow` (and fast, typ) |
-| packet_charge | 4.90 to 5.10 fC | 4.990 to 5.047 fC | every corner at 2.97 and 3.63 V | `signoff sim ... packet --corner slow` (and typ, fast) |
-| packet_charge_mismatch | 4.90 to 5.10 fC | 5.003 to 5.035 fC | typ, 10 samples | `signoff sim ... packet --corner typ` |
-| packet_drift | ±5 % | −0.38 to +0.27 % | every corner at 0 and 70 C | packet runs above |
-| dac_range | ≥ 15 % | 14.66 % (unmet) | fast; 15.18 % typ, 15.52 % slow | `signoff sim ... dac --corner fast` (and typ, slow) |
-| dac_step | ≤ 1 % | 1.006 % (unmet) | slow; 0.985 % typ, 0.950 % fast | dac runs above |
-| dac_step_mismatch | ≤ 1 % | 0.995 % | typ, 10 samples | `signoff sim ... dac --corner typ` |
-| integration_leakage | ≤ 10 pA | 0.99 pA | fast, 70 C, direct_injection extracted; 1.52 pA typ, 0.29 pA slow | `signoff sim ... leakage --corner fast` (and typ, slow) |
-| input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, input stage alone, extracted | `signoff run signoff/direct_injection.toml` |
-| power | ≤ 30 µW | 27.27 µW (VDDL 6.47 µW) | typ, comparator extracted; 23.4 µW with the schematic comparator | `signoff sim ... power --corner typ` |
-| packet_rate (own) | ≤ 0.2 % | 0.78 % (unmet) | fast, gaps of 2 to 1,000 cycles | `signoff sim ... packet_rate --corner fast` |
-| dark_clamp_margin (own) | > 0 pA | 42.7 to 295 pA | every corner | leakage runs above |
-| noise_estimate (own) | ≤ 1.5 fC | 3.15 fC (unmet); estimate from .noise plus 2N·kTC0 | slow, 70 C; 2.81 typ, 2.49 fast | `signoff sim ... noise --corner slow` (and typ, fast) |
-| comparator area (own) | | 467 µm² (41.85 × 11.16 µm) | extracted layout | `signoff run signoff/comparator.toml` passes DRC, LVS, pex (comparator_power 8.51 µW at typ, schematic 6.5 µW, limit 30 µW); trip point +1.32 mV typ, +0.94 mV slow, +1.82 mV fast (scratch INT ramp, 0.125 mV a cycle) |
-| decision_delay (own) | ≤ 10 ns | 2.63 ns | slow, comparator extracted; 1.42 to 1.75 ns on the schematic at every corner | `signoff sim ... comparator --corner slow`; typ and fast not rerun with the layout |
+| count_typical | 75 to 85 counts | 80 | typ | whole run |
+| count_corners | 75 to 85 counts | 79 to 82 | every corner at 0 and 70 C | whole run |
+| packet_charge | 4.90 to 5.10 fC | 4.985 to 5.044 fC | every corner at 2.97 and 3.63 V, trim codes 8 (slow), 15 (typ), 24 (fast) | whole run |
+| packet_charge_mismatch | 4.90 to 5.10 fC | 4.999 to 5.034 fC | typ, 10 samples | whole run |
+| packet_drift | ±5 % | −1.46 to +0.73 % | every corner at 0 and 70 C | whole run |
+| dac_range | ≥ 15 % | 15.07 % | fast; 15.21 % typ, 15.29 % slow | whole run |
+| dac_step | ≤ 1 % | 0.989 % | slow; 0.985 % typ, 0.977 % fast | whole run |
+| dac_step_mismatch | ≤ 1 % | 0.993 % | typ, 10 samples | whole run |
+| integration_leakage | ≤ 10 pA | 1.23 pA | fast, 70 C; 1.20 pA typ, 1.05 pA slow | whole run |
+| input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, input stage alone | `signoff run signoff/direct_injection.toml` |
+| comparator_power | ≤ 30 µW | 8.21 µW | typ, comparator alone | `signoff run signoff/comparator.toml` |
+| power | ≤ 30 µW | POWER_FIGURE | typ | `signoff sim signoff/channel.toml power --corner typ` |
+| packet_rate (own) | ≤ 0.2 % | 1.12 % (unmet) | fast, gaps of 1 to 1,000 cycles | whole run |
+| dark_clamp_margin (own) | > 0 pA | 2.4 to 294 pA | every corner | whole run |
+| noise_estimate (own) | ≤ 1.5 fC | 1.37 fC; estimate from .noise plus 2N·kTC0 | slow, 70 C; 1.30 typ, 1.23 fast | whole run |
+| decision_delay (own) | ≤ 10 ns | 2.73 ns | slow; 2.41 typ, 2.49 fast | `signoff sim signoff/channel.toml comparator --corner slow` (and typ, fast) |
 | inl, noise, model_agreement, trim_converges | see the limits | not built | | the channel model is not built yet |
 | logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
 
-The DAC misses come from the offset in the packet charge, which spreads over the corners by
-more than the narrow window between the range and step rows allows
-([doc/notes/trim_step_spread.rst](doc/notes/trim_step_spread.rst)). The stretch rows (INL of 4
+The noise estimate at slow, 70 C splits into 2N·kTC0 1.28 fC, the rppd string 0.29 fC, M2's
+1/f part 0.26 fC, the well follower 0.24 fC, the white noise of the VG path 0.19 fC, P0's
+1/f part 0.07 fC and M1 0.03 fC. The DAC window and its three attempts are in
+[doc/notes/trim_step_spread.rst](doc/notes/trim_step_spread.rst). The stretch rows (INL of 4
 codes, the untrimmed spread) wait for the model.
 
 The leakage figures include about 1.5 pA (typical) drawn by the 10 TOhm shunt that the
@@ -63,9 +65,9 @@ leakage bench needs for its operating point
 
 | Block | Area | Drawn by | Checks |
 |---|---|---|---|
-| comparator | 467 µm² (41.85 × 11.16 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 8.51 µW at typ); the channel simulates the extracted comparator; latch and SR logic in facing rows with shared gates, trip point +1.32 mV at typ against a 1 mV aim ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
+| comparator | 467 µm² (41.85 × 11.16 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 8.21 µW at typ); the channel simulates the extracted comparator; its trip point lies 1.1 to 2.5 mV above VREF with about 1.3 mV of hysteresis (comparator bench), which moves only INT's regulation level ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
 | direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
-| packet_generator | 1,779 µm² (47.8 × 37.2 µm) | `layout/packet_generator.py` | a first drawing, not signed off: it lacks CC, and its extracted packets came out 39 % above the schematic's ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)); the channel simulates the schematic |
+| packet_generator | 2,203 µm² (59.2 × 37.2 µm) | `layout/packet_generator.py` | second cut on the present schematic, clean in DRC, LVS and extraction in a scratch configuration but not yet simulated after extraction: S carries 6.6 fF of wiring against 2 fF estimated ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)); the channel simulates the schematic |
 
 ![comparator layout](doc/layout_comparator.png)
 ![direct_injection layout](doc/layout_direct_injection.png)
@@ -127,4 +129,4 @@ CI runs `.ci/run`: it builds from source, runs `make test`, prints `signoff/pend
 | model/ | LFSR decoding and the trim search |
 | signoff/ | `channel.toml`, one configuration for each drawn block, the copied limits, the pending list |
 | doc/ | `design_review.rst`, one note per design failure met, layout pictures and their script |
-| tests/ | pytest for the Python code and the logic; `cases/` holds the decks written here |
+| tests/ | pytest for the Python code and the logic; `cases/` holds the decks written here, `faults/` the planted faults |
