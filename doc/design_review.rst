@@ -198,10 +198,11 @@ carried by the plan. This table says what in the project answers each one now.
        and the charge collected on S.
      - leakage bench at the fast corner (leak_pa, in_drift_mv_per_ms, s_pa)
    * - B4
-     - P0 at M2's L and near e times its end density; the offset is fitted and printed.
-       The offset still moves with temperature (doc/notes/trim_step_spread.rst).
-     - dac bench (offset_mv, range_pct, step_pct); dac_range and dac_step stay on
-       signoff/pending
+     - P0 at M2's L, 100 units, about 0.9 times M2's end density, so that the offset's
+       temperature term cancels the code dependence of M2's end current; W and M held by
+       CW and CM (doc/notes/trim_step_spread.rst).
+     - dac bench (offset_mv, range_pct, step_pct): range 15.07 to 15.29 %, largest step
+       0.977 to 0.989 %, 0.993 % over 10 samples
    * - B5
      - S2 is split at M, which SH ties to W while S1 fills X.
      - packet_rate bench at the fast corner, 70 C
@@ -213,12 +214,13 @@ carried by the plan. This table says what in the project answers each one now.
        50 µs after the operating point.
      - .ci/run prints its wall time
    * - D1, D2
-     - P0 and MF are M2's unit device at L = 2 µm; P0 near e times M2's end density.
+     - P0 and MF are M2's unit device at L = 2 µm. P0 left the ratio of e for the DAC
+       window (B4); the drift is -1.46 to +0.73 % (packet bench).
      - packet bench (packet_drift at 0 and 70 C), dac bench
    * - D3
-     - Unit step chosen so that the range holds at every corner; the step row misses at
-       the slow corner (signoff/pending).
-     - dac bench
+     - Unit (38.05 µm) and base (847.6 µm) put the mean step between 0.973 % (fast) and
+       0.99 % (slow).
+     - dac bench at every corner and over 10 samples
    * - D4
      - Only the fitted 1/f part of M2's and P0's spectra enters the noise estimate.
      - tests/test_noise_bench.py, noise bench
