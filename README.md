@@ -43,7 +43,7 @@ Rows that are not met stand in [signoff/pending](signoff/pending) with their rea
 | integration_leakage | ≤ 10 pA | 1.23 pA | fast, 70 C; 1.20 pA typ, 1.05 pA slow | whole run |
 | input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, input stage alone | `signoff run signoff/direct_injection.toml` |
 | comparator_power | ≤ 30 µW | 8.21 µW | typ, comparator alone | `signoff run signoff/comparator.toml` |
-| power | ≤ 30 µW | POWER_FIGURE | typ | `signoff sim signoff/channel.toml power --corner typ` |
+| power | ≤ 30 µW | 23.59 µW (VDDL 5.98 µW) | typ | `signoff sim signoff/channel.toml power --corner typ` |
 | packet_rate (own) | ≤ 0.2 % | 1.12 % (unmet) | fast, gaps of 1 to 1,000 cycles | whole run |
 | dark_clamp_margin (own) | > 0 pA | 2.4 to 294 pA | every corner | whole run |
 | noise_estimate (own) | ≤ 1.5 fC | 1.37 fC; estimate from .noise plus 2N·kTC0 | slow, 70 C; 1.30 typ, 1.23 fast | whole run |
