@@ -201,8 +201,8 @@ carried by the plan. This table says what in the project answers each one now.
      - P0 at M2's L, 100 units, about 0.9 times M2's end density, so that the offset's
        temperature term cancels the code dependence of M2's end current; W and M held by
        CW and CM (doc/notes/trim_step_spread.rst).
-     - dac bench (offset_mv, range_pct, step_pct): range 15.07 to 15.29 %, largest step
-       0.977 to 0.989 %, 0.993 % over 10 samples
+     - dac bench (offset_mv, range_pct, step_pct): range 15.08 to 15.30 %, largest step
+       0.977 to 0.997 %, 0.994 % over 10 samples (.ci/run on a clean clone)
    * - B5
      - S2 is split at M, which SH ties to W while S1 fills X.
      - packet_rate bench at the fast corner, 70 C
@@ -215,7 +215,7 @@ carried by the plan. This table says what in the project answers each one now.
      - .ci/run prints its wall time
    * - D1, D2
      - P0 and MF are M2's unit device at L = 2 µm. P0 left the ratio of e for the DAC
-       window (B4); the drift is -1.46 to +0.73 % (packet bench).
+       window (B4); the drift is -1.46 to +0.72 % (packet bench).
      - packet bench (packet_drift at 0 and 70 C), dac bench
    * - D3
      - Unit (38.05 µm) and base (847.6 µm) put the mean step between 0.973 % (fast) and

@@ -24,8 +24,9 @@ at a node M that is tied to W between packets, so S2's off-current never reaches
 
 ## Results
 
-The figures come from one whole `signoff run signoff/channel.toml` on this build, except
-where the run column says otherwise. The packet generator, the trim DAC and the level shifter
+The figures come from the whole `signoff run signoff/channel.toml` that `.ci/run` made on a
+clean clone of this build (35 minutes on 8 cores in all), except where the run column says
+otherwise. The packet generator, the trim DAC and the level shifter
 are simulated as schematics with junction areas from the kit's device models and estimated
 wire loads; direct_injection and the comparator are simulated from their extracted layouts.
 Rows that are not met stand in [signoff/pending](signoff/pending) with their reasons.
@@ -34,20 +35,20 @@ Rows that are not met stand in [signoff/pending](signoff/pending) with their rea
 |---|---|---|---|---|
 | count_typical | 75 to 85 counts | 80 | typ | whole run |
 | count_corners | 75 to 85 counts | 79 to 82 | every corner at 0 and 70 C | whole run |
-| packet_charge | 4.90 to 5.10 fC | 4.985 to 5.044 fC | every corner at 2.97 and 3.63 V, trim codes 8 (slow), 15 (typ), 24 (fast) | whole run |
-| packet_charge_mismatch | 4.90 to 5.10 fC | 4.999 to 5.034 fC | typ, 10 samples | whole run |
-| packet_drift | ±5 % | −1.46 to +0.73 % | every corner at 0 and 70 C | whole run |
-| dac_range | ≥ 15 % | 15.07 % | fast; 15.21 % typ, 15.29 % slow | whole run |
-| dac_step | ≤ 1 % | 0.989 % | slow; 0.985 % typ, 0.977 % fast | whole run |
-| dac_step_mismatch | ≤ 1 % | 0.993 % | typ, 10 samples | whole run |
+| packet_charge | 4.90 to 5.10 fC | 4.984 to 5.044 fC | every corner at 2.97 and 3.63 V, trim codes 8 (slow), 15 (typ), 24 (fast) | whole run |
+| packet_charge_mismatch | 4.90 to 5.10 fC | 4.999 to 5.033 fC | typ, 10 samples | whole run |
+| packet_drift | ±5 % | −1.46 to +0.72 % | every corner at 0 and 70 C | whole run |
+| dac_range | ≥ 15 % | 15.08 % | fast; 15.22 % typ, 15.30 % slow | whole run |
+| dac_step | ≤ 1 % | 0.997 % | slow; 0.985 % typ, 0.977 % fast | whole run |
+| dac_step_mismatch | ≤ 1 % | 0.994 % | typ, 10 samples | whole run |
 | integration_leakage | ≤ 10 pA | 1.23 pA | fast, 70 C; 1.20 pA typ, 1.05 pA slow | whole run |
 | input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, input stage alone | `signoff run signoff/direct_injection.toml` |
 | comparator_power | ≤ 30 µW | 8.21 µW | typ, comparator alone | `signoff run signoff/comparator.toml` |
-| power | ≤ 30 µW | 23.59 µW (VDDL 5.98 µW) | typ | `signoff sim signoff/channel.toml power --corner typ` |
-| packet_rate (own) | ≤ 0.2 % | 1.12 % (unmet) | fast, gaps of 1 to 1,000 cycles | whole run |
+| power | ≤ 30 µW | 23.59 µW (VDDL 5.98 µW) | typ | whole run |
+| packet_rate (own) | ≤ 0.2 % | 1.14 % (unmet) | fast, gaps of 1 to 1,000 cycles | whole run |
 | dark_clamp_margin (own) | > 0 pA | 2.4 to 294 pA | every corner | whole run |
 | noise_estimate (own) | ≤ 1.5 fC | 1.37 fC; estimate from .noise plus 2N·kTC0 | slow, 70 C; 1.30 typ, 1.23 fast | whole run |
-| decision_delay (own) | ≤ 10 ns | 2.73 ns | slow; 2.41 typ, 2.49 fast | `signoff sim signoff/channel.toml comparator --corner slow` (and typ, fast) |
+| decision_delay (own) | ≤ 10 ns | 2.73 ns | slow; 2.41 typ, 2.49 fast | whole run |
 | inl, noise, model_agreement, trim_converges | see the limits | not built | | the channel model is not built yet |
 | logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
 
