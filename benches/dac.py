@@ -58,7 +58,7 @@ def sweep(vdd, codes=range(trim.CODES), gaps=(1,) * packet.PACKETS):
                   for index, (start, _) in enumerate(spans)]
         lines += [f"meas tran code{code}_mark_{len(spans)} find v(charge) at={spans[-1][1]}", "destroy all"]
     lines.append(".endc")
-    return packet.deck(0, list(gaps), loads=False, analysis=packet.integrator(gaps)[:6] + lines)
+    return packet.deck(0, list(gaps), loads=False, analysis=packet.charge_meter() + lines)
 
 
 def offset_fit(drops, charges):

@@ -104,16 +104,23 @@ def stimulus(gaps):
     ]
 
 
-def integrator(gaps, measures=()):
-    """The charge through the ammeter vpacket, integrated in fC, and marked at each window's edges."""
-    spans = windows(gaps)
-    lines = [
+def charge_meter():
+    """The charge through the ammeter vpacket, integrated in fC on node charge."""
+    return [
         "",
         "* CHARGE INTO INT",
         "fcharge 0 charge vpacket 1",
         "ccharge charge 0 1f",
         "rcharge charge 0 1e16",
         ".ic v(charge)=0",
+    ]
+
+
+def integrator(gaps, measures=()):
+    """The charge through the ammeter vpacket, integrated in fC, and marked at each window's edges."""
+    spans = windows(gaps)
+    lines = [
+        *charge_meter(),
         "",
         f".tran 1n {spans[-1][1] + 1e-9}",
         ".control",

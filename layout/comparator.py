@@ -77,15 +77,6 @@ def width(devices, gap):
     return sum(l + 0.68 for _, _, l, _ in devices) + gap * (len(devices) - 1)
 
 
-def place_row(drawing, devices, pcell, x, y, gap):
-    placed = []
-    for name, w, l, nets in devices:
-        device = drawing.device(pcell, x, y, w=f"{w}u", l=f"{l}u", ng=1)
-        placed.append((name, device, nets))
-        x = device.activ.right + gap
-    return placed
-
-
 def join_neighbours(drawing, row):
     """Neighbouring strips of one net, joined on Metal1 in the row."""
     for (_, one, nets), (_, other, next_nets) in zip(row, row[1:]):
@@ -128,12 +119,12 @@ def preamplifier(drawing, tail, nmos_y, pmos_y, rail_top, tap):
             stubs.append(("TAIL", strip.center().x, strip.center().y, "bar"))
 
     pair_x = kit.snap(tail.activ.right - width(PAIR, GAP))
-    nmos = place_row(drawing, PAIR, "nmosHV", pair_x, nmos_y, GAP)
+    nmos = drawing.row(PAIR, "nmosHV", pair_x, nmos_y, GAP)
     nmos_top = max(device.activ.top for _, device, _ in nmos)
     first_track = nmos_top + 0.49 + 0.45
     track_y = {net: first_track + PITCH * n for n, net in enumerate(TRACKS)}
     loads_x = kit.snap(pair_x + width(PAIR, GAP) / 2 - width(LOADS, PGAP) / 2 + LOAD_SHIFT)
-    pmos = place_row(drawing, LOADS, "pmosHV", loads_x, pmos_y, PGAP)
+    pmos = drawing.row(LOADS, "pmosHV", loads_x, pmos_y, PGAP)
 
     for rows, side, supply, rail in ((nmos, +1, "VSS", rail_top), (pmos, -1, "VDD", tap)):
         for name, device, nets in rows:
@@ -181,7 +172,7 @@ def main(out):
     x_pa = kit.snap(tail.activ.right + 0.45)  # PA and PB leave the channel on Metal2 here
     x_pb = x_pa + 0.5
     block_x = kit.snap(x_pb + 0.6)
-    latch_n = place_row(drawing, mirrored(NMOS_A), "nmosHV", block_x, nmos_y, GAP)
+    latch_n = drawing.row(mirrored(NMOS_A), "nmosHV", block_x, nmos_y, GAP)
     n_top = max(device.activ.top for _, device, _ in latch_n)
     p_y = n_top + LATCH_GAP
     latch_p = []
@@ -191,7 +182,7 @@ def main(out):
     p_top = max(device.activ.top for _, device, _ in latch_p)
     latch_tap = (p_top + 0.9, p_top + 1.4)
     axis = (latch_n[0][1].activ.left + latch_n[-1][1].activ.right) / 2
-    clock = place_row(drawing, [CLOCK], "nmosHV", kit.snap(axis - 0.15), nmos_y - 2.02, GAP)[0]
+    clock = drawing.row([CLOCK], "nmosHV", kit.snap(axis - 0.15), nmos_y - 2.02, GAP)[0]
 
     for row, supply, rail in ((latch_n + [clock], "VSS", rail_top), (latch_p, "VDD", latch_tap[0])):
         for _, device, nets in row:

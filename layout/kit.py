@@ -68,6 +68,15 @@ class Drawing:
             whole += box
         return Device(shapes("Metal1"), shapes("GatPoly"), whole)
 
+    def row(self, devices, pcell, x, y, gap):
+        """Single-finger devices (name, w, l, nets) left to right, gap apart; (name, Device, nets) each."""
+        placed = []
+        for name, w, l, nets in devices:
+            device = self.device(pcell, x, y, w=f"{w}u", l=f"{l}u", ng=1)
+            placed.append((name, device, nets))
+            x = device.activ.right + gap
+        return placed
+
     def via1(self, x, y, net, width=None, height=None):
         """Via1 with Metal1 around it; width and height of the Metal1 pad (0.46 high for the deck's least area)."""
         half = VIA / 2

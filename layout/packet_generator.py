@@ -88,15 +88,6 @@ def crossing(nmos, pmos, track_y):
     return faults
 
 
-def place_row(drawing, devices, x, y, gap, pcell):
-    placed = []
-    for name, w, l, nets in devices:
-        device = drawing.device(pcell, x, y, w=f"{w}u", l=f"{l}u", ng=1)
-        placed.append((name, device, nets))
-        x = device.activ.right + gap
-    return placed
-
-
 def stack(drawing, x, y, bottom, top):
     """The kit's via stack with pads on the middle metals that meet the least area."""
     cell = drawing.layout.create_cell("via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top,
@@ -135,7 +126,7 @@ def main(out):
     # NMOS ROW
     rail_top = 0.5
     nmos_y = 1.0
-    nmos = place_row(drawing, NMOS, 0.4, nmos_y, GAP, "nmosHV")
+    nmos = drawing.row(NMOS, "nmosHV", 0.4, nmos_y, GAP)
     nmos_top = nmos_y + 0.3
     first_track = nmos_top + 0.49 + 0.45
     track_y = {net: first_track + PITCH * n for n, net in enumerate(TRACKS) if net}
@@ -213,8 +204,8 @@ def main(out):
     mf_y = kit.snap(vdd_well_top + WELLS_APART + WELL + 0.5)
     mf_x = kit.snap(pmos_right - 19.34)  # SH and S2B just right of the VDD well, so their gates come straight up
     mf = drawing.device("pmosHV", mf_x, mf_y, w="32u", l="2u", ng=8)  # follower: M2's unit, W on its sources
-    pair = place_row(drawing, [("SH", 0.15, 0.45, ("W", "G1", "M")), ("S2B", 0.15, 0.45, ("M", "G2", "S"))],
-                     mf.activ.right + 1.2, mf_y, GAP, "pmosHV")
+    pair = drawing.row([("SH", 0.15, 0.45, ("W", "G1", "M")), ("S2B", 0.15, 0.45, ("M", "G2", "S"))],
+                      "pmosHV", mf.activ.right + 1.2, mf_y, GAP)
     # second W tap between MF and SH, so that no part of the well is 20 um from a tap
     drawing.box("Activ", mf.activ.right + 0.45, mf_y, mf.activ.right + 0.75, mf_y + 0.6)
     drawing.box("Cont", mf.activ.right + 0.52, mf_y + 0.07, mf.activ.right + 0.68, mf_y + 0.23)
