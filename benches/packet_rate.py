@@ -1,4 +1,4 @@
-"""Packet-rate bench: the packet charge in steady state at packet gaps from 2 to 1,000 cycles."""
+"""Packet-rate bench: the packet charge in steady state at packet gaps from 1 to 1,000 cycles, and VG before the last packet."""
 
 import sys
 from pathlib import Path
