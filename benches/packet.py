@@ -18,6 +18,7 @@ TARGET_FC = 5.02
 SETTLED = 1e-3              # relative change taken as settled
 TRIM_VDD = 3.3
 TRIM_TEMP = 27
+STEP_SHARE = 0.00984        # the DAC's design step, a share of the packet, for the trim's first guess
 
 
 LOADS = [
@@ -187,8 +188,13 @@ def drift_pct(charge, reference):
 
 
 def trimmed():
-    """Trim code and packet charge after the search at 27 C and 3.3 V on the run's process; both are printed."""
-    code, charge, _ = trim.search(lambda one: q0_fc(one, vdd=TRIM_VDD, temp=TRIM_TEMP), TARGET_FC)
+    """Trim code and packet charge after the search at 27 C and 3.3 V on the run's process; both are printed.
+
+    The search interpolates, and ends on the code that the production trim's binary search
+    would give on the same charges, after about three packet runs in place of six.
+    """
+    code, charge, _ = trim.interpolated(lambda one: q0_fc(one, vdd=TRIM_VDD, temp=TRIM_TEMP),
+                                        TARGET_FC, STEP_SHARE * TARGET_FC)
     print(f"trim_code = {code}")
     print(f"q0_trim_fc = {charge:.5f}")
     return code, charge
