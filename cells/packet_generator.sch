@@ -189,10 +189,10 @@ C {sg13g2_pr/cap_cmim.sym} 1920 800 0 0 {name=CVG model=cap_cmim w=36u l=36u m=1
 C {lab_pin.sym} 1920 770 0 0 {name=l225 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1920 830 0 0 {name=l226 sig_type=std_logic lab=VDD}
 T {2 pF; holds VG against S} 1880 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2180 800 0 0 {name=CC model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2180 800 0 0 {name=CC model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 2180 770 0 0 {name=l250 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2180 830 0 0 {name=l251 sig_type=std_logic lab=A}
-T {5 fF from A; cancels the kick of S on VG through M2's gate} 2140 845 0 0 0.2 0.2 {}
+T {2.4 fF from A; cancels the kick of S on VG through M2's gate} 2140 845 0 0 0.2 0.2 {}
 T {WELL FOLLOWER} 60 930 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 1000 0 0 {name=MF l=2u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1030 0 0 {name=l227 sig_type=std_logic lab=VSS}

@@ -190,7 +190,7 @@ carried by the plan. This table says what in the project answers each one now.
      - noise bench (benches/noise.py, row noise_estimate); the model's noise row is not
        built
    * - B2
-     - M2's well is node W, held by the follower MF; CC (5 fF from A) cancels the kick
+     - M2's well is node W, held by the follower MF; CC (2.4 fF from A) cancels the kick
        that S puts on VG through M2's gate.
      - packet_rate bench (VG printed at each gap)
    * - B3
@@ -321,8 +321,14 @@ the slow corner, gaps of one packet a cycle against VG at rest). Four findings f
        cycle VG sits 2.06 mV above rest (slow, code 31) and 2.60 mV (fast, code 0), about
        0.35 % and 0.60 % of Q0 against an isolated packet.
      - costs INL (about 24 codes by hand scaling)
-     - Not fixed yet. CC of about 2.5 to 3 fF, rechecked at both code ends.
-     - packet_rate bench at the fast corner; the model's inl row is not built
+     - CC is 2.4 fF (1.2 um square). With a packet on every cycle VG then sits within
+       0.03 mV of rest at fast code 0 and slow code 31, and gaps of 1 and 10 cycles differ
+       by 0.02 % and 0.06 % there (own runs of the packet_rate decks with those codes' tap
+       drops). At the bench's own tap, gaps of 1 to 100 cycles agree within 0.09 % at fast
+       (packet_rate bench, schematic). A gap of 1,000 cycles still adds 0.6 % through the
+       junction of M2's source (doc/notes/packet_rate_s_junction.rst).
+     - packet_rate bench at the fast corner (gaps of 1 to 100 cycles); the code ends by own
+       runs only; the model's inl row is not built
    * - F4
      - The packet_rate bench still stood in for the DAC with 35 units of P0.
      - costs evidence for packet_rate

@@ -20,10 +20,31 @@ CC, 5 fF from A (the complement of AB) to VG, puts an equal and opposite kick on
 the trim DAC in place (own runs, code 16), a gap of 1 against a gap of 20 then differs by
 0.02 % at the fast corner and 0.18 % at the slow corner.
 
-This fix is partial. A gap of 20 cycles is only about one VG time constant, so that
-comparison understates the effect. Against VG at rest, a packet on every cycle leaves VG
-2.06 mV high at the slow corner, code 31, and 2.60 mV high at the fast corner, code 0: a
-fixed 5 fF over-cancels at the ends of the code range. The packet_rate bench at the fast
-corner gives 1.12 to 1.14 %, with the charge 0.42 % lower at a gap of 1 than at a gap of 10.
-CC of about 2.5 to 3 fF is the next step, checked at codes 0 and 31 at both corners
-(doc/design_review.rst, F3).
+The first value was too large. A gap of 20 cycles is only about one VG time constant, so
+that comparison understates the effect. Against VG at rest, a packet on every cycle left VG
+2.06 mV high at the slow corner, code 31, and 2.60 mV high at the fast corner, code 0, and
+the packet_rate bench at the fast corner gave 1.12 to 1.14 %, with the charge 0.42 % lower
+at a gap of 1 than at a gap of 10.
+
+CC is now 1.2 um square, about 2.4 fF. Own runs of the packet_rate bench's decks with CC of
+1.15, 1.2 and 1.3 um put the null near 1.17 um at the fast corner. With 1.2 um:
+
+========================  ===========  ===========  ===========  =========================
+Corner                    Gap of 1     Gap of 10    Gap of 100   Run
+========================  ===========  ===========  ===========  =========================
+fast, 70 C                5.14489 fC   5.14604 fC   5.14971 fC   packet_rate bench
+slow, 0 C                 5.02470 fC   5.02801 fC   5.02898 fC   own run of its decks
+========================  ===========  ===========  ===========  =========================
+
+Both come from the schematic with the bench's stand-in for the DAC. Its tap is a fixed
+520 kOhm, not rppd, so the tap drop follows the reference current: 0.59 V at the fast
+corner and 0.48 V at the slow corner, near codes 29 and 9 rather than mid-span. At the code
+ends, with the tap set to the drop of code 0 at the fast corner and of code 31 at the slow
+corner (own runs of the same decks), gaps of 1 and 10 cycles differ by 0.02 % and 0.06 %,
+and VG with a packet on every cycle sits within 0.03 mV of rest. From a gap of 10 to a gap
+of 100 the charge still rises by 0.07 % at the fast corner, which is the junction current
+of M2's source (doc/notes/packet_rate_s_junction.rst).
+
+The drawn S carries 2.2 fF of wiring to VG (doc/notes/packet_layout_charge.rst), which adds
+to the coupling through M2. By hand scaling (0.7 V on S against the 3.6 V swing of A) the
+extracted layout will want about 0.4 fF more CC; this is not simulated yet.

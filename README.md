@@ -31,21 +31,27 @@ are simulated as schematics with junction areas from the kit's device models and
 wire loads; direct_injection and the comparator are simulated from their extracted layouts.
 Rows that are not met stand in [signoff/pending](signoff/pending) with their reasons.
 
+CC in the packet generator was cut from 5 to 2.4 fF after that run
+([doc/notes/packet_rate_vg_kick.rst](doc/notes/packet_rate_vg_kick.rst)). The rows marked
+"bench alone" come from `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0`
+at each of their corners after the change. The mismatch rows and the other "whole run" rows
+were not run again.
+
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
 | count_typical | 75 to 85 counts | 80 | typ | whole run |
 | count_corners | 75 to 85 counts | 79 to 82 | every corner at 0 and 70 C | whole run |
-| packet_charge | 4.90 to 5.10 fC | 4.984 to 5.044 fC | every corner at 2.97 and 3.63 V, trim codes 8 (slow), 15 (typ), 24 (fast) | whole run |
+| packet_charge | 4.90 to 5.10 fC | 5.002 to 5.056 fC | every corner at 2.97 and 3.63 V, trim codes 9 (slow), 16 (typ), 25 (fast) | bench alone |
 | packet_charge_mismatch | 4.90 to 5.10 fC | 4.999 to 5.033 fC | typ, 10 samples | whole run |
-| packet_drift | ±5 % | −1.46 to +0.72 % | every corner at 0 and 70 C | whole run |
-| dac_range | ≥ 15 % | 15.08 % | fast; 15.22 % typ, 15.30 % slow | whole run |
-| dac_step | ≤ 1 % | 0.997 % | slow; 0.985 % typ, 0.977 % fast | whole run |
+| packet_drift | ±5 % | −1.47 to +0.72 % | every corner at 0 and 70 C | bench alone |
+| dac_range | ≥ 15 % | 15.16 % | fast; 15.30 % typ, 15.38 % slow | bench alone |
+| dac_step | ≤ 1 % | 0.996 % | slow; 0.991 % typ, 0.983 % fast | bench alone |
 | dac_step_mismatch | ≤ 1 % | 0.994 % | typ, 10 samples | whole run |
 | integration_leakage | ≤ 10 pA | 1.23 pA | fast, 70 C; 1.20 pA typ, 1.05 pA slow | whole run |
 | input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, input stage alone | `signoff run signoff/direct_injection.toml` |
 | comparator_power | ≤ 30 µW | 8.21 µW | typ, comparator alone | `signoff run signoff/comparator.toml` |
 | power | ≤ 30 µW | 23.59 µW (VDDL 5.98 µW) | typ | whole run |
-| packet_rate (own) | ≤ 0.2 % | 1.14 % (unmet) | fast, gaps of 1 to 1,000 cycles | whole run |
+| packet_rate (own) | ≤ 0.2 % | 0.70 % (unmet) | fast, gaps of 1 to 1,000 cycles; 0.09 % over gaps of 1 to 100 | bench alone |
 | dark_clamp_margin (own) | > 0 pA | 2.4 to 294 pA | every corner | whole run |
 | noise_estimate (own) | ≤ 1.5 fC | 1.37 fC; estimate from .noise plus 2N·kTC0 | slow, 70 C; 1.30 typ, 1.23 fast | whole run |
 | decision_delay (own) | ≤ 10 ns | 2.73 ns | slow; 2.41 typ, 2.49 fast | whole run |
