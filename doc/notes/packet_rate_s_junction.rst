@@ -56,6 +56,11 @@ Not fixed. No change of CK or CC removes the junction, because M2's body must st
 (its gate-to-bulk capacitance would carry a kick of the well onto VG). Two ways remain.
 A narrower M2 of the same area has less gate edge: 16/4 um gives 0.35 pA at the same
 levels (own DC run), still about 0.3 %, and 0.2 % needs M2 no wider than about 10 um, with
-MF, P0 and the bias mirrors redrawn to the new unit and the DAC window rechecked. Or the
+MF, P0 and the bias mirrors redrawn to the new unit and the DAC window rechecked. A first
+look with M2 and MF of 8/8 um (own runs of the bench's decks with the stand-in's P0 at the
+same unit, untrimmed, Q0 4.06 fC) cut the step from a gap of 100 to a gap of 1,000 cycles
+to 0.20 %, but the packets at long gaps settled slowly (ratio 0.47 a packet), and VG sat
+1.4 mV low at a gap of 1 (0.21 % more charge than at a gap of 10), so CC would have to
+grow to about 4 fF. Or the
 bench's DC reading includes the current into S at its gap level, since the junction flows
 at every packet rate.

@@ -24,10 +24,11 @@ change of the packet, so the packet_rate bench subtracts the packet generator's 
 current into INT with DEC low, times the window, before it compares the gaps, and prints
 that current as leak_pa.
 
-This fix is partial. The DC current (0.42 pA) is taken with S at its leakage balance,
-where S2 holds less voltage than with S kicked low between packets, so it undercounts
-what S collects in a long gap. The packet_rate run at the fast corner gave 4.0661 fC at a
-gap of 2 cycles, 4.0634 fC at 10 and 4.0663 fC at 100, but 4.0979 fC at 1,000, 0.78 %
-more. The excess, about 32 aC in 50 us, is of the size of the S2 off-current over the gap,
-about 0.6 pA more than was subtracted. At that rate the input is 0.1 nA, and 0.6 pA over a
-2 ms frame is a quarter of a count, but the row as written still misses.
+This fix is partial. The DC current (0.42 pA) is taken at the operating point, where the
+deck's initial condition holds S, so it leaves out what S collects in a long gap. The
+packet_rate run at the fast corner gave 4.0661 fC at a gap of 2 cycles, 4.0634 fC at 10
+and 4.0663 fC at 100, but 4.0979 fC at 1,000, 0.78 % more. The excess, about 32 aC in
+50 us, is about 0.6 pA more than was subtracted. At that rate the input is 0.1 nA, and
+0.6 pA over a 2 ms frame is a quarter of a count, but the row as written still misses.
+In the present circuit, with S2 split at M, a split of S's current by device puts the
+excess on the junction of M2's own source, not on S2 (doc/notes/packet_rate_s_junction.rst).
