@@ -34,9 +34,10 @@ Corner                    Gap of 1     Gap of 10    Gap of 100   Run
 ========================  ===========  ===========  ===========  =========================
 fast, 70 C                5.14489 fC   5.14604 fC   5.14971 fC   packet_rate bench
 slow, 0 C                 5.02470 fC   5.02801 fC   5.02898 fC   own run of its decks
+typical, 27 C             5.09710 fC   5.09934 fC   5.10036 fC   own run of its decks
 ========================  ===========  ===========  ===========  =========================
 
-Both come from the schematic with the bench's stand-in for the DAC. Its tap is a fixed
+All come from the schematic with the bench's stand-in for the DAC. Its tap is a fixed
 520 kOhm, not rppd, so the tap drop follows the reference current: 0.59 V at the fast
 corner and 0.48 V at the slow corner, near codes 29 and 9 rather than mid-span. At the code
 ends, with the tap set to the drop of code 0 at the fast corner and of code 31 at the slow
