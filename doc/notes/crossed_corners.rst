@@ -93,12 +93,12 @@ dac                 ss_bcs          range 15.120 %, step 0.9883 %          ≥ 1
 dac                 ff_wcs          range 15.316 %, step 0.9917 %          ≥ 15 %, ≤ 1 %    met
 dac                 sf              range 15.273 %, step 0.9899 %          ≥ 15 %, ≤ 1 %    met
 dac                 fs              range 15.157 %, step 0.9811 %          ≥ 15 %, ≤ 1 %    met
-packet              ss, 3.63 V, 0   code 8; 5.0671 fC, drift +0.64 %      4.90 to 5.10 fC  met
-packet              ss, 3.63 V, 70  code 8; 4.9703 fC, drift −1.28 %      4.90 to 5.10 fC  met
-packet              ff, 2.97 V, 0   code 24; 5.0233 fC, drift +0.32 %     4.90 to 5.10 fC  met
-packet              ff, 2.97 V, 70  code 24; 4.9700 fC, drift −0.74 %     4.90 to 5.10 fC  met
-packet              ss_bcs          code 24; 5.0147 fC, drift +0.43 %     4.90 to 5.10 fC  met
-packet              ff_wcs          code 8; 5.0008 fC, drift −1.09 %      4.90 to 5.10 fC  met
+packet              ss, 3.63 V, 0   code 8; 5.0671 fC, drift +0.64 %       4.90 to 5.10 fC  met
+packet              ss, 3.63 V, 70  code 8; 4.9703 fC, drift −1.28 %       4.90 to 5.10 fC  met
+packet              ff, 2.97 V, 0   code 24; 5.0233 fC, drift +0.32 %      4.90 to 5.10 fC  met
+packet              ff, 2.97 V, 70  code 24; 4.9700 fC, drift −0.74 %      4.90 to 5.10 fC  met
+packet              ss_bcs          code 24; 5.0147 fC, drift +0.43 %      4.90 to 5.10 fC  met
+packet              ff_wcs          code 8; 5.0008 fC, drift −1.09 %       4.90 to 5.10 fC  met
 packet              sf              code 15; 5.0030 fC                     4.90 to 5.10 fC  met
 packet              fs              code 15; 5.0102 fC                     4.90 to 5.10 fC  met
 channel             ff_hot_low      count 81                               75 to 85         met
