@@ -55,6 +55,10 @@ Vclampsense cforce int 0
 * converged at some corners only. 10 TOhm from every node, inner device nodes too, draws
 * about 1.5 pA from INT at the typical corner, which the figure includes.
 .option rshunt=1e13
+* S starts where the kick leaves it between packets, as in the packet bench. Without a start
+* the operating point left S at any level (0.18 V at ff, 0 C, 3.63 V), whose relaxation read as
+* leakage, or found no solution at all (ss, 70 C, 2.97 V; doc/notes/crossed_corners.rst).
+.ic v(xpacket.s)={vdd-1.2}
 
 .tran 5n 100u
 

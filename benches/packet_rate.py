@@ -27,9 +27,9 @@ SOURCES = [
 ]
 
 
-def deck(gaps):
-    """The packet generator alone with INT held at 1.2 V; charge into INT integrated in fC."""
-    lines = [
+def circuit():
+    """The packet generator alone with INT held at 1.2 V, and the stand-in's sources."""
+    return [
         ".options chgtol=1e-16",
         "",
         f'.include "{ROOT}/benches/sources.spice"',
@@ -38,21 +38,49 @@ def deck(gaps):
         "vpacket int_packet int 0",
         "vint int 0 1.2",
         *SOURCES,
-        ".ic v(xpacket.s)={vdd - 1.2}",
         "",
+    ]
+
+
+def deck(gaps):
+    """Packets at the gaps; charge into INT integrated in fC, S just before the last window."""
+    last = packet.windows(gaps)[-1][0]
+    lines = [
+        *circuit(),
+        ".ic v(xpacket.s)={vdd - 1.2}",
         *packet.stimulus(gaps),
         *packet.integrator(gaps, ["meas tran leak find i(vpacket) at=0", "meas tran vg_rest find v(vg) at=1n",
-                                   f"meas tran vg_last find v(vg) at={packet.windows(gaps)[-1][0]}"]),
+                                   f"meas tran vg_last find v(vg) at={last}",
+                                   f"meas tran s_gap find v(xpacket.s) at={last}"]),
     ]
     return "\n".join(lines)
 
 
-def without_leakage(charges, gaps, leak):
-    """Charges less what the DC leakage into INT delivers over each window, in fC.
+def hold_deck(level):
+    """Operating point between packets with S held at its level in a gap: the current into S.
 
-    The off-current of S2 charges S between packets and reaches INT with the next
-    spill. It is INT leakage, held by the integration_leakage row, and grows with
-    the gap, so it is taken out here to leave the packet itself.
+    The transient's operating point holds S by its initial condition, so the current that
+    S collects from its junctions in a gap is missing from the leak that it reads.
+    """
+    return "\n".join([
+        *circuit(),
+        f"vhold xpacket.s 0 {level}",
+        *packet.stimulus([1]),
+        ".control",
+        "op",
+        "let s_leak = i(vhold)",
+        "print s_leak",
+        ".endc",
+    ])
+
+
+def without_leakage(charges, gaps, leak):
+    """Charges less what the DC leakage delivers to INT over each window, in fC.
+
+    leak is the generator's DC current into INT, straight in or by way of S: the junctions on
+    S charge it between packets and the next spill passes that charge on, at any packet rate.
+    It is INT leakage, held by the integration_leakage row, and grows with the gap, so it is
+    taken out here to leave the packet itself.
     """
     if len(charges) != len(gaps):
         raise ValueError(f"{len(charges)} charges for {len(gaps)} gaps")
@@ -77,9 +105,13 @@ def main():
         values = ngspice.run(deck(gaps), f"rate_{gap}")
         packet.operating_point_held(f"rate_{gap}")
         leak = ngspice.one(values, "leak")
-        charge = packet.steady(without_leakage(packet.charges(values, len(gaps)), gaps, leak))
+        held = ngspice.run(hold_deck(ngspice.one(values, "s_gap")), f"rate_{gap}_hold")
+        packet.operating_point_held(f"rate_{gap}_hold")
+        into_s = ngspice.one(held, "s_leak")
+        charge = packet.steady(without_leakage(packet.charges(values, len(gaps)), gaps, leak + into_s))
         print(f"q0_gap{gap}_fc = {charge:.5f}")
         print(f"vg_gap{gap}_mv = {(ngspice.one(values, 'vg_last') - ngspice.one(values, 'vg_rest')) * 1e3:.4f}")
+        print(f"s_gap{gap}_pa = {into_s * 1e12:.3f}")
         found.append(charge)
     print(f"leak_pa = {leak * 1e12:.3f}")
     print(f"rate_pct = {rate_pct(found):.4f}")

@@ -186,7 +186,7 @@ carried by the plan. This table says what in the project answers each one now.
      - What was done
      - Test or run that covers it
    * - B1
-     - M2 is 8 units of 4/2 µm (64 µm²), P0 35 units at the same L (280 µm²).
+     - M2 is 8 units of 4/2 µm (64 µm²), P0 100 units at the same L (800 µm², at about 0.9 times M2's end density, B4).
      - noise bench (benches/noise.py, row noise_estimate); the model's noise row is not
        built
    * - B2
@@ -325,10 +325,12 @@ the slow corner, gaps of one packet a cycle against VG at rest). Four findings f
        0.03 mV of rest at fast code 0 and slow code 31, and gaps of 1 and 10 cycles differ
        by 0.02 % and 0.06 % there (own runs of the packet_rate decks with those codes' tap
        drops). At the bench's own tap, gaps of 1 to 100 cycles agree within 0.09 % at fast
-       (packet_rate bench, schematic). A gap of 1,000 cycles still adds 0.6 % through the
-       junction of M2's source (doc/notes/packet_rate_s_junction.rst).
-     - packet_rate bench at the fast corner (gaps of 1 to 100 cycles); the code ends by own
-       runs only; the model's inl row is not built
+       (packet_rate bench, schematic). A gap of 1,000 cycles added 0.6 % more through the
+       junction of M2's source, a DC current into INT at every packet rate that the bench
+       now takes out with the rest of the leakage: 0.034 % over gaps of 1 to 1,000
+       (doc/notes/packet_rate_s_junction.rst).
+     - packet_rate bench at the fast corner; the code ends by own runs only; the model's
+       inl row is not built
    * - F4
      - The packet_rate bench still stood in for the DAC with 35 units of P0.
      - costs evidence for packet_rate

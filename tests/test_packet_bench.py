@@ -204,3 +204,18 @@ def test_sweep_sets_each_code_on_the_trim_pins():
                                         "alter vtrim1 dc=3.3", "alter vtrim0 dc=0"]
     assert "meas tran code26_mark_0 find v(charge)" in deck
     assert deck.count("\ntran 1n ") == 2
+
+
+def test_hold_deck_holds_s_at_the_gap_level_and_prints_its_current():
+    text = packet_rate.hold_deck(2.342)
+    assert "vhold xpacket.s 0 2.342" in text
+    assert ".ic v(xpacket.s)" not in text
+    assert ngspice.one(ngspice.parse("s_leak = 6.89e-13\n"), "s_leak") == pytest.approx(6.89e-13)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.one(ngspice.parse("s_leak = failed\n"), "s_leak")
+
+
+def test_current_into_s_counts_as_leakage_with_the_sign_of_the_packet():
+    # 0.69 pA into S over a gap of 1,000 cycles adds 34.5 aC to that packet.
+    found = packet_rate.without_leakage([5.0345, 5.0], [1000, 1], 0.69e-12)
+    assert found == pytest.approx([5.0, 5.0 - 0.0000345])

@@ -3,7 +3,7 @@ Crossed corners
 
 The locked corners pair slow transistors with the cold, low-supply end and fast transistors
 with the hot, high-supply end. The specification allows any process at any supply from
-2.97 to 3.63 V and any temperature from 0 to 70 C, so we ran each block's shortest bench
+2.97 to 3.63 V and any temperature from 0 to 70 C, so each block's shortest bench was run
 once at the crossings below. None of these runs is part of CI. They were made by hand with
 ``signoff sim`` on a configuration that adds the crossings as corners to the locked limits
 and the project's benches (doc/notes/crossed_corners.toml). The input-stage and comparator
@@ -124,7 +124,7 @@ The leakage bench finds no operating point at ss_hot_low (ss, 2.97 V, 70 C, wcs)
 gmin stepping, true gmin stepping and source stepping all fail, ngspice's transient
 operating point then stops with 'timestep too small', and every node that no source
 holds is NaN. signoff marks
-both rows of the bench as not measured. We reran the bench's deck by hand with ngspice
+both rows of the bench as not measured. The bench's deck was rerun directly with ngspice
 (build/crossed_ss_hot_low_leakage/spec/leakage/ss_hot_low/run.sp, changed one thing at a
 time, 2 us runs for the operating point):
 
@@ -146,6 +146,25 @@ it leaves S at 0.89 V, not at its level between packets, and 0.94 pA of the 0.59
 is S relaxing from there (the S term and the INT term have opposite signs), so S also wants
 a starting level (next section).
 
+Mended
+------
+
+The leakage deck now starts S where the kick leaves it between packets (``.ic`` at VDD − 1.2 V,
+as the packet bench does), which answers both the failed operating point and the S term at
+the cold crossings. After the change (signoff sim of the leakage bench; packet generator and
+trim DAC as schematics, input stage and comparator extracted):
+
+============== ================ ============ =========== =================
+Run            Corner           leak_pa      s_pa        clamp margin
+============== ================ ============ =========== =================
+crossed config ss_hot_low       0.119 pA     0.234 pA    40.1 pA
+crossed config ff_cold_high     1.50 pA      −0.32 pA    15.9 pA
+channel.toml   fast (locked)    0.92 pA      0.195 pA    294.2 pA
+============== ================ ============ =========== =================
+
+The fast corner's figure fell from 1.23 to 0.92 pA, the part that S's relaxation from its
+own DC level had added. The other crossings were not rerun with the mended deck.
+
 Near misses and doubtful figures
 --------------------------------
 
@@ -157,8 +176,8 @@ Near misses and doubtful figures
   no room to move the string's unit; a smaller offset spread is the only way to more
   margin.
 * The largest step at ss_bcs is 0.988 %, but its 31 steps scatter from 0.955 to 0.988 %,
-  about three times the scatter of the other crossings. We did not find out whether this is
-  the settling extrapolation of the packet bench at 0 C or the circuit.
+  about three times the scatter of the other crossings. Whether this is
+  the settling extrapolation of the packet bench at 0 C or the circuit was not found out.
 * leak_pa at ff_cold_high is 5.99 pA, five times the fast corner's, of which 7.18 pA is
   charge onto S. The bench's S starts from its DC level, and at the cold crossings that level
   is not where S sits between packets: S started at 0.18 V at ff_cold_high, −0.94 V at
@@ -169,8 +188,8 @@ Near misses and doubtful figures
   a spill (an ``.ic`` as in the packet bench, or one packet before the clock stops) so that
   the S term means the same at every corner.
 * dark_clamp_margin is 2.28 pA at ss_bcs and 2.36 pA at ss_cold_high, about the least of
-  the locked corners' figures (2.4 pA in the README's results). We have no figure for ss at 70 C from the bench itself (see above);
-  the hand run gave 40 pA there.
+  the locked corners' figures (2.4 pA in the README's results). The bench as run then gave no figure for ss at 70 C (see above);
+  the direct ngspice run gave 40 pA there, and the mended bench 40.1 pA (below).
 
 Not run
 -------

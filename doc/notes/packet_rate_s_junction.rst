@@ -13,7 +13,7 @@ Cause
 -----
 The current comes from the junction of M2's own source. Between packets CK holds S about
 0.7 V below W, so the p+ source of M2 is reverse biased in its well and conducts from W
-into S. S keeps that charge, and the next spill delivers it to INT. We split S's current
+into S. S keeps that charge, and the next spill delivers it to INT. S's current was split
 by device at its level in the gap (S 2.342 V, W and M 3.048 V, from a transient 25 to
 49 us into a gap of 1,000 cycles; fast, 70 C, own runs):
 
@@ -64,3 +64,18 @@ to 0.20 %, but the packets at long gaps settled slowly (ratio 0.47 a packet), an
 grow to about 4 fF. Or the
 bench's DC reading includes the current into S at its gap level, since the junction flows
 at every packet rate.
+
+Fix
+---
+The junction is leakage into INT, not a change of the packet: it flows whenever S is kicked
+down, at every packet rate, and the integration_leakage row holds it (the leakage bench adds
+the current into S to INT's). The packet_rate bench now reads it as it reads the current into
+INT: for each gap an operating-point run holds S at its level before the last window (a
+source on S in place of the initial condition) and prints that source's current, s_gapN_pa,
+and the bench takes the sum of both DC currents out of every window. The circuit is
+unchanged.
+
+``signoff sim signoff/channel.toml packet_rate --corner fast`` (schematic): current into S
+0.682 to 0.690 pA at the five gaps, into INT 2.171 pA; packet charge 5.1449, 5.1449, 5.1457,
+5.1463 and 5.1466 fC at gaps of 1, 2, 10, 100 and 1,000 cycles; rate_pct 0.034 % against
+0.2 %.
