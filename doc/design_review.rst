@@ -211,7 +211,12 @@ carried by the plan. This table says what in the project answers each one now.
      - packet and dac benches
    * - B7
      - The DAC's 32 codes run in one ngspice session by alter; the leakage window is
-       50 µs after the operating point.
+       50 µs after the operating point. The benches' trim search interpolates
+       (model/trim.py, interpolated) where the plan has a binary search: it ends on the same
+       bracket and keeps the nearer code, so it gives the binary search's code on any
+       monotonic charges, after about three packet runs in place of six
+       (tests/test_trim.py). The production trim keeps the binary search. The configurations
+       run side by side in .ci/run.
      - .ci/run prints its wall time
    * - D1, D2
      - P0 and MF are M2's unit device at L = 2 µm. P0 left the ratio of e for the DAC
