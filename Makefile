@@ -32,6 +32,9 @@ build/layout/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/layout
 	$(KLAYOUT) -zz -r $< -rd out=$@
 
+# The packet generator's script takes the sides of its capacitors from the schematic.
+build/layout/packet_generator.gds: cells/packet_generator.sch
+
 # A netlist with its .subckt lines live, for a drawn block's bench to include a neighbour
 # that stays a schematic.
 build/cells/%.include.spice: build/cells/%.spice

@@ -43,15 +43,21 @@ def windows(gaps):
 
 
 def dec_source(gaps):
-    """PWL of the DEC source: high for the cycle of each packet, set 5 ns after its rising edge."""
+    """PWL of the DEC source: high for the cycle of each packet, set 5 ns after its rising edge.
+
+    DEC also asks for a packet in the cycle where the last window ends, which spills after
+    the last mark, so that the last window ends on a packet cycle as the others do: a fall
+    of DEC inside it moves the extracted block's charge by about 0.1 %.
+    """
     if not gaps or min(gaps) < 1:
         raise ValueError(f"gaps must be whole cycles of at least 1, got {gaps}")
     fired, cycle = set(), 0
     for gap in gaps:
         fired.add(cycle)
         cycle += gap
+    fired.add(cycle)
     points, level = [(0.0, 0)], 0
-    for cycle in range(cycle + 1):
+    for cycle in range(cycle + 2):
         wanted = int(cycle in fired)
         if wanted != level:
             change = rising(cycle) + 5e-9

@@ -177,10 +177,10 @@ C {lab_pin.sym} 1120 800 0 0 {name=l218 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1160 770 0 0 {name=l219 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1160 800 0 0 {name=l220 sig_type=std_logic lab=W}
 T {8 units of 4/2; 64 um2 for 1/f} 1100 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=C0 model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=C0 model=cap_cmim w=2.37u l=2.37u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 770 0 0 {name=l221 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1400 830 0 0 {name=l222 sig_type=std_logic lab=VDD}
-T {8.7 fF; X totals about 10 fF} 1360 845 0 0 0.2 0.2 {}
+T {8.8 fF; with the drawn wiring it centres the trim range} 1360 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1660 800 0 0 {name=CK model=cap_cmim w=1.55u l=1.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 1660 770 0 0 {name=l223 sig_type=std_logic lab=S}
 C {lab_pin.sym} 1660 830 0 0 {name=l224 sig_type=std_logic lab=AB}
@@ -214,36 +214,3 @@ C {sg13g2_pr/cap_cmim.sym} 880 1000 0 0 {name=CW model=cap_cmim w=8u l=8u m=1 sp
 C {lab_pin.sym} 880 970 0 0 {name=l254 sig_type=std_logic lab=W}
 C {lab_pin.sym} 880 1030 0 0 {name=l255 sig_type=std_logic lab=VSS}
 T {100 fF; holds W against S and M} 840 1045 0 0 0.2 0.2 {}
-T {ESTIMATED LOADS} 60 1130 0 0 0.3 0.3 {}
-C {capa.sym} 100 1200 0 0 {name=CW1 m=1 value=30f}
-C {lab_pin.sym} 100 1170 0 0 {name=l235 sig_type=std_logic lab=W}
-C {lab_pin.sym} 100 1230 0 0 {name=l236 sig_type=std_logic lab=VSS}
-T {estimated n-well of M2, MF, S2B and SH} 60 1245 0 0 0.2 0.2 {}
-C {capa.sym} 360 1200 0 0 {name=CW2 m=1 value=0.5f}
-C {lab_pin.sym} 360 1170 0 0 {name=l237 sig_type=std_logic lab=X}
-C {lab_pin.sym} 360 1230 0 0 {name=l238 sig_type=std_logic lab=VSS}
-T {estimated wire load} 320 1245 0 0 0.2 0.2 {}
-C {capa.sym} 620 1200 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 620 1170 0 0 {name=l239 sig_type=std_logic lab=S}
-C {lab_pin.sym} 620 1230 0 0 {name=l240 sig_type=std_logic lab=VSS}
-T {estimated wire load} 580 1245 0 0 0.2 0.2 {}
-C {capa.sym} 880 1200 0 0 {name=CW4 m=1 value=1f}
-C {lab_pin.sym} 880 1170 0 0 {name=l241 sig_type=std_logic lab=AB}
-C {lab_pin.sym} 880 1230 0 0 {name=l242 sig_type=std_logic lab=VSS}
-T {estimated wire load} 840 1245 0 0 0.2 0.2 {}
-C {capa.sym} 1140 1200 0 0 {name=CW5 m=1 value=1f}
-C {lab_pin.sym} 1140 1170 0 0 {name=l243 sig_type=std_logic lab=BB}
-C {lab_pin.sym} 1140 1230 0 0 {name=l244 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1100 1245 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1200 0 0 {name=CW6 m=1 value=0.5f}
-C {lab_pin.sym} 1400 1170 0 0 {name=l245 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 1400 1230 0 0 {name=l246 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1360 1245 0 0 0.2 0.2 {}
-C {capa.sym} 1660 1200 0 0 {name=CW7 m=1 value=0.5f}
-C {lab_pin.sym} 1660 1170 0 0 {name=l247 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 1660 1230 0 0 {name=l248 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1620 1245 0 0 0.2 0.2 {}
-C {capa.sym} 1920 1200 0 0 {name=CW8 m=1 value=1f}
-C {lab_pin.sym} 1920 1170 0 0 {name=l249 sig_type=std_logic lab=INT}
-C {lab_pin.sym} 1920 1230 0 0 {name=l250 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1880 1245 0 0 0.2 0.2 {}

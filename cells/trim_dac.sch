@@ -553,12 +553,12 @@ C {lab_pin.sym} 340 3400 0 0 {name=l406 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 380 3430 0 0 {name=l407 sig_type=std_logic lab=VLOW}
 C {lab_pin.sym} 380 3400 0 0 {name=l408 sig_type=std_logic lab=VSS}
 T {VLOW follower from the string foot} 320 3445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 3400 0 0 {name=MLS l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 3400 0 0 {name=MLS l=4u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 3370 0 0 {name=l409 sig_type=std_logic lab=VLOW}
 C {lab_pin.sym} 600 3400 0 0 {name=l410 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 640 3430 0 0 {name=l411 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 3400 0 0 {name=l412 sig_type=std_logic lab=VSS}
-T {0.25 uA sink; a packet on every cycle} 580 3445 0 0 0.2 0.2 {}
+T {1 uA sink; the drawn G1 and G2 return about 0.45 uA at a packet every cycle} 580 3445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 880 3400 0 0 {name=CL model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 880 3370 0 0 {name=l413 sig_type=std_logic lab=VLOW}
 C {lab_pin.sym} 880 3430 0 0 {name=l414 sig_type=std_logic lab=VDD}

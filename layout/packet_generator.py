@@ -2,12 +2,16 @@
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/packet_generator.py -rd out=FILE.gds
 #
 # Rows from the bottom: substrate tap (VSS), phase logic nMOS, routing channel, phase logic
-# pMOS with MFB, S2A and S1 (VDD well), well tap (VDD), then the W well: the follower MF with
-# SH and S2B beside it, the gate bar VG shared with M2 above, and M2. M2's sources (S) join on
-# Metal1 along its upper Activ edge, away from the gate bar, and its drains (INT) on Metal2 above
-# that. C0, CM and CK stand right of the switches, so X, M and S stay short; CVG (VG to VDD) lies
-# over the rest, with CW (W to VSS) and CC (VG to A) on its left.
+# pMOS with MFB, the gate drivers MD1 to MD4 and the switches S2A and S1 (VDD well), well tap
+# (VDD), then the W well: the follower MF, the gate bar VG shared with M2 above, and M2. M2's
+# sources (S) join on Metal1 along its upper Activ edge, away from the gate bar, and its drains
+# (INT) on Metal2 above that. SH and S2B stand in an island of the W well right of S1, so that
+# the switch gates G1 and G2, whose charge VLOW takes back every cycle, run a few um from their
+# drivers; S runs up from S2B to M2 instead, where its load moves the packet far less. C0, CM
+# and CK stand right of the switches; CVG (VG to VDD) lies over the rest, with CW (W to VSS)
+# and CC (VG to A) on its left. The capacitors' sides come from the schematic.
 import os
+import re
 import sys
 
 import pya
@@ -21,6 +25,7 @@ MARGIN = 0.6  # ThickGateOx beyond everything
 WELL = 0.62  # NWell beyond Activ, and NWell to NWell of one net
 WELLS_APART = 1.8  # NWell to NWell of two nets
 MFB_FINGERS = 9  # 4/2 each, P0's unit
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "packet_generator.sch")
 
 # name, w, l, (left strip, gate, right strip)
 NMOS = [
@@ -34,8 +39,6 @@ NMOS = [
     ("MB3", 0.3, 0.6, ("B1", "P", "BB")),
     ("MC1", 0.3, 0.6, ("VSS", "AB", "A")),
     ("MC3", 0.3, 0.6, ("VSS", "BB", "B")),
-    ("MD1", 0.3, 0.6, ("G1", "A", "VLOW")),
-    ("MD3", 0.3, 0.6, ("VLOW", "B", "G2")),
 ]
 PMOS = [
     ("MI2", 0.3, 0.5, ("VDD", "DEC", "DECB")),
@@ -48,17 +51,41 @@ PMOS = [
     ("MB2", 0.3, 0.5, ("BB", "AB", "VDD")),
     ("MC2", 0.3, 0.5, ("VDD", "AB", "A")),
     ("MC4", 0.3, 0.5, ("VDD", "BB", "B")),
+]
+# The switch gate drivers, right of MFB beside the switches
+NMOS_DRIVERS = [
+    ("MD1", 0.3, 0.6, ("G1", "A", "VLOW")),
+    ("MD3", 0.3, 0.6, ("VLOW", "B", "G2")),
+]
+PMOS_DRIVERS = [
     ("MD2", 0.3, 0.5, ("VDD", "A", "G1")),
     ("MD4", 0.3, 0.5, ("VDD", "B", "G2")),
 ]
-SWITCHES = [  # the VDD-well halves, at the row's right end under their W-well partners
+SWITCHES = [  # the VDD-well halves, at the row's right end
     ("S2A", 0.15, 0.45, ("M", "G2", "X")),
     ("S1", 0.15, 0.45, ("X", "G1", "VDD")),
 ]
+ISLAND = [  # the W-well halves, right of S1
+    ("SH", 0.15, 0.45, ("W", "G1", "M")),
+    ("S2B", 0.15, 0.45, ("M", "G2", "S")),
+]
 LOCAL = {"N1", "A1", "B1", "X"}  # neighbouring strips joined on Metal1, no track
-# Tracks from the bottom: the bias VBP beside the static VLOW, the clock and DEC at the top, away from it.
-TRACKS = ["VBP", "VLOW", None, "G1", "G2", "A", "B", "A2", "AB", "BB", "P", "DECB", "DEC", "CLK"]
+# Tracks from the bottom: the bias VBP, the logic with the clock and DEC at the top, then the switch
+# gates G1 and G2 at the pMOS row, where all but one of their stubs are short, either side of VLOW.
+TRACKS = ["VBP", None, "A", "B", "A2", "AB", "BB", "P", "DECB", "DEC", "CLK", None, "G1", "VLOW", "G2"]
 PORTS_ON_TRACKS = ["VBP", "VLOW", "CLK", "DEC"]
+
+
+def capacitor_sides(path=SCHEMATIC):
+    """{name: (w, l)} in um of every cap_cmim in the schematic."""
+    sides = {}
+    for line in open(path):
+        if "cap_cmim.sym" in line:
+            fields = dict(re.findall(r"(\w+)=(\S+?)u?[ }]", line))
+            sides[fields["name"]] = (float(fields["w"]), float(fields["l"]))
+    if not {"C0", "CK", "CM", "CW", "CC", "CVG"} <= set(sides):
+        raise RuntimeError(f"capacitors missing in {path}: found {sorted(sides)}")
+    return sides
 
 
 def activ_width(w, l):
@@ -100,9 +127,9 @@ def stack(drawing, x, y, bottom, top):
         drawing.top.shapes(drawing.layout.layer(*number)).insert(pya.DBox(x - pad, y - pad, x + pad, y + pad))
 
 
-def mim(drawing, x, y, size):
-    """cap_cmim with its MIM's lower left corner at x, y. Returns its top plate (TopMetal1)."""
-    cell = drawing.layout.create_cell("cmim", "SG13_dev", {"w": f"{size}u", "l": f"{size}u"})
+def mim(drawing, x, y, sides):
+    """cap_cmim of sides (w, l) with its MIM's lower left corner at x, y. Returns its top plate (TopMetal1)."""
+    cell = drawing.layout.create_cell("cmim", "SG13_dev", {"w": f"{sides[0]}u", "l": f"{sides[1]}u"})
     drawing.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
     plate = next(shape.dbox for shape in cell.each_shape(drawing.layout.layer(126, 0)))
     return plate.moved(x, y)
@@ -121,6 +148,7 @@ def extra(drawing, name, x1, y1, x2, y2):
 
 def main(out):
     drawing = kit.Drawing("packet_generator")
+    sides = capacitor_sides()
     stubs = []  # (net, x, y of the Via1)
 
     # NMOS ROW
@@ -139,7 +167,12 @@ def main(out):
     mfb_device = ("MFB", 4, 2, ("VBP", "VBP", "VBP"))  # stands in for MFB: its middle gate's stub
     mfb_width = 0.68 + MFB_FINGERS * 2 + (MFB_FINGERS - 1) * 0.38
     where, x = [], 0.4
-    for device in PMOS + [mfb_device] + SWITCHES:
+    for device in PMOS + [mfb_device] + PMOS_DRIVERS + SWITCHES:
+        if device is PMOS_DRIVERS[0]:
+            # The nMOS drivers 4 um left of the pMOS ones: their G1 and G2 stubs cross the channel
+            # away from the long A and B stubs of MD2 and MD4.
+            drivers_x = kit.snap(x - 4.0)
+            nmos_stubs += stub_xs(NMOS_DRIVERS, drivers_x, GAP)
         w, l = device[1], device[2]
         offset = (mfb_width / 2 - 0.34 - l / 2) if device is mfb_device else 0
         while crossing(nmos_stubs, [(sx + offset, net) for sx, net in stub_xs([device], x, GAP)
@@ -151,14 +184,22 @@ def main(out):
     pmos = [(name, drawing.device("pmosHV", x, pmos_y, w=f"{w}u", l=f"{l}u", ng=1), nets)
             for (name, w, l, nets), x in zip(PMOS, where)]
     mfb = drawing.device("pmosHV", where[len(PMOS)], pmos_y, w=f"{4 * MFB_FINGERS}u", l="2u", ng=MFB_FINGERS)  # 9 P0 units, 90 nA into W
+    drivers = [(name, drawing.device("pmosHV", x, pmos_y, w=f"{w}u", l=f"{l}u", ng=1), nets)
+               for (name, w, l, nets), x in zip(PMOS_DRIVERS, where[len(PMOS) + 1:])]
     switches = [(name, drawing.device("pmosHV", x, pmos_y, w=f"{w}u", l=f"{l}u", ng=1), nets)
-                for (name, w, l, nets), x in zip(SWITCHES, where[len(PMOS) + 1:])]
+                for (name, w, l, nets), x in zip(SWITCHES, where[len(PMOS) + 1 + len(PMOS_DRIVERS):])]
+    nmos += drawing.row(NMOS_DRIVERS, "nmosHV", drivers_x, nmos_y, GAP)
     pmos_top = mfb.activ.top
     pmos_right = switches[-1][1].activ.right
     tap_y = (pmos_top + 0.45, pmos_top + 0.95)
 
+    # W-WELL ISLAND: SH and S2B right of S1, a well tap (W) on their left
+    island_tap = kit.snap(pmos_right + WELL + WELLS_APART + WELL)
+    island = drawing.row(ISLAND, "pmosHV", island_tap + 0.3 + 0.45, pmos_y, GAP)
+    sh, s2b = island[0][1], island[1][1]
+
     # TERMINALS OF THE TWO LOGIC ROWS
-    for rows, side, supply, rail in ((nmos, +1, "VSS", rail_top), (pmos + switches, -1, "VDD", tap_y[0])):
+    for rows, side, supply, rail in ((nmos, +1, "VSS", rail_top), (pmos + drivers + switches, -1, "VDD", tap_y[0])):
         for name, device, nets in rows:
             edge = device.activ.top if side > 0 else device.activ.bottom
             for strip, net in zip((device.strips[0], device.strips[-1]), (nets[0], nets[2])):
@@ -171,7 +212,7 @@ def main(out):
                     stubs.append((net, strip.center().x, y))
             gx, gy = drawing.gate_contact(device.gates[0], edge, side, nets[1])
             stubs.append((nets[1], gx, gy))
-    for rows in (nmos, pmos, switches):
+    for rows in (nmos, pmos, drivers, switches, island):
         for (_, one, nets), (_, other, next_nets) in zip(rows, rows[1:]):
             if nets[2] == next_nets[0] and nets[2] not in ("VDD", "VSS"):
                 a, b = one.strips[-1], other.strips[0]
@@ -198,15 +239,13 @@ def main(out):
             drawing.via2(x, track_y[net])
         reach.setdefault(net, []).append(x)
 
-    # W WELL: MF and its neighbours SH and S2B, the shared gate bar, M2 above
+    # W WELL: MF, the shared gate bar, M2 above
     vdd_well_top = tap_y[1] + WELL
     jog_y = vdd_well_top + 0.9  # M's Metal3 jog from S2A up to SH and S2B
     mf_y = kit.snap(vdd_well_top + WELLS_APART + WELL + 0.5)
     mf_x = kit.snap(pmos_right - 19.34)  # SH and S2B just right of the VDD well, so their gates come straight up
     mf = drawing.device("pmosHV", mf_x, mf_y, w="32u", l="2u", ng=8)  # follower: M2's unit, W on its sources
-    pair = drawing.row([("SH", 0.15, 0.45, ("W", "G1", "M")), ("S2B", 0.15, 0.45, ("M", "G2", "S"))],
-                      "pmosHV", mf.activ.right + 1.2, mf_y, GAP)
-    # second W tap between MF and SH, so that no part of the well is 20 um from a tap
+    # second W tap right of MF, so that no part of the well is 20 um from a tap
     drawing.box("Activ", mf.activ.right + 0.45, mf_y, mf.activ.right + 0.75, mf_y + 0.6)
     drawing.box("Cont", mf.activ.right + 0.52, mf_y + 0.07, mf.activ.right + 0.68, mf_y + 0.23)
     m2_y = mf.activ.top + 0.68
@@ -223,7 +262,7 @@ def main(out):
 
     # Stack columns: X's just right of the VDD well, CVG's right edge as far left of it as TopMetal1 allows
     stack_x = kit.snap(pmos_right + 0.75)
-    cvg_x = kit.snap(stack_x - 0.82 - 1.64 - 35.64)
+    cvg_x = kit.snap(stack_x - 0.82 - 1.64 - (sides["CVG"][0] - 0.36))  # its top plate 0.18 inside the MIM
     w_stack = kit.snap(cvg_x - 2.25)  # CW's top plate, TopMetal1 1.64 clear of CVG's
 
     # MF: W (even strips) on a Metal2 bar low, VSS (odd) on one high, out to the left and down
@@ -252,10 +291,15 @@ def main(out):
         xc = sum(tap_x) / 2
         drawing.box("Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
 
-    # SH and S2B: W joined to MF's last source, M between them, gates from the channel below
-    sh, s2b = pair[0][1], pair[1][1]
-    drawing.box("Metal1", mf.strips[-1].left, sh.strips[0].bottom, sh.strips[0].right, sh.strips[0].top, "W")
-    drawing.box("Metal1", sh.strips[1].left, sh.strips[1].bottom, s2b.strips[0].right, sh.strips[1].top, "M")
+    drawing.box("Metal1", mf.strips[-1].left, mf_y, mf.activ.right + 0.75, mf_y + 0.5, "W")  # 0.27 below the Via1 pad
+
+    # ISLAND: its tap and SH's W strip on Metal1, up on Metal2 to the W bar; gates from the channel below
+    drawing.box("Activ", island_tap, sh.activ.bottom, island_tap + 0.3, sh.activ.bottom + 0.6)
+    drawing.box("Cont", island_tap + 0.07, sh.activ.bottom + 0.37, island_tap + 0.23, sh.activ.bottom + 0.53)
+    drawing.box("Metal1", island_tap, sh.activ.bottom, sh.strips[0].right, sh.activ.bottom + 0.6, "W")
+    wx, wy = island_tap + 0.15, sh.activ.bottom + 0.3
+    drawing.via1(wx, wy, "W", width=0.3)
+    drawing.box("Metal2", wx - 0.1, wy - 0.145, wx + 0.1, w_bar + 0.1, "W")
     for device, net in ((sh, "G1"), (s2b, "G2")):
         gx, gy = drawing.gate_contact(device.gates[0], device.activ.bottom, -1, net)
         drawing.via1(gx, gy, net, height=0.31, width=0.31)
@@ -274,16 +318,16 @@ def main(out):
     drawing.label("Metal3", "M", (mx + hx) / 2, jog_y)
     drawing.via2(hx, jog_y)
     drawing.via1(hx, hy, "M")
-    drawing.box("Metal2", hx - 0.1, jog_y - 0.145, hx + 0.1, hy + 0.145, "M")
+    drawing.box("Metal2", hx - 0.1, hy - 0.145, hx + 0.1, jog_y + 0.145, "M")
     stack(drawing, hx, jog_y, "Metal3", "TopMetal1")
     cm_x, cm_y = hx + 1.15, kit.snap(jog_y - 0.5)  # lower plate clear of C0's
-    cm = mim(drawing, cm_x, cm_y, 1.8)  # CM, 5 fF
+    cm = mim(drawing, cm_x, cm_y, sides["CM"])
     bridge(drawing, hx, jog_y, cm)
     # CM's lower plate (W) from the W bar's right end, above the M stack
     stack(drawing, hx, w_bar, "Metal2", "Metal5")
     drawing.box("Metal2", mf.strips[-1].center().x, w_bar - 0.1, hx + 0.2, w_bar + 0.1, "W")
     extra(drawing, "Metal5", hx - 0.31, w_bar - 0.31, cm_x + 1.0, w_bar + 0.31)
-    extra(drawing, "Metal5", cm_x + 0.2, cm_y + 1.8, cm_x + 1.0, w_bar + 0.31)
+    extra(drawing, "Metal5", cm_x + 0.2, cm_y + sides["CM"][1], cm_x + 1.0, w_bar + 0.31)
 
     # M2: sources (odd strips) up to a Metal1 bar past the Activ's upper edge, away from the gate bar;
     # drains (even) by Via1 up to a Metal2 bar above it
@@ -306,8 +350,8 @@ def main(out):
     drawing.via1(sx, sy, "S")
     drawing.box("Metal2", sx - 0.1, sy - 0.145, sx + 0.1, sy_top + 0.145, "S")
     stack(drawing, sx, sy_top, "Metal1", "TopMetal1")
-    ck_x, ck_y = sx + 1.15, kit.snap(sy_top - 0.775)
-    ck = mim(drawing, ck_x, ck_y, 1.55)  # CK, 4 fF kick
+    ck_x, ck_y = sx + 1.15, kit.snap(sy_top - sides["CK"][1] / 2)
+    ck = mim(drawing, ck_x, ck_y, sides["CK"])
     bridge(drawing, sx, sy_top, ck)
 
     # C0: X on its top plate, VDD below; X reaches its stack on Metal3 past S1
@@ -318,32 +362,36 @@ def main(out):
     drawing.box("Metal3", xx - 0.145, xy - 0.1, stack_x + 0.145, xy + 0.1, "X")
     drawing.label("Metal3", "X", (xx + stack_x) / 2, xy)
     stack(drawing, stack_x, xy, "Metal1", "TopMetal1")
-    c0_x, c0_y = stack_x + 1.15, kit.snap(xy - 1.2)
-    bridge(drawing, stack_x, xy, mim(drawing, c0_x, c0_y, 2.4))  # C0, 8.7 fF
-    # C0's lower plate on the VDD tap
-    stack(drawing, c0_x + 2.6, sum(tap_y) / 2, "Metal1", "Metal5")  # right of G2's Metal2
-    extra(drawing, "Metal5", c0_x - 0.6, c0_y - 0.6, c0_x + 3.0, sum(tap_y) / 2 + 0.31)
+    c0_w, c0_l = sides["C0"]
+    c0_x, c0_y = stack_x + 1.15, kit.snap(xy - c0_l / 2)
+    bridge(drawing, stack_x, xy, mim(drawing, c0_x, c0_y, sides["C0"]))
+    # C0's lower plate on the VDD tap, left of the island's wires
+    c0_vdd = kit.snap(c0_x - 0.3)
+    stack(drawing, c0_vdd, sum(tap_y) / 2, "Metal1", "Metal5")
+    extra(drawing, "Metal5", c0_x - 0.6, c0_y - 0.6, c0_x + c0_w + 0.6, sum(tap_y) / 2 + 0.31)
     # AB up the right-hand side on Metal3 into CK's lower plate
-    ab_x = kit.snap(max(c0_x + 3.0, cm_x + 2.4, ck_x + 2.15) + 0.6)
+    ab_x = kit.snap(max(c0_x + c0_w, cm_x + sides["CM"][0], ck_x + sides["CK"][0]) + 1.2)
     ab_top = ck_y - 0.3
     stack(drawing, ab_x, ab_top, "Metal3", "Metal5")
-    extra(drawing, "Metal5", ck_x - 0.6, ab_top - 0.3, ab_x + 0.4, ck_y + 2.15)
+    extra(drawing, "Metal5", ck_x - 0.6, ab_top - 0.3, ab_x + 0.4, ck_y + sides["CK"][1] + 0.6)
     drawing.box("Metal3", ab_x - 0.1, track_y["AB"] - 0.1, ab_x + 0.1, ab_top + 0.2, "AB")
     reach["AB"].append(ab_x)
 
     # CW left of CVG: W from the W bar's left end on its top plate, VSS from the spine on its left
-    cw_x, cw_y = kit.snap(w_stack - 0.31 - 0.25 - 0.6 - 8.0), kit.snap(w_bar + 0.5 - 8.0)
-    cw = mim(drawing, cw_x, cw_y, 8.0)  # CW, 100 fF
+    cw_w, cw_l = sides["CW"]
+    cw_x, cw_y = kit.snap(w_stack - 0.31 - 0.25 - 0.6 - cw_w), kit.snap(w_bar + 0.5 - cw_l)
+    cw = mim(drawing, cw_x, cw_y, sides["CW"])
     stack(drawing, w_stack, w_bar, "Metal2", "TopMetal1")
     extra(drawing, "TopMetal1", cw.left, cw.bottom, w_stack + 0.82, max(cw.top, w_bar + 0.82))
-    cw_vss = cw_y + 4.0
+    cw_vss = cw_y + cw_l / 2
     stack(drawing, spine, cw_vss, "Metal2", "Metal5")
     extra(drawing, "Metal5", spine - 0.31, cw_vss - 0.31, cw_x, cw_vss + 0.31)
     # CC below CW: VG on its top plate, joined to CVG's; A from its track into the lower plate
-    cc_x, cc_y = cw_x + 8.0 - 1.8, kit.snap(cw_y - 3.3)  # TopMetal1 1.64 and Metal5 0.3 clear of CW's
-    cc = mim(drawing, cc_x, cc_y, 1.8)  # CC, 5 fF
+    cc_w, cc_l = sides["CC"]
+    cc_x, cc_y = kit.snap(cw_x + cw_w - cc_w), kit.snap(cw_y - 1.5 - cc_l)  # TopMetal1 1.64 and Metal5 0.3 clear of CW's
+    cc = mim(drawing, cc_x, cc_y, sides["CC"])
     extra(drawing, "TopMetal1", cc.left, cc.center().y - 0.82, cvg_x + 1.0, cc.center().y + 0.82)
-    ax = cc_x + 0.9
+    ax = kit.snap(cc_x + cc_w / 2)
     stack(drawing, ax, track_y["A"], "Metal3", "Metal5")
     extra(drawing, "Metal5", ax - 0.31, track_y["A"] - 0.31, ax + 0.31, cc_y)
     reach["A"].append(ax)
@@ -358,7 +406,7 @@ def main(out):
 
     # pSD as one piece along each row (pSD.b)
     drawing.box("pSD", pmos[0][1].activ.left - 0.18, pmos_y - 0.4, pmos_right + 0.18, pmos_y + 1.0)
-    drawing.box("pSD", sh.activ.left - 0.18, mf_y - 0.4, s2b.activ.right + 0.18, mf_y + 0.7)
+    drawing.box("pSD", sh.activ.left - 0.18, pmos_y - 0.4, s2b.activ.right + 0.18, pmos_y + 1.0)
 
     # TAPS AND WELLS
     right = pmos_right + 0.2
@@ -366,14 +414,15 @@ def main(out):
     drawing.label("Metal1", "VSS", 0.6, rail_top / 2)
     pmos_left = pmos[0][1].activ.left
     drawing.tap(pmos_left, tap_y[0], pmos_right, tap_y[1], "VDD")
-    drawing.box("Metal1", pmos_right, tap_y[0], c0_x + 2.9, tap_y[1], "VDD")
+    drawing.box("Metal1", pmos_right, tap_y[0], c0_vdd + 0.3, tap_y[1], "VDD")
     drawing.label("Metal1", "VDD", pmos_left + 0.5, sum(tap_y) / 2)
     drawing.box("NWell", pmos_left - WELL, pmos_y - WELL, pmos_right + WELL, vdd_well_top)
-    drawing.box("NWell", tap_x[0] - WELL, mf_y - WELL, s2b.activ.right + WELL, m2.activ.top + WELL)
+    drawing.box("NWell", tap_x[0] - WELL, mf_y - WELL, mf.activ.right + 0.75 + WELL, m2.activ.top + WELL)
+    drawing.box("NWell", island_tap - WELL, pmos_y - WELL, s2b.activ.right + WELL, sh.activ.bottom + 0.6 + WELL)
 
     # CVG over the logic, its top plate reached at the VG bar's left end
     top_y = int_bar + 0.1
-    mim(drawing, cvg_x, 0.0, 36)  # CVG, 2 pF
+    mim(drawing, cvg_x, 0.0, sides["CVG"])
     vg_stack = kit.snap(cvg_x - 1.2)
     drawing.box("Metal1", vg_stack - 0.2, bar_y - 0.155, vg_x, bar_y + 0.155, "VG")
     stack(drawing, vg_stack, bar_y, "Metal1", "TopMetal1")

@@ -65,14 +65,26 @@ def test_drift_sign_and_size():
 
 
 def test_dec_is_high_on_packet_cycles_only():
-    # packets on cycles 0, 1 and 4: DEC rises once, falls after cycle 1, rises for cycle 4
+    # packets on cycles 0, 1 and 4, and on cycle 5 where the last window ends: DEC rises for
+    # cycle 0, falls in cycle 2, rises for cycle 4 and falls in cycle 6
     points = packet.dec_source([1, 3, 1]).split()
     times = [float(word) for word in points[0::2]]
     levels = points[1::2]
     assert times == sorted(times)
     assert levels.count("{vdd}") == 4
     rises = [times[index] for index in range(1, len(levels)) if levels[index] == "{vdd}" and levels[index - 1] == "0"]
+    falls = [times[index] for index in range(1, len(levels)) if levels[index] == "0" and levels[index - 1] == "{vdd}"]
     assert rises == pytest.approx([packet.rising(0) + 6e-9, packet.rising(4) + 6e-9])
+    assert falls == pytest.approx([packet.rising(2) + 6e-9, packet.rising(6) + 6e-9])
+
+
+def test_dec_stays_high_past_the_last_window():
+    # consecutive packets: no edge of DEC between the first and the last mark
+    spans = packet.windows([1, 1, 1])
+    points = packet.dec_source([1, 1, 1]).split()
+    edges = [float(word) for word in points[0::2]][1:]
+    assert not [time for time in edges if spans[0][0] < time < spans[-1][1]]
+    assert max(edges) > spans[-1][1]
 
 
 def test_dec_rejects_a_gap_of_zero():

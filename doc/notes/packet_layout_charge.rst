@@ -74,10 +74,69 @@ the 2 fF to VG stays. X lost its long Metal3 run but keeps 0.9 fF to VDD, most o
 TopMetal1 bridge over C0's lower plate and inside S1. W's 17 fF to VG is the poly gate bar
 between MF and M2, as before.
 
-Open
-----
-The packet_charge row has not been run on the second cut, so whether the packet comes within
-the trim range is not known. What would shorten S further: SH and S2B beside M2's upper edge,
-so that the 8.8 um drop goes (G1, G2 and M would grow instead), or M2 folded into two rows of
-four fingers to halve the S bar. X's remaining 1.9 fF against the schematic's 0.5 fF estimate
-would ask for C0 about 1.4 fF smaller. Listed in signoff/pending under layout_packet_generator.
+Why the extracted packets were high
+-----------------------------------
+Scratch runs of the packet bench's deck (code 16, typical corner, 3.3 V, 27 C, ten packets,
+schematic netlist with the estimated loads removed, steady packet):
+
+==========================================  ============  ==========
+Netlist                                     Packet        Change
+==========================================  ============  ==========
+Schematic                                   4.825 fC
+Schematic, 4.6 fF more on S (to VSS)        4.798 fC      −0.6 %
+Schematic, 1.4 fF more on X (to VSS)        5.517 fC      +14.3 %
+==========================================  ============  ==========
+
+So the packet follows X, about 0.49 fC a femtofarad, and hardly S: S returns to the same
+end-of-spill level every packet, so its charge cancels. The second cut's extracted runs
+did not settle at all, for another reason: its switch-gate wiring drove VLOW up every
+cycle (doc/notes/packet_gate_charge_vlow.rst).
+
+Third cut
+---------
+- The switch gate drivers MD1 to MD4 stand right of MFB beside S2A and S1, the nMOS ones
+  4 µm left of the pMOS ones so that their long stubs across the channel keep away from the
+  A and B stubs. The G1 and G2 tracks run at the top of the channel, by the pMOS row, either
+  side of VLOW.
+- SH and S2B stand in an island of the W well right of S1 (its own tap, joined to W on Metal2
+  up to the W bar), so their gates come 4 µm down to the tracks instead of 14 µm. G1 and G2
+  carry 4.3 and 3.9 fF of wiring (12.2 and 11.2 fF in the second cut).
+- S therefore runs 18 µm up on Metal2 from S2B to M2's source bar, where CK's stack stands:
+  7.5 fF of wiring, which moves the packet by about 0.1 % a femtofarad (above). SH and S2B
+  beside M2's upper edge would shorten S but lengthen G1 and G2 by about 10 µm each, and
+  M2 folded into two rows of four would halve the source bar, whose 2 fF to VG comes from
+  M2's own strips beside its gates and stays. Neither was drawn.
+- C0 is 2.37 µm (8.8 fF, was 2.4 µm). X carries 1.6 fF of wiring, 10.4 fF with the MIM
+  against 9.5 fF in the schematic with its estimate, and the typical corner trims to code 17
+  (15 before layout). Sizing C0 to X's total alone (about 2.26 µm) leaves the packet low:
+  with C0 = 2.285 µm the signoff run gave 4.67 fC at code 16 and trim codes of 23 at typical
+  and above 28 at fast, too near the end of the range, so C0 was sized on the packet.
+- The capacitor sides are read from the schematic, so a change of CC, C0, CK, CM, CW or CVG
+  there redraws the block.
+- The trim DAC's VLOW sink is four times larger (doc/notes/packet_gate_charge_vlow.rst), and
+  the packet bench's DEC source keeps the last window clean
+  (doc/notes/packet_bench_last_window.rst).
+
+The block is 59.98 x 37.20 µm, 2,231.3 µm² (`make layout`). DRC, LVS and extraction pass
+in `signoff run signoff/packet_generator.toml`.
+
+Extracted wiring of the third cut, every capacitor on the net summed from
+build/so_pg/netlists/packet_generator.spice, against the estimates that the schematic carried
+before (CW1 to CW8, now removed):
+
+=======  ===========  =========  ===============================================================
+Node     Estimated    Extracted  Largest parts
+=======  ===========  =========  ===============================================================
+S        2 fF         7.5 fF     2.9 to VSS, 2.0 to VG, 0.9 to W, 0.8 to INT, 0.4 to VDD, 0.4 to AB
+X        0.5 fF       1.6 fF     0.7 to VDD, 0.5 to VSS, 0.1 to VG, 0.1 to G2
+W        30 fF        32.1 fF    17.0 to VG, 6.0 to VSS, 4.6 to VDD, 1.7 to VBP, 0.9 to S and M
+M        none         3.1 fF     0.9 to VSS, 0.9 to W, 0.7 to VDD, 0.2 to S
+VG       none         35.8 fF    17.0 to W, 9.7 to VSS, 4.7 to VDD, 2.0 to S, 1.7 to INT
+INT      1 fF         5.5 fF     1.7 to VG, 1.5 to VSS, 0.9 to VDD, 0.8 to S, 0.7 to W
+G1, G2   0.5 fF each  4.3, 3.9   0.9 to each other, 0.7 to A or 0.6 to B
+AB, BB   1 fF each    18.7, 13.8 5.0 to each other
+=======  ===========  =========  ===============================================================
+
+The extraction draws no junction between the W well and the substrate (the 30 fF estimate);
+W also carries CW's 100 fF.
+
