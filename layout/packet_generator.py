@@ -25,6 +25,7 @@ MARGIN = 0.6  # ThickGateOx beyond everything
 WELL = 0.62  # NWell beyond Activ, and NWell to NWell of one net
 WELLS_APART = 1.8  # NWell to NWell of two nets
 MFB_FINGERS = 9  # 4/2 each, P0's unit
+G1_BESIDE_X = 0.9  # um of G1's Metal3 beside X's run, to S1's gate, set by the dac_step and dac_range rows
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "packet_generator.sch")
 
 # name, w, l, (left strip, gate, right strip)
@@ -362,6 +363,13 @@ def main(out):
     drawing.box("Metal3", xx - 0.145, xy - 0.1, stack_x + 0.145, xy + 0.1, "X")
     drawing.label("Metal3", "X", (xx + stack_x) / 2, xy)
     stack(drawing, stack_x, xy, "Metal1", "TopMetal1")
+    # G1 on Metal3 beside X's run, 0.21 below it: when S1 opens, G1's rise gives X about the charge
+    # that G2's fall takes from X and M through their wiring (doc/notes/packet_layout_step_share.rst)
+    s1 = switches[1][1]
+    gx, finger = s1.gates[0].center().x, xy - 0.41
+    drawing.box("Metal2", gx - 0.1, s1.activ.bottom - 0.34 - 0.145, gx + 0.1, finger + 0.145, "G1")
+    drawing.via2(gx, finger)
+    drawing.box("Metal3", gx + 0.145 - G1_BESIDE_X, finger - 0.1, gx + 0.145, finger + 0.1, "G1")
     c0_w, c0_l = sides["C0"]
     c0_x, c0_y = stack_x + 1.15, kit.snap(xy - c0_l / 2)
     bridge(drawing, stack_x, xy, mim(drawing, c0_x, c0_y, sides["C0"]))

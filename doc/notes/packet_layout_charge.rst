@@ -106,9 +106,9 @@ Third cut
   beside M2's upper edge would shorten S but lengthen G1 and G2 by about 10 µm each, and
   M2 folded into two rows of four would halve the source bar, whose 2 fF to VG comes from
   M2's own strips beside its gates and stays. Neither was drawn.
-- C0 is 2.37 µm (8.8 fF, was 2.4 µm). X carries 1.6 fF of wiring, 10.4 fF with the MIM
-  against 9.5 fF in the schematic with its estimate, and the typical corner trims to code 17
-  (15 before layout). Sizing C0 to X's total alone (about 2.26 µm) leaves the packet low:
+- C0 is 2.37 µm (8.8 fF, was 2.4 µm). Before G1 was drawn beside X, X carried 1.6 fF of
+  wiring, 10.4 fF with the MIM against 9.5 fF in the schematic with its estimate, and the
+  typical corner trimmed to code 17 (15 before layout). Sizing C0 to X's total alone (about 2.26 µm) leaves the packet low:
   with C0 = 2.285 µm the signoff run gave 4.67 fC at code 16 and trim codes of 23 at typical
   and above 28 at fast, too near the end of the range, so C0 was sized on the packet.
 - The capacitor sides are read from the schematic, so a change of CC, C0, CK, CM, CW or CVG
@@ -120,23 +120,34 @@ Third cut
 The block is 59.98 x 37.20 µm, 2,231.3 µm² (`make layout`). DRC, LVS and extraction pass
 in `signoff run signoff/packet_generator.toml`.
 
-Extracted wiring of the third cut, every capacitor on the net summed from
-build/so_pg/netlists/packet_generator.spice, against the estimates that the schematic carried
+Extracted wiring of the third cut with G1 beside X (doc/notes/packet_layout_step_share.rst),
+every capacitor on the net summed from the signoff extraction's
+netlists/packet_generator.spice, against the estimates that the schematic carried
 before (CW1 to CW8, now removed):
 
 =======  ===========  =========  ===============================================================
 Node     Estimated    Extracted  Largest parts
 =======  ===========  =========  ===============================================================
 S        2 fF         7.5 fF     2.9 to VSS, 2.0 to VG, 0.9 to W, 0.8 to INT, 0.4 to VDD, 0.4 to AB
-X        0.5 fF       1.6 fF     0.7 to VDD, 0.5 to VSS, 0.1 to VG, 0.1 to G2
+X        0.5 fF       1.75 fF    0.7 to VDD, 0.5 to VSS, 0.24 to G1, 0.14 to VG, 0.09 to G2
 W        30 fF        32.1 fF    17.0 to VG, 6.0 to VSS, 4.6 to VDD, 1.7 to VBP, 0.9 to S and M
 M        none         3.1 fF     0.9 to VSS, 0.9 to W, 0.7 to VDD, 0.2 to S
 VG       none         35.8 fF    17.0 to W, 9.7 to VSS, 4.7 to VDD, 2.0 to S, 1.7 to INT
 INT      1 fF         5.5 fF     1.7 to VG, 1.5 to VSS, 0.9 to VDD, 0.8 to S, 0.7 to W
-G1, G2   0.5 fF each  4.3, 3.9   0.9 to each other, 0.7 to A or 0.6 to B
+G1, G2   0.5 fF each  4.6, 3.9   1.0 to each other, 0.7 to A or 0.6 to B
 AB, BB   1 fF each    18.7, 13.8 5.0 to each other
 =======  ===========  =========  ===============================================================
 
 The extraction draws no junction between the W well and the substrate (the 30 fF estimate);
 W also carries CW's 100 fF.
 
+Open
+----
+- The trim codes sit low once G1 is drawn beside X: the packet at code 0 is 4.97 fC at the
+  slow corner (dac bench, 0 C), so the slow corner trims to a code near 1. C0 smaller by about
+  0.1 µm would centre them again but moves the step share, whose window (dac_range at fast,
+  dac_step at slow) is about 0.03 % of range wide; not done.
+- The switch_overlap fault now patches the layout as well as the schematic; it has not been
+  run on the extracted block.
+- The channel's other rows (count, power, leakage, noise, packet_rate) have not been rerun on
+  the extracted block; the larger VLOW sink adds about 2.5 µW at 3.3 V to the power figure.

@@ -24,12 +24,15 @@ at a node M that is tied to W between packets, so S2's off-current never reaches
 
 ## Results
 
-The figures come from the whole `signoff run signoff/channel.toml` that `.ci/run` made on a
-clean clone of this build (35 minutes on 8 cores in all), except where the run column says
-otherwise. The packet generator, the trim DAC and the level shifter
-are simulated as schematics with junction areas from the kit's device models and estimated
-wire loads; direct_injection and the comparator are simulated from their extracted layouts.
-Rows that are not met stand in [signoff/pending](signoff/pending) with their reasons.
+The figures in the first table come from the whole `signoff run signoff/channel.toml` that
+`.ci/run` made on a clean clone of the build before the packet generator was drawn (35 minutes
+on 8 cores in all), except where the run column says otherwise. In that run the packet
+generator, the trim DAC and the level shifter were simulated as schematics with junction areas
+from the kit's device models and estimated wire loads; direct_injection and the comparator
+from their extracted layouts. The channel now simulates the extracted packet generator, with
+the trim DAC's VLOW sink at 1 µA; the rows rerun on it stand in the second table, and the
+others have not been rerun. Rows that are not met stand in [signoff/pending](signoff/pending)
+with their reasons.
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
@@ -68,13 +71,17 @@ leakage bench needs for its operating point
 |---|---|---|---|
 | comparator | 467 µm² (41.85 × 11.16 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 8.21 µW at typ); the channel simulates the extracted comparator; its trip point lies 1.1 to 2.5 mV above VREF with about 1.3 mV of hysteresis (comparator bench), which moves only INT's regulation level ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
 | direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
-| packet_generator | 2,203 µm² (59.2 × 37.2 µm) | `layout/packet_generator.py` | second cut on the present schematic, clean in DRC, LVS and extraction in a scratch configuration but not yet simulated after extraction: S carries 6.6 fF of wiring against 2 fF estimated ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)); the channel simulates the schematic |
+| packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, PG_FIGURES); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.75 fF, G1 and G2 4.6 and 3.9 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
 
 ![comparator layout](doc/layout_comparator.png)
 ![direct_injection layout](doc/layout_direct_injection.png)
 ![packet_generator layout](doc/layout_packet_generator.png)
 
-The devices sit under CINT, whose bottom plate (Metal5) is on VSS and shields them. The top
+In the packet generator the switch drivers stand beside S1 and S2A, SH and S2B in an island of
+the W well right of them, and G1 runs 0.9 µm beside X's wire to C0 to give back the charge
+that G2's wiring takes from X and M
+([doc/notes/packet_layout_step_share.rst](doc/notes/packet_layout_step_share.rst)). The
+script reads the sides of its capacitors from the schematic. In the input stage the devices sit under CINT, whose bottom plate (Metal5) is on VSS and shields them. The top
 plate (TopMetal1) comes down to INT through one via stack beside the capacitor, and INT is one
 Metal1 strip along the right-hand terminals of M1, MCL and MCU. `make layout` builds the GDS,
 and `make pictures` redraws the committed pictures from them.
