@@ -23,29 +23,32 @@ low level of G1 was 1.76 V against 1.26 V in the schematic.
 
 Extracted wiring of the switch gates (signoff extraction, build/so_pg*/netlists):
 
-=========================================================  ========  ========
-Layout                                                     G1        G2
-=========================================================  ========  ========
-Second cut                                                 12.2 fF   11.2 fF
-Drivers beside the switches, SH and S2B in a W-well island 4.9 fF    4.1 fF
+===========================================================  ========  ========
+Layout                                                       G1        G2
+===========================================================  ========  ========
+Second cut                                                   12.2 fF   11.2 fF
+Drivers beside the switches, SH and S2B in a W-well island   4.9 fF    4.1 fF
   right of S1, tracks apart
-As above, G1 and G2 tracks at the pMOS row, nMOS drivers   4.3 fF    3.9 fF
+As above, G1 and G2 tracks at the pMOS row, nMOS drivers     4.3 fF    3.9 fF
   4 µm left of the pMOS ones (third cut)
-As above, VLOW's track run between G1 and G2 to the island  5.9 fF    5.6 fF
+As above, with 0.9 µm of G1 beside X (drawn block)           4.6 fF    3.9 fF
+Third cut, VLOW's track run between G1 and G2 to the island  5.9 fF    5.6 fF
   (not kept)
-=========================================================  ========  ========
+===========================================================  ========  ========
 
 The last line was tried on the reading that a coupling to VLOW costs nothing; it does, since
 G1's rising edge pushes the same charge into VLOW through it that its falling edge takes back.
-With the third cut VLOW still rose by about 29 to 37 mV a cycle (ten-packet scratch runs),
-about 0.12 µA more than the sink: device and wiring charge on G1 and G2 together is about
-22 fC a cycle, against 4.5 fC a cycle in the schematic with its 0.5 fF estimates.
+With the drivers moved (4.9 and 4.1 fF) VLOW still rose by about 29 mV a cycle at the tenth
+packet of a scratch run, 37 mV with VLOW's track between G1 and G2: about 0.12 µA, some 6 fC a
+cycle, more than the sink. The schematic with its 0.5 fF estimates settled VLOW 15 mV above
+its start, which puts its gate charge at about 4.5 fC a cycle (an estimate from the
+follower's subthreshold slope, not a run).
 
 Fix
 ---
 The third cut of layout/packet_generator.py (above), and the trim DAC's VLOW sink MLS at
-four times its width (20 µm / 4 µm in four fingers, about 1 µA from VBN). With it the same
-ten-packet run holds VLOW at 1.2276 V from the second packet on and the packets settle
-(5.2209 fC at C0 = 2.4 µm, scratch); the schematic with the same sink gives VLOW 1.1858 V
-and 4.813 fC (4.825 fC with the 0.25 µA sink). The larger sink draws about 0.75 µA more
+four times its width (20 µm / 4 µm in four fingers, about 1 µA from VBN). With it a ten-packet
+scratch run of the third cut (G1 and G2 4.3 and 3.9 fF, C0 = 2.4 µm) holds VLOW at 1.2276 V
+from the second packet on and the packets settle (5.2209 fC); the schematic with the same sink
+gives VLOW 1.1858 V and 4.813 fC (4.825 fC with the 0.25 µA sink). The larger sink draws about 0.75 µA more
 from VDD, about 2.5 µW at 3.3 V.

@@ -125,28 +125,41 @@ every capacitor on the net summed from the signoff extraction's
 netlists/packet_generator.spice, against the estimates that the schematic carried
 before (CW1 to CW8, now removed):
 
-=======  ===========  =========  ===============================================================
-Node     Estimated    Extracted  Largest parts
-=======  ===========  =========  ===============================================================
-S        2 fF         7.5 fF     2.9 to VSS, 2.0 to VG, 0.9 to W, 0.8 to INT, 0.4 to VDD, 0.4 to AB
-X        0.5 fF       1.75 fF    0.7 to VDD, 0.5 to VSS, 0.24 to G1, 0.14 to VG, 0.09 to G2
-W        30 fF        32.1 fF    17.0 to VG, 6.0 to VSS, 4.6 to VDD, 1.7 to VBP, 0.9 to S and M
-M        none         3.1 fF     0.9 to VSS, 0.9 to W, 0.7 to VDD, 0.2 to S
-VG       none         35.8 fF    17.0 to W, 9.7 to VSS, 4.7 to VDD, 2.0 to S, 1.7 to INT
-INT      1 fF         5.5 fF     1.7 to VG, 1.5 to VSS, 0.9 to VDD, 0.8 to S, 0.7 to W
-G1, G2   0.5 fF each  4.6, 3.9   1.0 to each other, 0.7 to A or 0.6 to B
-AB, BB   1 fF each    18.7, 13.8 5.0 to each other
-=======  ===========  =========  ===============================================================
+======  ===========  ==========  ==================================================================
+Node    Estimated    Extracted   Largest parts
+======  ===========  ==========  ==================================================================
+S       2 fF         7.5 fF      2.9 to VSS, 2.0 to VG, 0.9 to W, 0.8 to INT, 0.4 to VDD, 0.4 to AB
+X       0.5 fF       1.75 fF     0.7 to VDD, 0.5 to VSS, 0.24 to G1, 0.14 to VG, 0.09 to G2
+W       30 fF        32.1 fF     17.0 to VG, 6.0 to VSS, 4.6 to VDD, 1.7 to VBP, 0.9 to S and M
+M       none         3.1 fF      0.9 to VSS, 0.9 to W, 0.7 to VDD, 0.2 to S
+VG      none         35.8 fF     17.0 to W, 9.7 to VSS, 4.7 to VDD, 2.0 to S, 1.7 to INT
+INT     1 fF         5.5 fF      1.7 to VG, 1.5 to VSS, 0.9 to VDD, 0.8 to S, 0.7 to W
+G1, G2  0.5 fF each  4.6, 3.9    1.0 to each other, 0.7 to A or 0.6 to B
+AB, BB  1 fF each    18.7, 13.8  5.0 to each other
+======  ===========  ==========  ==================================================================
 
 The extraction draws no junction between the W well and the substrate (the 30 fF estimate);
 W also carries CW's 100 fF.
 
+Results
+-------
+Extracted packet generator, trim DAC as schematic:
+
+- `signoff run signoff/packet_generator.toml`: SIGNOFF PASS; packet_charge 4.931 to 5.086 fC
+  at 27 C, every corner at 2.97 and 3.63 V, trim codes 2 (slow), 8 (typ), 14 (fast).
+- `signoff sim signoff/channel.toml packet --corner fast --samples 0`: packet_charge 4.974 to
+  5.058 fC, packet_drift −1.28 to +0.62 %; `--corner slow`: 4.931 to 5.049 fC, −2.77 to
+  +1.47 % (4.795 fC at 70 C and 3.3 V, below the 4.90 fC headroom line of finding F1 in
+  doc/design_review.rst).
+- `signoff sim signoff/channel.toml dac --corner C --samples 0`: dac_range 15.009 % (fast),
+  15.22 % (typ), 15.38 % (slow); dac_step 0.9786, 0.9926 and 0.9970 %.
+
 Open
 ----
-- The trim codes sit low once G1 is drawn beside X: the packet at code 0 is 4.97 fC at the
-  slow corner (dac bench, 0 C), so the slow corner trims to a code near 1. C0 smaller by about
-  0.1 µm would centre them again but moves the step share, whose window (dac_range at fast,
-  dac_step at slow) is about 0.03 % of range wide; not done.
+- The trim codes sit low once G1 is drawn beside X: the slow corner trims to code 2 (typical 8,
+  fast 14; 8, 15 and 24 before layout). C0 smaller by about 0.1 µm would centre them again but
+  moves the step share, whose window (dac_range at fast, dac_step at slow) is about 0.03 % of
+  range wide here; not done.
 - The switch_overlap fault now patches the layout as well as the schematic; it has not been
   run on the extracted block.
 - The channel's other rows (count, power, leakage, noise, packet_rate) have not been rerun on

@@ -51,7 +51,7 @@ G1 beside X   G1 to X    fast range   fast step    typ range    typ step     slo
 none          0.035 fF   16.20 %      1.0547 %     not run      not run      16.59 %      1.0766 %
 1.035 µm      0.267 fF   14.84 %      0.9662 %     15.04 %      0.9781 %     15.21 %      0.9871 %
 0.91 µm       0.238 fF   14.997 %     0.9782 %     15.21 %      0.9887 %     15.37 %      0.9982 %
-0.90 µm       0.236 fF   15.009 %     0.9786 %     TYP_FINAL                 15.38 %      0.9970 %
+0.90 µm       0.236 fF   15.009 %     0.9786 %     15.22 %      0.9926 %     15.38 %      0.9970 %
 ============  =========  ===========  ===========  ===========  ===========  ===========  ===========
 
 The G1-to-X figures are the extracted coupling capacitors; G2 to X fell from 0.130 to about

@@ -55,6 +55,21 @@ with their reasons.
 | inl, noise, model_agreement, trim_converges | see the limits | not built | | the channel model is not built yet |
 | logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
 
+Rows rerun on the extracted packet generator (`signoff sim signoff/channel.toml BENCH --corner C
+--samples 0`; the input stage and the comparator extracted, the trim DAC as schematic):
+
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| packet_charge | 4.90 to 5.10 fC | 4.974 to 5.058 fC | fast at 2.97 and 3.63 V, trim code 14 | packet, fast |
+| packet_charge | 4.90 to 5.10 fC | 4.931 to 5.049 fC | slow at 2.97 and 3.63 V, trim code 2 | packet, slow |
+| packet_charge | 4.90 to 5.10 fC | 4.931 to 5.086 fC | every corner at 2.97 and 3.63 V, trim codes 2, 8, 14 | `signoff run signoff/packet_generator.toml` |
+| packet_drift | ±5 % | −1.28 to +0.62 % | fast at 0 and 70 C | packet, fast |
+| packet_drift | ±5 % | −2.77 to +1.47 % | slow at 0 and 70 C | packet, slow |
+| dac_range | ≥ 15 % | 15.009 % | fast; 15.219 % typ, 15.38 % slow | dac |
+| dac_step | ≤ 1 % | 0.9970 % | slow; 0.9926 % typ, 0.9786 % fast | dac |
+
+The packet bench at the typical corner in the channel and the mismatch rows were not rerun.
+
 The noise estimate at slow, 70 C splits into 2N·kTC0 1.28 fC, the rppd string 0.29 fC, M2's
 1/f part 0.26 fC, the well follower 0.24 fC, the white noise of the VG path 0.19 fC, P0's
 1/f part 0.07 fC and M1 0.03 fC. The DAC window and its three attempts are in
@@ -71,7 +86,7 @@ leakage bench needs for its operating point
 |---|---|---|---|
 | comparator | 467 µm² (41.85 × 11.16 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 8.21 µW at typ); the channel simulates the extracted comparator; its trip point lies 1.1 to 2.5 mV above VREF with about 1.3 mV of hysteresis (comparator bench), which moves only INT's regulation level ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
 | direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
-| packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, PG_FIGURES); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.75 fF, G1 and G2 4.6 and 3.9 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
+| packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, 4.931 to 5.086 fC at 27 C, every corner at 2.97 and 3.63 V, trim codes 2 (slow), 8 (typ), 14 (fast)); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.75 fF, G1 and G2 4.6 and 3.9 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
 
 ![comparator layout](doc/layout_comparator.png)
 ![direct_injection layout](doc/layout_direct_injection.png)
