@@ -396,7 +396,8 @@ def main(out):
     extra(drawing, "Metal5", spine - 0.31, cw_vss - 0.31, cw_x, cw_vss + 0.31)
     # CC below CW: VG on its top plate, joined to CVG's; A from its track into the lower plate
     cc_w, cc_l = sides["CC"]
-    cc_x, cc_y = kit.snap(cw_x + cw_w - cc_w), kit.snap(cw_y - 1.5 - cc_l)  # TopMetal1 1.64 and Metal5 0.3 clear of CW's
+    # TopMetal1 1.64 and Metal5 0.3 clear of CW's, whatever CC's side
+    cc_x, cc_y = kit.snap(cw_x + cw_w - cc_w), kit.snap(min(cw_y - 2.4 - cc_l / 2, cw_y - 1.5 - cc_l))
     cc = mim(drawing, cc_x, cc_y, sides["CC"])
     extra(drawing, "TopMetal1", cc.left, cc.center().y - 0.82, cvg_x + 1.0, cc.center().y + 0.82)
     ax = kit.snap(cc_x + cc_w / 2)

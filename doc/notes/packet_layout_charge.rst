@@ -149,7 +149,7 @@ Extracted packet generator, trim DAC as schematic:
   at 27 C, every corner at 2.97 and 3.63 V, trim codes 2 (slow), 8 (typ), 14 (fast).
 - `signoff sim signoff/channel.toml packet --corner fast --samples 0`: packet_charge 4.974 to
   5.058 fC, packet_drift −1.28 to +0.62 %; `--corner slow`: 4.931 to 5.049 fC, −2.77 to
-  +1.47 % (4.795 fC at 70 C and 3.3 V, below the 4.90 fC headroom line of finding F1 in
+  +1.47 % (4.795 fC at 70 C and 2.97 V, below the 4.90 fC headroom line of finding F1 in
   doc/design_review.rst).
 - `signoff sim signoff/channel.toml dac --corner C --samples 0`: dac_range 15.009 % (fast),
   15.22 % (typ), 15.38 % (slow); dac_step 0.9786, 0.9926 and 0.9970 %.
