@@ -150,7 +150,7 @@ Extracted packet generator, trim DAC as schematic:
 - `signoff sim signoff/channel.toml packet --corner fast --samples 0`: packet_charge 4.974 to
   5.058 fC, packet_drift −1.28 to +0.62 %; `--corner slow`: 4.931 to 5.049 fC, −2.77 to
   +1.47 % (4.795 fC at 70 C and 2.97 V, below the 4.90 fC headroom line of finding F1 in
-  doc/design_review.rst).
+  doc/design_review.rst); `--corner typ`: 4.987 to 5.086 fC, −1.91 to +0.99 %.
 - `signoff sim signoff/channel.toml dac --corner C --samples 0`: dac_range 15.009 % (fast),
   15.22 % (typ), 15.38 % (slow); dac_step 0.9786, 0.9926 and 0.9970 %.
 

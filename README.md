@@ -62,13 +62,16 @@ Rows rerun on the extracted packet generator (`signoff sim signoff/channel.toml 
 |---|---|---|---|---|
 | packet_charge | 4.90 to 5.10 fC | 4.974 to 5.058 fC | fast at 2.97 and 3.63 V, trim code 14 | packet, fast |
 | packet_charge | 4.90 to 5.10 fC | 4.931 to 5.049 fC | slow at 2.97 and 3.63 V, trim code 2 | packet, slow |
+| packet_charge | 4.90 to 5.10 fC | 4.987 to 5.086 fC | typ at 2.97 and 3.63 V, trim code 8 | packet, typ |
 | packet_charge | 4.90 to 5.10 fC | 4.931 to 5.086 fC | every corner at 2.97 and 3.63 V, trim codes 2, 8, 14 | `signoff run signoff/packet_generator.toml` |
 | packet_drift | ±5 % | −1.28 to +0.62 % | fast at 0 and 70 C | packet, fast |
 | packet_drift | ±5 % | −2.77 to +1.47 % | slow at 0 and 70 C | packet, slow |
+| packet_drift | ±5 % | −1.91 to +0.99 % | typ at 0 and 70 C | packet, typ |
 | dac_range | ≥ 15 % | 15.009 % | fast; 15.219 % typ, 15.38 % slow | dac |
 | dac_step | ≤ 1 % | 0.9970 % | slow; 0.9926 % typ, 0.9786 % fast | dac |
 
-The packet bench at the typical corner in the channel and the mismatch rows were not rerun.
+The mismatch rows were not rerun. At the slow corner the packet at 70 C is 4.795 fC, below the
+4.90 fC headroom line of finding F1 in [doc/design_review.rst](doc/design_review.rst).
 
 The noise estimate at slow, 70 C splits into 2N·kTC0 1.28 fC, the rppd string 0.29 fC, M2's
 1/f part 0.26 fC, the well follower 0.24 fC, the white noise of the VG path 0.19 fC, P0's
