@@ -24,12 +24,15 @@ at a node M that is tied to W between packets, so S2's off-current never reaches
 
 ## Results
 
-The figures come from the whole `signoff run signoff/channel.toml` that `.ci/run` made on a
-clean clone of this build (35 minutes on 8 cores in all), except where the run column says
-otherwise. The packet generator, the trim DAC and the level shifter
-are simulated as schematics with junction areas from the kit's device models and estimated
-wire loads; direct_injection and the comparator are simulated from their extracted layouts.
-Rows that are not met stand in [signoff/pending](signoff/pending) with their reasons.
+The figures in the first table come from the whole `signoff run signoff/channel.toml` that
+`.ci/run` made on a clean clone of the build before the packet generator was drawn (35 minutes
+on 8 cores in all), except where the run column says otherwise. In that run the packet
+generator, the trim DAC and the level shifter were simulated as schematics with junction areas
+from the kit's device models and estimated wire loads; direct_injection and the comparator
+from their extracted layouts. The channel now simulates the extracted packet generator, with
+the trim DAC's VLOW sink at 1 µA; the rows rerun on it stand in the second table, and the
+others have not been rerun. Rows that are not met stand in [signoff/pending](signoff/pending)
+with their reasons.
 
 CC in the packet generator was cut from 5 to 2.4 fF after that run
 ([doc/notes/packet_rate_vg_kick.rst](doc/notes/packet_rate_vg_kick.rst)). The rows marked
@@ -58,6 +61,24 @@ were not run again.
 | inl, noise, model_agreement, trim_converges | see the limits | not built | | the channel model is not built yet |
 | logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
 
+Rows rerun on the extracted packet generator (`signoff sim signoff/channel.toml BENCH --corner C
+--samples 0`; the input stage and the comparator extracted, the trim DAC as schematic):
+
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| packet_charge | 4.90 to 5.10 fC | 4.974 to 5.058 fC | fast at 2.97 and 3.63 V, trim code 14 | packet, fast |
+| packet_charge | 4.90 to 5.10 fC | 4.931 to 5.049 fC | slow at 2.97 and 3.63 V, trim code 2 | packet, slow |
+| packet_charge | 4.90 to 5.10 fC | 4.987 to 5.086 fC | typ at 2.97 and 3.63 V, trim code 8 | packet, typ |
+| packet_charge | 4.90 to 5.10 fC | 4.931 to 5.086 fC | every corner at 2.97 and 3.63 V, trim codes 2, 8, 14 | `signoff run signoff/packet_generator.toml` |
+| packet_drift | ±5 % | −1.28 to +0.62 % | fast at 0 and 70 C | packet, fast |
+| packet_drift | ±5 % | −2.77 to +1.47 % | slow at 0 and 70 C | packet, slow |
+| packet_drift | ±5 % | −1.91 to +0.99 % | typ at 0 and 70 C | packet, typ |
+| dac_range | ≥ 15 % | 15.009 % | fast; 15.219 % typ, 15.38 % slow | dac |
+| dac_step | ≤ 1 % | 0.9970 % | slow; 0.9926 % typ, 0.9786 % fast | dac |
+
+The mismatch rows were not rerun. At the slow corner the packet at 70 C is 4.795 fC, below the
+4.90 fC headroom line of finding F1 in [doc/design_review.rst](doc/design_review.rst).
+
 The noise estimate at slow, 70 C splits into 2N·kTC0 1.28 fC, the rppd string 0.29 fC, M2's
 1/f part 0.26 fC, the well follower 0.24 fC, the white noise of the VG path 0.19 fC, P0's
 1/f part 0.07 fC and M1 0.03 fC. The DAC window and its three attempts are in
@@ -74,13 +95,17 @@ leakage bench needs for its operating point
 |---|---|---|---|
 | comparator | 467 µm² (41.85 × 11.16 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 8.21 µW at typ); the channel simulates the extracted comparator; its trip point lies 1.1 to 2.5 mV above VREF with about 1.3 mV of hysteresis (comparator bench), which moves only INT's regulation level ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
 | direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
-| packet_generator | 2,203 µm² (59.2 × 37.2 µm) | `layout/packet_generator.py` | second cut on the present schematic, clean in DRC, LVS and extraction in a scratch configuration but not yet simulated after extraction: S carries 6.6 fF of wiring against 2 fF estimated ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)); the channel simulates the schematic |
+| packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, 4.931 to 5.086 fC at 27 C, every corner at 2.97 and 3.63 V, trim codes 2 (slow), 8 (typ), 14 (fast)); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.75 fF, G1 and G2 4.6 and 3.9 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
 
 ![comparator layout](doc/layout_comparator.png)
 ![direct_injection layout](doc/layout_direct_injection.png)
 ![packet_generator layout](doc/layout_packet_generator.png)
 
-The devices sit under CINT, whose bottom plate (Metal5) is on VSS and shields them. The top
+In the packet generator the switch drivers stand beside S1 and S2A, SH and S2B in an island of
+the W well right of them, and G1 runs 0.9 µm beside X's wire to C0 to give back the charge
+that G2's wiring takes from X and M
+([doc/notes/packet_layout_step_share.rst](doc/notes/packet_layout_step_share.rst)). The
+script reads the sides of its capacitors from the schematic. In the input stage the devices sit under CINT, whose bottom plate (Metal5) is on VSS and shields them. The top
 plate (TopMetal1) comes down to INT through one via stack beside the capacitor, and INT is one
 Metal1 strip along the right-hand terminals of M1, MCL and MCU. `make layout` builds the GDS,
 and `make pictures` redraws the committed pictures from them.
