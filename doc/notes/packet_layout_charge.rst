@@ -160,7 +160,10 @@ Open
   fast 14; 8, 15 and 24 before layout). C0 smaller by about 0.1 µm would centre them again but
   moves the step share, whose window (dac_range at fast, dac_step at slow) is about 0.03 % of
   range wide here; not done.
-- The switch_overlap fault now patches the layout as well as the schematic; it has not been
-  run on the extracted block.
+- The switch_overlap fault now patches the layout as well as the schematic. In
+  `signoff run signoff/channel.toml --only faults` the patched block built, extracted and
+  failed dac_range at all three corners, but by an ngspice measure failure in the sweep
+  (code7_vbp at typ), not by a measured range; the check's clean run of the rows was stopped
+  before its end, so the fault check has no verdict yet.
 - The channel's other rows (count, power, leakage, noise, packet_rate) have not been rerun on
   the extracted block; the larger VLOW sink adds about 2.5 µW at 3.3 V to the power figure.
