@@ -33,98 +33,98 @@ C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=RB w=0.5u l=847.6u model=rppd body=VSS sp
 C {lab_pin.sym} 360 -30 0 0 {name=l5 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 360 30 0 0 {name=l6 sig_type=std_logic lab=T0}
 T {base section} 320 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=RU1 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=RU1 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l7 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 620 30 0 0 {name=l8 sig_type=std_logic lab=T1}
 T {unit, 5.1 kOhm; 76 um2 for 0.2 % sigma} 580 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 880 0 0 0 {name=RU2 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 0 0 0 {name=RU2 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 -30 0 0 {name=l9 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 880 30 0 0 {name=l10 sig_type=std_logic lab=T2}
-C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=RU3 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 0 0 0 {name=RU3 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 -30 0 0 {name=l11 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1140 30 0 0 {name=l12 sig_type=std_logic lab=T3}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RU4 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RU4 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l13 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 1400 30 0 0 {name=l14 sig_type=std_logic lab=T4}
-C {sg13g2_pr/rppd.sym} 1660 0 0 0 {name=RU5 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 0 0 0 {name=RU5 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 -30 0 0 {name=l15 sig_type=std_logic lab=T4}
 C {lab_pin.sym} 1660 30 0 0 {name=l16 sig_type=std_logic lab=T5}
-C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=RU6 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=RU6 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -30 0 0 {name=l17 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 1920 30 0 0 {name=l18 sig_type=std_logic lab=T6}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RU7 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=RU7 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=l19 sig_type=std_logic lab=T6}
 C {lab_pin.sym} 100 230 0 0 {name=l20 sig_type=std_logic lab=T7}
-C {sg13g2_pr/rppd.sym} 360 200 0 0 {name=RU8 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 200 0 0 {name=RU8 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 170 0 0 {name=l21 sig_type=std_logic lab=T7}
 C {lab_pin.sym} 360 230 0 0 {name=l22 sig_type=std_logic lab=T8}
-C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=RU9 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=RU9 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 170 0 0 {name=l23 sig_type=std_logic lab=T8}
 C {lab_pin.sym} 620 230 0 0 {name=l24 sig_type=std_logic lab=T9}
-C {sg13g2_pr/rppd.sym} 880 200 0 0 {name=RU10 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 200 0 0 {name=RU10 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 170 0 0 {name=l25 sig_type=std_logic lab=T9}
 C {lab_pin.sym} 880 230 0 0 {name=l26 sig_type=std_logic lab=T10}
-C {sg13g2_pr/rppd.sym} 1140 200 0 0 {name=RU11 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 200 0 0 {name=RU11 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 170 0 0 {name=l27 sig_type=std_logic lab=T10}
 C {lab_pin.sym} 1140 230 0 0 {name=l28 sig_type=std_logic lab=T11}
-C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RU12 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RU12 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l29 sig_type=std_logic lab=T11}
 C {lab_pin.sym} 1400 230 0 0 {name=l30 sig_type=std_logic lab=T12}
-C {sg13g2_pr/rppd.sym} 1660 200 0 0 {name=RU13 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 200 0 0 {name=RU13 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 170 0 0 {name=l31 sig_type=std_logic lab=T12}
 C {lab_pin.sym} 1660 230 0 0 {name=l32 sig_type=std_logic lab=T13}
-C {sg13g2_pr/rppd.sym} 1920 200 0 0 {name=RU14 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 200 0 0 {name=RU14 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 170 0 0 {name=l33 sig_type=std_logic lab=T13}
 C {lab_pin.sym} 1920 230 0 0 {name=l34 sig_type=std_logic lab=T14}
-C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=RU15 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=RU15 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 370 0 0 {name=l35 sig_type=std_logic lab=T14}
 C {lab_pin.sym} 100 430 0 0 {name=l36 sig_type=std_logic lab=T15}
-C {sg13g2_pr/rppd.sym} 360 400 0 0 {name=RU16 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 400 0 0 {name=RU16 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 370 0 0 {name=l37 sig_type=std_logic lab=T15}
 C {lab_pin.sym} 360 430 0 0 {name=l38 sig_type=std_logic lab=T16}
-C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=RU17 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=RU17 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 370 0 0 {name=l39 sig_type=std_logic lab=T16}
 C {lab_pin.sym} 620 430 0 0 {name=l40 sig_type=std_logic lab=T17}
-C {sg13g2_pr/rppd.sym} 880 400 0 0 {name=RU18 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 400 0 0 {name=RU18 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 370 0 0 {name=l41 sig_type=std_logic lab=T17}
 C {lab_pin.sym} 880 430 0 0 {name=l42 sig_type=std_logic lab=T18}
-C {sg13g2_pr/rppd.sym} 1140 400 0 0 {name=RU19 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 400 0 0 {name=RU19 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 370 0 0 {name=l43 sig_type=std_logic lab=T18}
 C {lab_pin.sym} 1140 430 0 0 {name=l44 sig_type=std_logic lab=T19}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RU20 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RU20 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l45 sig_type=std_logic lab=T19}
 C {lab_pin.sym} 1400 430 0 0 {name=l46 sig_type=std_logic lab=T20}
-C {sg13g2_pr/rppd.sym} 1660 400 0 0 {name=RU21 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 400 0 0 {name=RU21 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 370 0 0 {name=l47 sig_type=std_logic lab=T20}
 C {lab_pin.sym} 1660 430 0 0 {name=l48 sig_type=std_logic lab=T21}
-C {sg13g2_pr/rppd.sym} 1920 400 0 0 {name=RU22 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 400 0 0 {name=RU22 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 370 0 0 {name=l49 sig_type=std_logic lab=T21}
 C {lab_pin.sym} 1920 430 0 0 {name=l50 sig_type=std_logic lab=T22}
-C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=RU23 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=RU23 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 570 0 0 {name=l51 sig_type=std_logic lab=T22}
 C {lab_pin.sym} 100 630 0 0 {name=l52 sig_type=std_logic lab=T23}
-C {sg13g2_pr/rppd.sym} 360 600 0 0 {name=RU24 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 600 0 0 {name=RU24 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 570 0 0 {name=l53 sig_type=std_logic lab=T23}
 C {lab_pin.sym} 360 630 0 0 {name=l54 sig_type=std_logic lab=T24}
-C {sg13g2_pr/rppd.sym} 620 600 0 0 {name=RU25 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 600 0 0 {name=RU25 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 570 0 0 {name=l55 sig_type=std_logic lab=T24}
 C {lab_pin.sym} 620 630 0 0 {name=l56 sig_type=std_logic lab=T25}
-C {sg13g2_pr/rppd.sym} 880 600 0 0 {name=RU26 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 600 0 0 {name=RU26 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 570 0 0 {name=l57 sig_type=std_logic lab=T25}
 C {lab_pin.sym} 880 630 0 0 {name=l58 sig_type=std_logic lab=T26}
-C {sg13g2_pr/rppd.sym} 1140 600 0 0 {name=RU27 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 600 0 0 {name=RU27 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 570 0 0 {name=l59 sig_type=std_logic lab=T26}
 C {lab_pin.sym} 1140 630 0 0 {name=l60 sig_type=std_logic lab=T27}
-C {sg13g2_pr/rppd.sym} 1400 600 0 0 {name=RU28 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 600 0 0 {name=RU28 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l61 sig_type=std_logic lab=T27}
 C {lab_pin.sym} 1400 630 0 0 {name=l62 sig_type=std_logic lab=T28}
-C {sg13g2_pr/rppd.sym} 1660 600 0 0 {name=RU29 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 600 0 0 {name=RU29 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 570 0 0 {name=l63 sig_type=std_logic lab=T28}
 C {lab_pin.sym} 1660 630 0 0 {name=l64 sig_type=std_logic lab=T29}
-C {sg13g2_pr/rppd.sym} 1920 600 0 0 {name=RU30 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 600 0 0 {name=RU30 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 570 0 0 {name=l65 sig_type=std_logic lab=T29}
 C {lab_pin.sym} 1920 630 0 0 {name=l66 sig_type=std_logic lab=T30}
-C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=RU31 w=2u l=38.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=RU31 w=2u l=37.82u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 770 0 0 {name=l67 sig_type=std_logic lab=T30}
 C {lab_pin.sym} 100 830 0 0 {name=l68 sig_type=std_logic lab=IREF}
 T {TAP SELECTOR} 60 930 0 0 0.3 0.3 {}

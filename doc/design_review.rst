@@ -223,8 +223,9 @@ carried by the plan. This table says what in the project answers each one now.
        window (B4); the drift is -1.46 to +0.72 % (packet bench).
      - packet bench (packet_drift at 0 and 70 C), dac bench
    * - D3
-     - Unit (38.05 µm) and base (847.6 µm) put the mean step between 0.973 % (fast) and
-       0.99 % (slow).
+     - Unit (37.82 µm, 38.05 before the block was drawn) and base (847.6 µm) put the largest
+       step between 0.980 % (fast) and 0.996 % (slow) on the extracted packet generator, and
+       the range at 15.02 % (fast) to 15.38 % (slow).
      - dac bench at every corner and over 10 samples
    * - D4
      - Only the fitted 1/f part of M2's and P0's spectra enters the noise estimate.

@@ -49,3 +49,14 @@ of M2's source (doc/notes/packet_rate_s_junction.rst).
 The drawn S carries 2.2 fF of wiring to VG (doc/notes/packet_layout_charge.rst), which adds
 to the coupling through M2. By hand scaling (0.7 V on S against the 3.6 V swing of A) the
 extracted layout will want about 0.4 fF more CC; this is not simulated yet.
+
+Drawn block
+-----------
+On the extracted packet generator (layout/packet_generator.py, CC drawn at 1.2 um) the same
+bench gave 5.6518, 5.6597, 5.6662 and 5.6678 fC at gaps of 1, 2, 10 and 100 cycles, with VG
+0.50 mV above rest at a gap of 1 and 0.06 mV at 10 (`signoff sim signoff/packet_generator.toml
+packet_rate --corner fast`; the gap of 1,000 cycles had not finished when the run was read):
+about 0.28 % from a gap of 1 to a gap of 100, so on the drawn block CC over-cancels again.
+The smallest MIM capacitor (1.14 um, about 2.1 fF) would take back about an eighth of CC;
+a smaller CC raises the slow corner's largest DAC step, which is 0.9964 % of its 1 % limit.
+Not fixed; the row stands on signoff/pending.

@@ -51,3 +51,12 @@ by CM, and the string's unit (38.05 um) and base (847.6 um) put the mean step at
 in one ngspice session and prints the fitted offset and C_X. The drift from 27 C is about
 -1 % at 70 C on the typical corner (packet bench), inside the 5 % row. The larger P0 also
 needs its bias mirrors in more units, so the trim DAC's pMOS area is about 1,300 um2.
+
+Drawn packet generator
+----------------------
+With the extracted packet generator (G1 drawn beside X, CC of 2.4 fF) the largest step at the
+slow corner came out 1.0014 % against at most 1 % (dac bench, `signoff sim` at slow). The
+string's unit went from 38.05 to 37.82 um (0.6 % less), which moves every step's share down by
+about 0.5 %: largest step 0.9964 % slow, 0.9896 % typ, 0.9798 % fast; range 15.38 %, 15.23 % and
+15.02 % (dac bench at each corner, `--samples 0`, extracted packet generator, trim DAC as
+schematic). The fast corner's range is then 0.02 % above its limit, the window's least margin.
