@@ -34,6 +34,11 @@ Xcomparator vdd 0 clk int vref vbn dec comparator
 Xpacket vdd 0 clk dec vg vlow int vbp packet_generator
 Xdac vdd 0 iref trim4 trim3 trim2 trim1 trim0 vg vb vref vclamp vbn vlow vbp trim_dac
 
+* S starts where the kick leaves it between packets, as in the packet bench. Without a start
+* the operating point left S at any level (0.18 V at ff, 0 C, 3.63 V), whose relaxation read as
+* leakage, or found no solution at all (ss, 70 C, 2.97 V; doc/notes/crossed_corners.rst).
+.ic v(xpacket.s)={vdd-1.2}
+
 * BENCH PHASES
 * 0 to 10 us: INT held 20 mV above VREF
 * 10 to 70 us: INT free, slopes taken from 20 to 70 us
@@ -55,10 +60,6 @@ Vclampsense cforce int 0
 * converged at some corners only. 10 TOhm from every node, inner device nodes too, draws
 * about 1.5 pA from INT at the typical corner, which the figure includes.
 .option rshunt=1e13
-* S starts where the kick leaves it between packets, as in the packet bench. Without a start
-* the operating point left S at any level (0.18 V at ff, 0 C, 3.63 V), whose relaxation read as
-* leakage, or found no solution at all (ss, 70 C, 2.97 V; doc/notes/crossed_corners.rst).
-.ic v(xpacket.s)={vdd-1.2}
 
 .tran 5n 100u
 
