@@ -351,3 +351,37 @@ is about 2.06 µA; every operating point converged and every packet series settl
 worked: the typical corner, start-up at the fast corner, gaps of 2, 10 and 100 cycles as
 charge runs, the decision time with the new tail, noise through the larger mirrors,
 mismatch, leakage and power.
+
+Changes made with the drawn packet generator
+--------------------------------------------
+
+Drawing the packet generator changed three things that the plan does not have. None of
+them has had a review by someone with no part in them yet; each is listed here with the
+runs that show it, and stands open until that review is made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Why
+     - Run that shows it
+   * - VLOW's sink MLS in the trim DAC is 20/4 µm, about 1 µA (was 0.25 µA)
+     - The drawn G1 and G2 carry 4.6 and 3.9 fF of wiring, whose charge VLOW takes back on
+       every packet (about 0.45 µA with a packet on every cycle); with the smaller sink VLOW
+       climbed and the packets collapsed (doc/notes/packet_gate_charge_vlow.rst). It adds
+       about 2.5 µW to the power row.
+     - packet and dac benches on the extracted block; power in the whole run
+   * - G1 runs 0.9 µm beside X on Metal3 (about 0.24 fF)
+     - G2's wiring takes about 0.43 fC a packet from X and M; G1, which rises after X is
+       full, gives it back, so the step share stays in its window
+       (doc/notes/packet_layout_step_share.rst). The two couplings must track each other
+       over process; they are both wiring, on neighbouring layers.
+     - dac bench on the extracted block at every corner
+   * - C0 is 2.37 µm, set on the packet and not on X's capacitance; the string's unit is
+       37.82 µm
+     - Matching X's total alone left the packets 9 % low and the trim codes at the top of
+       the range. With C0 at 2.37 µm the trim codes sit low instead (2 at slow, 8 typ, 14
+       fast before the unit change), which costs F1's headroom at slow and 70 C
+       (4.795 fC against the 4.90 fC line, packet bench on the extracted block).
+     - packet bench (trim codes), dac bench (offset and C_X)

@@ -145,8 +145,9 @@ Run the tests (builds everything, installs pytest from PyPI if it is missing):
 
     make test
 
-CI runs `.ci/run`: it builds from source, runs `make test`, prints `signoff/pending`, and runs
-`signoff run` on every configuration in `signoff/`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+CI runs `.ci/run`: it builds from source, runs `make test`, prints `signoff/pending`, runs
+`signoff run` on every configuration in `signoff/` side by side (the channel's first), prints
+each log, and ends with its wall time. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Layout of the project
 
@@ -158,7 +159,7 @@ CI runs `.ci/run`: it builds from source, runs `make test`, prints `signoff/pend
 | rtl/, tb/ | `lfsr_counter.sv`, its d_cosim wrapper and Icarus testbenches |
 | flow/ | the Yosys script that maps the counter onto the kit's cells |
 | benches/ | one ngspice deck or Python command per bench, with its configuration fragment |
-| model/ | LFSR decoding and the trim search |
+| model/ | LFSR decoding, the production trim's binary search, and the interpolating search that the benches trim with (same code, fewer runs) |
 | signoff/ | `channel.toml`, one configuration for each drawn block, the copied limits, the pending list |
-| doc/ | `design_review.rst`, one note per design failure met, layout pictures and their script |
+| doc/ | `design_review.rst`, one note per design failure met, `notes/crossed_corners.rst` with its hand-run configuration, layout pictures |
 | tests/ | pytest for the Python code and the logic; `cases/` holds the decks written here, `faults/` the planted faults |
