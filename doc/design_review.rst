@@ -385,3 +385,56 @@ runs that show it, and stands open until that review is made.
        fast before the unit change), which costs F1's headroom at slow and 70 C
        (4.795 fC against the 4.90 fC line, packet bench on the extracted block).
      - packet bench (trim codes), dac bench (offset and C_X)
+
+A reviewer who had no part in these changes read the specification, the plan, the changed
+cells and the notes, and worked cases in own ngspice runs (one at a time, on a copy of the
+project; the packet generator extracted with the kit's nominal, high- and low-capacitance
+wiring styles). Three findings follow; none is fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 23 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Power at typ is 33.99 µW against 30 µW (VDD 28.08 µW, VDDL 5.91 µW; power bench with
+       the packet generator, input stage and comparator extracted). The last whole run
+       before the drawing gave 23.59 µW. About 2.5 µW is the 1 µA VLOW sink; most of the
+       rest is the drawn phase logic's wiring (AB 18.7, BB 13.8, A 13.1, B 10.9, P 10.2,
+       DECB 9.9 fF, about 75 fF of full-swing nodes at 8 M packets a second), which the
+       schematic had estimated at a few fF. The attribution is by hand, not by runs.
+     - blocks power
+     - Not fixed. Short phase-logic nets in layout/packet_generator.py (the MA to MD
+       devices side by side, short stubs in place of the long parallel tracks), then the
+       VLOW sink sized again for the shorter G1 and G2.
+     - power bench (whole run)
+   * - G2
+     - dac_range at fast is 14.987 % with the low-capacitance wiring style of the
+       extraction, 15.020 % with the nominal one (the project's dac sweep at codes 0 and 31,
+       fast corner). G1's coupling to X tracks G2's within 1.5 % over the three styles; the
+       fast range simply has 0.02 % of margin on the nominal extraction.
+     - blocks dac_range at a wiring extreme that the nominal extraction does not show
+     - Not fixed. A smaller spread of the step share between slow (0 C) and fast (70 C),
+       then G1's length set at the window's centre against both wiring extremes.
+     - dac bench (nominal extraction only)
+   * - G3
+     - dac_step at slow with mismatch works out to about 1.004 %: 0.9964 % with nominal
+       devices at slow, plus up to 0.0077 % that the 10 mismatch samples add at typ.
+       Worked from the two runs, not run at slow with samples.
+     - costs yield at slow; no locked row runs mismatch there
+     - As G2.
+     - none at slow; dac_step_mismatch runs at typ
+
+Cases that held in that review: VDD − VLOW stays at most 2.03 V with a packet on every
+cycle at slow and fast, and X fills to VDD every cycle; after a 5 µs supply ramp at slow
+nothing latches and X fills from the 60th cycle; the trim codes leave code 0 2.3 % below
+the trimmed packet at slow, against 1.75 % for three sigma of the untrimmed spread; VLOW
+does not depend on the code. Seen and not worked: with a packet on every cycle the packet
+creeps up 0.4 % from cycle 10 to 79 as VG drifts, so the packet bench's five-packet value
+reads about 0.5 % below the sustained-rate packet (packet_rate). Not worked: full DAC
+sweeps at the wiring extremes, mismatch at slow or fast, the channel, leakage and noise
+benches on the extracted block.
