@@ -24,66 +24,51 @@ at a node M that is tied to W between packets, so S2's off-current never reaches
 
 ## Results
 
-The figures in the first table come from the whole `signoff run signoff/channel.toml` that
-`.ci/run` made on a clean clone of the build before the packet generator was drawn (35 minutes
-on 8 cores in all), except where the run column says otherwise. In that run the packet
-generator, the trim DAC and the level shifter were simulated as schematics with junction areas
-from the kit's device models and estimated wire loads; direct_injection and the comparator
-from their extracted layouts. The channel now simulates the extracted packet generator, with
-the trim DAC's VLOW sink at 1 µA; the rows rerun on it stand in the second table, and the
-others have not been rerun. Rows that are not met stand in [signoff/pending](signoff/pending)
-with their reasons.
+Two runs stand side by side. **Schematic**: the whole `signoff run signoff/channel.toml` that
+`.ci/run` made on a clean clone before the packet generator was drawn (packet generator, trim
+DAC and level shifter as schematics with estimated wire loads, CC 5 fF; input stage and
+comparator extracted), and where marked "alone" a later `signoff sim ... --samples 0` of the
+bench with CC at 2.4 fF. **Extracted**: the whole `.ci/run` on a clean clone of the build with
+the packet generator drawn (packet generator, input stage and comparator extracted; trim DAC
+and level shifter schematics), which took 67 minutes on 8 cores and ended with the channel's
+configuration failing on two rows, power and noise_estimate (below); both are mended or listed
+on [signoff/pending](signoff/pending) since. Rows that are not met stand on that list with
+their reasons.
 
-CC in the packet generator was cut from 5 to 2.4 fF after that run
-([doc/notes/packet_rate_vg_kick.rst](doc/notes/packet_rate_vg_kick.rst)). The rows marked
-"bench alone" come from `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0`
-at each of their corners after the change. The mismatch rows and the other "whole run" rows
-were not run again.
-
-| Row | Limit | Result | Where | Run |
+| Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
-| count_typical | 75 to 85 counts | 80 | typ | whole run |
-| count_corners | 75 to 85 counts | 79 to 82 | every corner at 0 and 70 C | whole run |
-| packet_charge | 4.90 to 5.10 fC | 5.002 to 5.056 fC | every corner at 2.97 and 3.63 V, trim codes 9 (slow), 16 (typ), 25 (fast) | bench alone |
-| packet_charge_mismatch | 4.90 to 5.10 fC | 4.999 to 5.033 fC | typ, 10 samples | whole run |
-| packet_drift | ±5 % | −1.47 to +0.72 % | every corner at 0 and 70 C | bench alone |
-| dac_range | ≥ 15 % | 15.16 % | fast; 15.30 % typ, 15.38 % slow | bench alone |
-| dac_step | ≤ 1 % | 0.996 % | slow; 0.991 % typ, 0.983 % fast | bench alone |
-| dac_step_mismatch | ≤ 1 % | 0.994 % | typ, 10 samples | whole run |
-| integration_leakage | ≤ 10 pA | 1.23 pA | fast, 70 C; 1.20 pA typ, 1.05 pA slow | whole run |
-| input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, input stage alone | `signoff run signoff/direct_injection.toml` |
-| comparator_power | ≤ 30 µW | 8.21 µW | typ, comparator alone | `signoff run signoff/comparator.toml` |
-| power | ≤ 30 µW | 23.59 µW (VDDL 5.98 µW) | typ | whole run |
-| packet_rate (own) | ≤ 0.2 % | 0.034 % | fast, gaps of 1 to 1,000 cycles, the DC current into INT and into S taken out | bench alone |
-| dark_clamp_margin (own) | > 0 pA | 2.4 to 294 pA | every corner | whole run |
-| noise_estimate (own) | ≤ 1.5 fC | 1.37 fC; estimate from .noise plus 2N·kTC0 | slow, 70 C; 1.30 typ, 1.23 fast | whole run |
-| decision_delay (own) | ≤ 10 ns | 2.73 ns | slow; 2.41 typ, 2.49 fast | whole run |
-| inl, noise, model_agreement, trim_converges | see the limits | not built | | the channel model is not built yet |
-| logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
+| count_typical | 75 to 85 counts | 80 | 80 | typ |
+| count_corners | 75 to 85 counts | 79 to 82 | 78 to 83 | every corner at 0 and 70 C |
+| packet_charge | 4.90 to 5.10 fC | 5.002 to 5.056 fC (alone) | 4.951 to 5.066 fC | every corner at 2.97 and 3.63 V, trim codes 3 (slow), 8 (typ), 15 (fast) |
+| packet_charge_mismatch | 4.90 to 5.10 fC | 4.999 to 5.033 fC | 4.998 to 5.042 fC | typ, 10 samples |
+| packet_drift | ±5 % | −1.47 to +0.72 % (alone) | −2.78 to +1.48 % | slow at 70 and 0 C |
+| dac_range | ≥ 15 % | 15.16 % (alone) | 15.02 % | fast; 15.23 % typ, 15.38 % slow |
+| dac_step | ≤ 1 % | 0.996 % (alone) | 0.9964 % | slow; 0.9896 % typ, 0.9798 % fast |
+| dac_step_mismatch | ≤ 1 % | 0.994 % | 0.9973 % | typ, 10 samples |
+| integration_leakage | ≤ 10 pA | 1.23 pA | 1.62 pA | typ; 1.57 pA slow, 1.29 pA fast |
+| input_leakage | ≤ 10 pA | 0.106 pA | 0.106 pA | fast, 70 C, `signoff run signoff/direct_injection.toml` |
+| comparator_power | ≤ 30 µW | 8.21 µW | 8.21 µW | typ, `signoff run signoff/comparator.toml` |
+| power | ≤ 30 µW | 23.59 µW | **33.99 µW (unmet)** | typ (VDDL 5.91 µW) |
+| packet_rate (own) | ≤ 0.2 % | 0.034 % (alone) | **no figure** | fast; the bench stopped at the 30-minute limit, `signoff run signoff/packet_generator.toml` |
+| dark_clamp_margin (own) | > 0 pA | 2.4 to 294 pA | 2.27 to 294 pA | slow to fast |
+| noise_estimate (own) | ≤ 1.5 fC | 1.37 fC | 1.447 fC; typ no figure, 1.375 fC after the mend (alone) | slow, 70 C; 1.305 fast |
+| decision_delay (own) | ≤ 10 ns | 2.73 ns | 2.73 ns | slow; 2.41 typ, 2.49 fast |
+| inl, noise, model_agreement, trim_converges | see the limits | not built | not built | the channel model is not built yet |
+| logic_bench, logic_reset, flow_* | see the limits | not built | not built | the counter's testbench and flow are not built yet |
 
-Rows rerun on the extracted packet generator (`signoff sim signoff/channel.toml BENCH --corner C
---samples 0`; the input stage and the comparator extracted, the trim DAC as schematic):
+In the extracted run the noise bench found no operating point at typ, 70 C; it now starts S
+near VG as the packet bench does, which converged in a direct ngspice run of that deck. The
+leakage bench likewise starts S at its level between packets (crossed corners,
+[doc/notes/crossed_corners.rst](doc/notes/crossed_corners.rst)). The packet generator's own
+configuration passed DRC, LVS, extraction and packet_charge (4.951 to 5.066 fC) and ended
+SIGNOFF OPEN on packet_rate. The faults check of the channel caught switch_overlap by
+dac_range before the fault was moved to VBP (13.77 % fast and 14.28 % slow in own runs of the
+patched copy); its result in the extracted run is in the CI log.
 
-| Row | Limit | Result | Where | Run |
-|---|---|---|---|---|
-| packet_charge | 4.90 to 5.10 fC | 4.974 to 5.058 fC | fast at 2.97 and 3.63 V, trim code 14 | packet, fast |
-| packet_charge | 4.90 to 5.10 fC | 4.931 to 5.049 fC | slow at 2.97 and 3.63 V, trim code 2 | packet, slow |
-| packet_charge | 4.90 to 5.10 fC | 4.987 to 5.086 fC | typ at 2.97 and 3.63 V, trim code 8 | packet, typ |
-| packet_charge | 4.90 to 5.10 fC | 4.931 to 5.086 fC | every corner at 2.97 and 3.63 V, trim codes 2, 8, 14 | `signoff run signoff/packet_generator.toml` |
-| packet_drift | ±5 % | −1.28 to +0.62 % | fast at 0 and 70 C | packet, fast |
-| packet_drift | ±5 % | −2.77 to +1.47 % | slow at 0 and 70 C | packet, slow |
-| packet_drift | ±5 % | −1.91 to +0.99 % | typ at 0 and 70 C | packet, typ |
-| dac_range | ≥ 15 % | 15.009 % | fast; 15.219 % typ, 15.38 % slow | dac |
-| dac_step | ≤ 1 % | 0.9970 % | slow; 0.9926 % typ, 0.9786 % fast | dac |
-
-The mismatch rows were not rerun. At the slow corner the packet at 70 C is 4.795 fC, below the
-4.90 fC headroom line of finding F1 in [doc/design_review.rst](doc/design_review.rst).
-
-The noise estimate at slow, 70 C splits into 2N·kTC0 1.28 fC, the rppd string 0.29 fC, M2's
-1/f part 0.26 fC, the well follower 0.24 fC, the white noise of the VG path 0.19 fC, P0's
-1/f part 0.07 fC and M1 0.03 fC. The DAC window and its three attempts are in
-[doc/notes/trim_step_spread.rst](doc/notes/trim_step_spread.rst). The stretch rows (INL of 4
-codes, the untrimmed spread) wait for the model.
+The noise estimate at slow, 70 C (extracted) splits into 2N·kTC0 1.34 fC, the rppd string
+0.32 fC, M2's 1/f part 0.29 fC, the well follower 0.26 fC and P0's 1/f part 0.08 fC. The DAC
+window and its attempts are in [doc/notes/trim_step_spread.rst](doc/notes/trim_step_spread.rst).
+The stretch rows (INL of 4 codes, the untrimmed spread) wait for the model.
 
 The leakage figures include about 1.5 pA (typical) drawn by the 10 TOhm shunt that the
 leakage bench needs for its operating point
