@@ -30,7 +30,7 @@ DAC and level shifter as schematics with estimated wire loads, CC 5 fF; input st
 comparator extracted), and where marked "alone" a later `signoff sim ... --samples 0` of the
 bench with CC at 2.4 fF. **Extracted**: the whole `.ci/run` on a clean clone of the build with
 the packet generator drawn (packet generator, input stage and comparator extracted; trim DAC
-and level shifter schematics), which took 67 minutes on 8 cores and ended with the channel's
+and level shifter schematics), which took 66 min 34 s on 8 cores and ended with the channel's
 configuration failing on two rows, power and noise_estimate (below); both are mended or listed
 on [signoff/pending](signoff/pending) since. Rows that are not met stand on that list with
 their reasons.
@@ -61,9 +61,10 @@ near VG as the packet bench does, which converged in a direct ngspice run of tha
 leakage bench likewise starts S at its level between packets (crossed corners,
 [doc/notes/crossed_corners.rst](doc/notes/crossed_corners.rst)). The packet generator's own
 configuration passed DRC, LVS, extraction and packet_charge (4.951 to 5.066 fC) and ended
-SIGNOFF OPEN on packet_rate. The faults check of the channel caught switch_overlap by
-dac_range before the fault was moved to VBP (13.77 % fast and 14.28 % slow in own runs of the
-patched copy); its result in the extracted run is in the CI log.
+SIGNOFF OPEN on packet_rate. The faults check of the channel caught switch_overlap
+(the long device's gate on VBP) by dac_range in the extracted run (13.77 % fast and 14.28 % slow
+in own runs of the patched copy), and direct_injection's caught cint_short by LVS; the
+comparator and direct_injection configurations ended SIGNOFF PASS.
 
 The noise estimate at slow, 70 C (extracted) splits into 2N·kTC0 1.34 fC, the rppd string
 0.32 fC, M2's 1/f part 0.29 fC, the well follower 0.26 fC and P0's 1/f part 0.08 fC. The DAC
