@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches import ngspice
+from benches import ngspice, packet
 
 ROOT = Path(__file__).resolve().parent.parent
 FRAME = 2e-3
@@ -421,7 +421,7 @@ def spill_deck(packet_cell, dac_cell):
         "",
         "* S floats between packets; it starts near VG, as in the packet bench. Without it the",
         "* drawn block found no operating point at the typical corner, 70 C.",
-        ".ic v(xpacket.s)={vdd - 1.2}",
+        packet.S_START,
         ".save i(vpacket) v(vg)",
         f".tran 0.1n {end}",
         ".control",

@@ -18,6 +18,8 @@ TARGET_FC = 5.02
 SETTLED = 1e-3              # relative change taken as settled
 TRIM_VDD = 3.3
 TRIM_TEMP = 27
+# S floats between packets; every deck starts it near VG, where the kick leaves it.
+S_START = ".ic v(xpacket.s)={vdd - 1.2}"
 STEP_SHARE = 0.00984        # the DAC's design step, a share of the packet, for the trim's first guess
 
 
@@ -84,7 +86,7 @@ def deck(code, gaps, loads=True, analysis=None):
         "vpacket int_packet int 0",
         "xreference iref 0 reference_current",
         "* S floats between packets; it starts near VG, where the kick leaves it.",
-        ".ic v(xpacket.s)={vdd - 1.2}",
+        S_START,
         "",
         "* NEXT STAGE",
         *(LOADS if loads else []),

@@ -47,7 +47,7 @@ def deck(gaps):
     last = packet.windows(gaps)[-1][0]
     lines = [
         *circuit(),
-        ".ic v(xpacket.s)={vdd - 1.2}",
+        packet.S_START,
         *packet.stimulus(gaps),
         *packet.integrator(gaps, ["meas tran leak find i(vpacket) at=0", "meas tran vg_rest find v(vg) at=1n",
                                    f"meas tran vg_last find v(vg) at={last}",
