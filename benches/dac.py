@@ -40,6 +40,11 @@ def step_pct(charges):
     return worst / middle * 100
 
 
+# A step is 1 % of the packet. At reltol 1e-4 neighbouring steps scatter by about 0.005 %,
+# which the largest step picks up; 5e-5 cuts the scatter fivefold for a fifth more time.
+OPTIONS = "chgtol=1e-16 reltol=5e-5"
+
+
 def sweep(vdd, codes=range(trim.CODES), gaps=(1,) * packet.PACKETS):
     """One ngspice run: every code in turn by alter, each from its own operating point.
 
@@ -58,7 +63,7 @@ def sweep(vdd, codes=range(trim.CODES), gaps=(1,) * packet.PACKETS):
                   for index, (start, _) in enumerate(spans)]
         lines += [f"meas tran code{code}_mark_{len(spans)} find v(charge) at={spans[-1][1]}", "destroy all"]
     lines.append(".endc")
-    return packet.deck(0, list(gaps), loads=False, analysis=packet.charge_meter() + lines)
+    return packet.deck(0, list(gaps), loads=False, analysis=packet.charge_meter() + lines, options=OPTIONS)
 
 
 def offset_fit(drops, charges):

@@ -21,6 +21,9 @@ TRIM_TEMP = 27
 # S floats between packets; every deck starts it near VG, where the kick leaves it.
 S_START = ".ic v(xpacket.s)={vdd - 1.2}"
 STEP_SHARE = 0.00984        # the DAC's design step, a share of the packet, for the trim's first guess
+# A packet of 5 fC needs a charge tolerance far below the default. reltol 3e-4 moves a
+# packet by at most 0.03 % from 1e-4, well inside SETTLED.
+OPTIONS = "chgtol=1e-16 reltol=3e-4"
 
 
 LOADS = [
@@ -69,7 +72,7 @@ def dec_source(gaps):
     return " ".join(f"{time:.6g} {'{vdd}' if high else 0}" for time, high in points)
 
 
-def deck(code, gaps, loads=True, analysis=None):
+def deck(code, gaps, loads=True, analysis=None, options=OPTIONS):
     """Packet generator and trim DAC, with the comparator and the input stage as INT's load.
 
     INT is held at 1.2 V. The packet generator's current into INT runs through
@@ -78,7 +81,7 @@ def deck(code, gaps, loads=True, analysis=None):
     pins = " ".join(f"trim{bit}" for bit in reversed(range(5)))
     lines = [
         f'.include "{ROOT}/benches/sources.spice"',
-        ".options chgtol=1e-16",
+        f".options {options}",
         "",
         "* DEVICE UNDER TEST",
         f"xdac vdd 0 iref {pins} vg vb vref vclamp vbn vlow vbp trim_dac",

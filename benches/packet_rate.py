@@ -1,5 +1,6 @@
 """Packet-rate bench: the packet charge in steady state at packet gaps from 1 to 1,000 cycles, and VG before the last packet."""
 
+import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -9,21 +10,26 @@ ROOT = Path(__file__).resolve().parent.parent
 GAPS = [1, 2, 10, 100, 1000]
 SETTLE = [2, 2]             # packets that bring S to its level before the long gaps
 SETTLED_CYCLES = 150        # VG settles through the DAC's impedance and CVG in about 1 us
-REPEATS = 4                 # packets at least at the gap under test; the last three are extrapolated
+REPEATS = 3                 # packets at least at the gap under test, all three extrapolated
 
 # The trim DAC is left out so that 1,000-cycle gaps stay short to simulate. Its output
-# stage stands in for it: P0 (the same 100 units) carries the reference current through a
-# mid-span tap drop to VG, so VG and VBP have the DAC's source impedance, and VLOW comes
-# from a follower's impedance with its 200 fF.
-TAP_DROP = 0.52             # IREF times the string above a mid-span tap
-VLOW_DROP = 2.25            # VDD - VLOW
+# stage stands in for it: P0 (the same 100 units) carries the reference current down the
+# string, drawn as the part above the mid-span tap and the part below it, so VG and VBP have
+# the DAC's source impedance. VLOW comes from the DAC's own branch (follower MLF from the
+# string's foot, sink MLS mirrored through DBN, CL), because the gate charge that VLOW takes
+# back raises it by tens of mV with a packet on every cycle.
+ABOVE_TAP = 520e3           # RB and 16 string units
+BELOW_TAP = 79e3            # the other 16 units, down to the foot
 SOURCES = [
     "xreplica vbp vbp vdd vdd sg13_hv_pmos w=400u l=2u ng=100",
-    "rtap vbp vg %gk" % (TAP_DROP * 1e3),
-    "xreference vg 0 reference_current",
-    "vlow_source low_source 0 {vdd - %g}" % VLOW_DROP,
-    "rlow low_source vlow 270k",
-    "clow vlow vdd 200f",
+    "rabove vbp vg %g" % ABOVE_TAP,
+    "rbelow vg foot %g" % BELOW_TAP,
+    "xreference foot 0 reference_current",
+    "xmbn vbn vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=5",
+    "xdbn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1",
+    "xmls vlow vbn 0 0 sg13_hv_nmos w=20u l=4u ng=4",
+    "xmlf vdd foot vlow 0 sg13_hv_nmos w=1u l=1u ng=1",
+    "xcl vlow vdd cap_cmim w=11.5u l=11.5u",
 ]
 
 
@@ -97,24 +103,35 @@ def rate_pct(charges):
     return max(abs(charge - reference) for charge in charges[1:]) / reference * 100
 
 
+def at_gap(gap):
+    """Steady-state charge at one gap, VG's movement before the last packet, S's current, INT's leak."""
+    gaps = SETTLE + [gap] * max(REPEATS, SETTLED_CYCLES // gap)
+    values = ngspice.run(deck(gaps), f"rate_{gap}")
+    packet.operating_point_held(f"rate_{gap}")
+    leak = ngspice.one(values, "leak")
+    held = ngspice.run(hold_deck(ngspice.one(values, "s_gap")), f"rate_{gap}_hold")
+    packet.operating_point_held(f"rate_{gap}_hold")
+    into_s = ngspice.one(held, "s_leak")
+    charge = packet.steady(without_leakage(packet.charges(values, len(gaps)), gaps, leak + into_s))
+    moved = ngspice.one(values, "vg_last") - ngspice.one(values, "vg_rest")
+    return charge, moved, into_s, leak
+
+
 def main():
     ngspice.corner()
-    found = []
-    for gap in GAPS:
-        gaps = SETTLE + [gap] * max(REPEATS, SETTLED_CYCLES // gap)
-        values = ngspice.run(deck(gaps), f"rate_{gap}")
-        packet.operating_point_held(f"rate_{gap}")
-        leak = ngspice.one(values, "leak")
-        held = ngspice.run(hold_deck(ngspice.one(values, "s_gap")), f"rate_{gap}_hold")
-        packet.operating_point_held(f"rate_{gap}_hold")
-        into_s = ngspice.one(held, "s_leak")
-        charge = packet.steady(without_leakage(packet.charges(values, len(gaps)), gaps, leak + into_s))
+
+    # GAPS
+    # One ngspice run a gap, side by side: the gap of 1,000 cycles alone sets the bench's time.
+    with concurrent.futures.ThreadPoolExecutor(len(GAPS)) as pool:
+        results = list(pool.map(at_gap, GAPS))
+
+    # FIGURES
+    for gap, (charge, moved, into_s, _) in zip(GAPS, results):
         print(f"q0_gap{gap}_fc = {charge:.5f}")
-        print(f"vg_gap{gap}_mv = {(ngspice.one(values, 'vg_last') - ngspice.one(values, 'vg_rest')) * 1e3:.4f}")
+        print(f"vg_gap{gap}_mv = {moved * 1e3:.4f}")
         print(f"s_gap{gap}_pa = {into_s * 1e12:.3f}")
-        found.append(charge)
-    print(f"leak_pa = {leak * 1e12:.3f}")
-    print(f"rate_pct = {rate_pct(found):.4f}")
+    print(f"leak_pa = {results[-1][3] * 1e12:.3f}")
+    print(f"rate_pct = {rate_pct([charge for charge, *_ in results]):.4f}")
 
 
 if __name__ == "__main__":

@@ -60,3 +60,26 @@ about 0.28 % from a gap of 1 to a gap of 100, so on the drawn block CC over-canc
 The smallest MIM capacitor (1.14 um, about 2.1 fF) would take back about an eighth of CC;
 a smaller CC raises the slow corner's largest DAC step, which is 0.9964 % of its 1 % limit.
 Not fixed; the row stands on signoff/pending.
+
+The bench's stand-in for VLOW did not match the trim DAC: a source 2.25 V below VDD through
+270 kOhm with 200 fF, where the DAC has its follower MLF from the string's foot, the 1 uA
+sink MLS and CL (0.26 pF). In decks of the bench at the fast corner, 70 C, on the block
+extracted at 6a0d060, VLOW sat 2.25 V below VDD in the stand-in and rose 149 mV with a
+packet on every cycle; the DAC's own branch sits 2.09 V below VDD and rose 55 mV. The bench
+now builds VLOW from the DAC's branch, device for device. The rate dependence from a gap of
+1 to a gap of 10 cycles then splits as follows (packet at a gap of 1 and of 10 cycles,
+uncorrected for leakage, which adds under 0.001 fC at these gaps):
+
+=================================================  ===========  ===========  ========
+VG and VLOW in the deck                            Gap 1 (fC)   Gap 10 (fC)  Change
+=================================================  ===========  ===========  ========
+stand-in as it was                                 5.6518       5.6674       0.28 %
+DAC's VLOW branch                                  5.6573       5.6778       0.36 %
+VLOW held by an ideal source                       5.6624       5.6805       0.32 %
+VLOW and VG held by ideal sources                  5.6566       5.6691       0.22 %
+as above, MFB doubled (180 nA into W)              5.7141       5.7296       0.27 %
+=================================================  ===========  ===========  ========
+
+So VG's rise and VLOW's rise account for about 0.14 % of the change, and most of it remains
+with both held. A stronger follower on W makes it worse. What carries the rest was not
+found; not fixed.
