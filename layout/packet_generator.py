@@ -1,15 +1,21 @@
 # Charge-packet generator (cells/packet_generator.sch), drawn from the kit's PCells.
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/packet_generator.py -rd out=FILE.gds
 #
-# Rows from the bottom: substrate tap (VSS), phase logic nMOS, routing channel, phase logic
-# pMOS with MFB, the gate drivers MD1 to MD4 and the switches S2A and S1 (VDD well), well tap
-# (VDD), then the W well: the follower MF, the gate bar VG shared with M2 above, and M2. M2's
-# sources (S) join on Metal1 along its upper Activ edge, away from the gate bar, and its drains
-# (INT) on Metal2 above that. SH and S2B stand in an island of the W well right of S1, so that
-# the switch gates G1 and G2, whose charge VLOW takes back every cycle, run a few um from their
-# drivers; S runs up from S2B to M2 instead, where its load moves the packet far less. C0, CM
-# and CK stand right of the switches; CVG (VG to VDD) lies over the rest, with CW (W to VSS)
-# and CC (VG to A) on its left. The capacitors' sides come from the schematic.
+# Rows from the bottom: substrate tap (VSS), the nMOS drivers MD1 and MD3 under the channel (AB
+# on its way to CK, A and B to the drivers, then G1, VLOW and G2), the phase logic's nMOS row, the
+# pMOS row (VDD well) with MFB at its left end, then the phase logic, MD2 and MD4 and the switches
+# S2A and S1, the well tap (VDD), then the W well: the follower MF, the gate bar VG shared with M2
+# above, and M2. The phase logic stands in columns, each an nMOS under a pMOS on one gate poly, with
+# the nMOS row just clear of the well, so that outputs and neighbouring strips join on Metal1 in the
+# gap between the rows. DECB, BB and AB run short Metal3 tracks above the pMOS row and CLK a Metal2
+# track in the gap. MA6 and MB4 (L = 4 um) stand on end below their columns, and AB leaves for CK
+# down MB4's gate poly. M2's sources (S) join on Metal1 along its upper Activ edge, away from the
+# gate bar, and its drains (INT) on Metal2 above that. SH and S2B stand in an island of the W well
+# right of S1, so that the switch gates G1 and G2, whose charge VLOW takes back every cycle, run a
+# few um from their drivers; S runs up from S2B to M2 instead, where its load moves the packet far
+# less. C0, CM and CK stand right of the switches, and CC (VG to A) below C0 at the end of A's
+# track; CVG (VG to VDD) lies over the rest, with CW (W to VSS) on its left. The capacitors' sides
+# come from the schematic.
 import os
 import re
 import sys
@@ -25,35 +31,30 @@ MARGIN = 0.6  # ThickGateOx beyond everything
 WELL = 0.62  # NWell beyond Activ, and NWell to NWell of one net
 WELLS_APART = 1.8  # NWell to NWell of two nets
 MFB_FINGERS = 9  # 4/2 each, P0's unit
-G1_BESIDE_X = 0.9  # um of G1's Metal3 beside X's run, to S1's gate, set by the dac_step and dac_range rows
+G1_BESIDE_X = 0.62  # um of G1's Metal3 beside X's run, to S1's gate, set by the dac_step and dac_range rows
+SWITCH_ROW_X = 40.42  # MD2's Activ; MD4, S2A and S1 follow it GAP apart
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "packet_generator.sch")
 
-# name, w, l, (left strip, gate, right strip)
-NMOS = [
-    ("MI1", 0.3, 0.6, ("VSS", "DEC", "DECB")),
-    ("MN1", 0.3, 0.6, ("VSS", "CLK", "P")),
-    ("MN2", 0.3, 0.6, ("P", "DECB", "VSS")),
-    ("MA6", 0.3, 4, ("VSS", "BB", "A2")),
-    ("MA4", 0.3, 0.6, ("A2", "CLK", "AB")),
-    ("MA5", 0.3, 0.6, ("AB", "DECB", "A2")),
-    ("MB4", 0.3, 4, ("VSS", "AB", "B1")),
-    ("MB3", 0.3, 0.6, ("B1", "P", "BB")),
-    ("MC1", 0.3, 0.6, ("VSS", "AB", "A")),
-    ("MC3", 0.3, 0.6, ("VSS", "BB", "B")),
+# PHASE LOGIC COLUMNS
+# Left to right, the nMOS and the pMOS of each column as (name, l or w, (left strip, gate, right
+# strip)). A long nMOS stands on end below its column, its drain up on the side named and its source
+# (VSS) down; one whose gate differs from the column's is contacted at its foot and joins its net on
+# a track.
+COLUMN = 1.58  # gate to gate
+COLUMNS = [
+    (("MI1", 0.6, ("VSS", "DEC", "DECB")), ("MI2", 0.3, ("VDD", "DEC", "DECB"))),
+    (("MN2", 0.6, ("VSS", "DECB", "P")), ("MN4", 0.6, ("P", "DECB", "N1"))),
+    (("MN1", 0.6, ("P", "CLK", "VSS")), ("MN3", 0.6, ("N1", "CLK", "VDD"))),
+    (("MB3", 0.6, ("BB", "P", "B1")), ("MB1", 0.3, ("VDD", "P", "BB"))),
+    (("MB4", 4, ("B1", "AB", None)), ("MB2", 0.3, ("BB", "AB", "VDD"))),
+    (("MA6", 4, (None, "BB", "A2")), ("MA3", 0.3, ("VDD", "BB", "AB"))),
+    (("MA5", 0.6, ("A2", "DECB", "AB")), ("MA2", 0.3, ("AB", "DECB", "A1"))),
+    (("MA4", 0.6, ("AB", "CLK", "A2")), ("MA1", 0.3, ("A1", "CLK", "VDD"))),
+    (("MC3", 0.6, ("VSS", "BB", "B")), ("MC4", 0.3, ("VDD", "BB", "B"))),
 ]
-PMOS = [
-    ("MI2", 0.3, 0.5, ("VDD", "DEC", "DECB")),
-    ("MN3", 0.6, 0.5, ("VDD", "CLK", "N1")),
-    ("MN4", 0.6, 0.5, ("N1", "DECB", "P")),
-    ("MA1", 0.3, 0.5, ("VDD", "CLK", "A1")),
-    ("MA2", 0.3, 0.5, ("A1", "DECB", "AB")),
-    ("MA3", 0.3, 0.5, ("AB", "BB", "VDD")),
-    ("MB1", 0.3, 0.5, ("VDD", "P", "BB")),
-    ("MB2", 0.3, 0.5, ("BB", "AB", "VDD")),
-    ("MC2", 0.3, 0.5, ("VDD", "AB", "A")),
-    ("MC4", 0.3, 0.5, ("VDD", "BB", "B")),
-]
-# The switch gate drivers, right of MFB beside the switches
+# AB to A stands apart, next to MD2, which its output reaches on Metal1 in the gap
+INVERTER_A = (("MC1", 0.6, ("A", "AB", "VSS")), ("MC2", 0.3, ("A", "AB", "VDD")))
+# The switch gate drivers, beside the switches
 NMOS_DRIVERS = [
     ("MD1", 0.3, 0.6, ("G1", "A", "VLOW")),
     ("MD3", 0.3, 0.6, ("VLOW", "B", "G2")),
@@ -70,11 +71,13 @@ ISLAND = [  # the W-well halves, right of S1
     ("SH", 0.15, 0.45, ("W", "G1", "M")),
     ("S2B", 0.15, 0.45, ("M", "G2", "S")),
 ]
-LOCAL = {"N1", "A1", "B1", "X"}  # neighbouring strips joined on Metal1, no track
-# Tracks from the bottom: the bias VBP, the logic with the clock and DEC at the top, then the switch
-# gates G1 and G2 at the pMOS row, where all but one of their stubs are short, either side of VLOW.
-TRACKS = ["VBP", None, "A", "B", "A2", "AB", "BB", "P", "DECB", "DEC", "CLK", None, "G1", "VLOW", "G2"]
-PORTS_ON_TRACKS = ["VBP", "VLOW", "CLK", "DEC"]
+LOCAL = {"X"}  # neighbouring strips joined on Metal1, no track
+# Tracks from the bottom: AB on its way to CK, VBP if a device other than MFB takes it, A and B
+# from the logic to the drivers, then the switch gates G1 and G2 at the pMOS row, where all but one
+# of their stubs are short, either side of VLOW.
+TRACKS = ["AB", "VBP", "A", "B", None, None, None, None, None, None, None, None, "G1", "VLOW", "G2"]
+LANES = {"DECB": 10.6, "BB": 11.26, "AB": 11.92}  # Metal3 above the pMOS row
+PORTS_ON_TRACKS = ["VLOW"]
 
 
 def capacitor_sides(path=SCHEMATIC):
@@ -87,33 +90,6 @@ def capacitor_sides(path=SCHEMATIC):
     if not {"C0", "CK", "CM", "CW", "CC", "CVG"} <= set(sides):
         raise RuntimeError(f"capacitors missing in {path}: found {sorted(sides)}")
     return sides
-
-
-def activ_width(w, l):
-    return l + (0.74 if w < 0.3 else 0.68)
-
-
-def stub_xs(devices, x, gap):
-    """x of each Metal2 stub a row would draw, with its net."""
-    found = []
-    for _, w, l, nets in devices:
-        width = activ_width(w, l)
-        gate = x + (0.37 if w < 0.3 else 0.34) + l / 2
-        for where, net in ((x + 0.15, nets[0]), (gate, nets[1]), (x + width - 0.15, nets[2])):
-            if net not in LOCAL and net not in ("VDD", "VSS"):
-                found.append((where, net))
-        x += width + gap
-    return found
-
-
-def crossing(nmos, pmos, track_y):
-    """Pairs of nMOS (upward) and pMOS (downward) stubs of two nets that would meet in the channel."""
-    faults = 0
-    for xn, one in nmos:
-        for xp, other in pmos:
-            if one != other and abs(xn - xp) < 0.41 and track_y[one] + 0.5 > track_y[other]:
-                faults += 1
-    return faults
 
 
 def stack(drawing, x, y, bottom, top):
@@ -147,88 +123,251 @@ def extra(drawing, name, x1, y1, x2, y2):
         pya.DBox(*map(kit.snap, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))))
 
 
+def standing(drawing, gx, y, l, side):
+    """A long nMOS turned upright beside gate x gx, Activ from y up: (source strip at the bottom, drain strip at the top)."""
+    cell = drawing.layout.create_cell("nmosHV", "SG13_dev", {"w": "0.3u", "l": f"{l}u", "ng": "1"})
+    right = gx - 0.32 if side == "left" else gx + 0.62  # Activ 0.07 clear of the column's poly
+    trans = pya.DTrans(1, False, right, y)
+    drawing.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    strips = [shape.dbox.transformed(trans) for shape in cell.each_shape(drawing.layer("Metal1")) if shape.is_box()]
+    return min(strips, key=lambda box: box.bottom), max(strips, key=lambda box: box.bottom)
+
+
+def foot(drawing, gx, source, net):
+    """Contact on a standing nMOS's gate poly below its source, beside the column. Returns its centre."""
+    x, y = gx, source.bottom - 0.32
+    drawing.box("GatPoly", x - 0.25, y - 0.15, x + 0.25, source.top + 0.25)  # up into the gate
+    drawing.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    drawing.box("Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155, net)
+    return x, y
+
+
 def main(out):
     drawing = kit.Drawing("packet_generator")
     sides = capacitor_sides()
     stubs = []  # (net, x, y of the Via1)
 
-    # NMOS ROW
+    def metal1(x1, y1, x2, y2, net):
+        drawing.box("Metal1", x1, y1, x2, y2, net)
+
+    def via_stub(x, y, lane, net):
+        """Via1 at x, y and Metal2 up to a Metal3 lane."""
+        drawing.via1(x, y, net)
+        drawing.box("Metal2", x - 0.1, y - 0.145, x + 0.1, max(lane + 0.145, y + 0.6), net)  # 0.144 um2 at least
+        drawing.via2(x, lane)
+
+    # DRIVER ROW, CHANNEL AND SWITCHES
     rail_top = 0.5
     nmos_y = 1.0
-    nmos = drawing.row(NMOS, "nmosHV", 0.4, nmos_y, GAP)
     nmos_top = nmos_y + 0.3
     first_track = nmos_top + 0.49 + 0.45
     track_y = {net: first_track + PITCH * n for n, net in enumerate(TRACKS) if net}
     channel_top = first_track + PITCH * (len(TRACKS) - 1)
-
-    # PMOS ROW: the offset that keeps its stubs clear of the nMOS row's
-    nmos_stubs = stub_xs(NMOS, 0.4, GAP)
-
-    # Each pMOS device at the first place past its neighbour where no stub of it meets an nMOS stub
-    mfb_device = ("MFB", 4, 2, ("VBP", "VBP", "VBP"))  # stands in for MFB: its middle gate's stub
-    mfb_width = 0.68 + MFB_FINGERS * 2 + (MFB_FINGERS - 1) * 0.38
-    where, x = [], 0.4
-    for device in PMOS + [mfb_device] + PMOS_DRIVERS + SWITCHES:
-        if device is PMOS_DRIVERS[0]:
-            # The nMOS drivers 4 um left of the pMOS ones: their G1 and G2 stubs cross the channel
-            # away from the long A and B stubs of MD2 and MD4.
-            drivers_x = kit.snap(x - 4.0)
-            nmos_stubs += stub_xs(NMOS_DRIVERS, drivers_x, GAP)
-        w, l = device[1], device[2]
-        offset = (mfb_width / 2 - 0.34 - l / 2) if device is mfb_device else 0
-        while crossing(nmos_stubs, [(sx + offset, net) for sx, net in stub_xs([device], x, GAP)
-                                    if device is not mfb_device or sx == x + 0.34 + l / 2], track_y):
-            x = kit.snap(x + 0.05)
-        where.append(x)
-        x = kit.snap(x + (mfb_width if device is mfb_device else activ_width(w, l)) + GAP + (0.3 if device is mfb_device else 0))
     pmos_y = channel_top + 0.45 + 0.49
-    pmos = [(name, drawing.device("pmosHV", x, pmos_y, w=f"{w}u", l=f"{l}u", ng=1), nets)
-            for (name, w, l, nets), x in zip(PMOS, where)]
-    mfb = drawing.device("pmosHV", where[len(PMOS)], pmos_y, w=f"{4 * MFB_FINGERS}u", l="2u", ng=MFB_FINGERS)  # 9 P0 units, 90 nA into W
-    drivers = [(name, drawing.device("pmosHV", x, pmos_y, w=f"{w}u", l=f"{l}u", ng=1), nets)
-               for (name, w, l, nets), x in zip(PMOS_DRIVERS, where[len(PMOS) + 1:])]
-    switches = [(name, drawing.device("pmosHV", x, pmos_y, w=f"{w}u", l=f"{l}u", ng=1), nets)
-                for (name, w, l, nets), x in zip(SWITCHES, where[len(PMOS) + 1 + len(PMOS_DRIVERS):])]
-    nmos += drawing.row(NMOS_DRIVERS, "nmosHV", drivers_x, nmos_y, GAP)
-    pmos_top = mfb.activ.top
+    # The nMOS drivers 4 um left of the pMOS ones: their G1 and G2 stubs cross the channel away from
+    # the long A and B stubs of MD2 and MD4.
+    drivers_x = kit.snap(SWITCH_ROW_X - 4.0)
+    nmos = drawing.row(NMOS_DRIVERS, "nmosHV", drivers_x, nmos_y, GAP)
+    drivers = drawing.row(PMOS_DRIVERS, "pmosHV", SWITCH_ROW_X, pmos_y, GAP)
+    switches = drawing.row(SWITCHES, "pmosHV", drivers[-1][1].activ.right + GAP, pmos_y, GAP)
     pmos_right = switches[-1][1].activ.right
+
+    # PHASE LOGIC: gate x of each column, the last nMOS 0.43 left of MD1, the inverter to A 0.3 left of MD2
+    xs = [kit.snap(drivers_x - 1.07 - COLUMN * (len(COLUMNS) - 1 - k)) for k in range(len(COLUMNS))]
+    xs.append(kit.snap(SWITCH_ROW_X - GAP - 0.59))
+
+    # MFB at the pMOS row's left end
+    mfb_width = 0.68 + MFB_FINGERS * 2 + (MFB_FINGERS - 1) * 0.38
+    mfb = drawing.device("pmosHV", kit.snap(xs[0] - 0.59 - 2 * GAP - mfb_width), pmos_y, w=f"{4 * MFB_FINGERS}u",
+                         l="2u", ng=MFB_FINGERS)  # 9 P0 units, 90 nA into W
+    pmos_top = mfb.activ.top
     tap_y = (pmos_top + 0.45, pmos_top + 0.95)
+
+    # Columns: the nMOS Activ 0.62 below the VDD well, one gate poly up through the gap into the pMOS
+    n_y = pmos_y - 2 * WELL - 0.3
+    n_top = n_y + 0.3
+    gap_y = kit.snap((n_top + pmos_y) / 2)
+    below_y = n_y - 0.34  # contacts under the nMOS row
+    logic = []
+    for gx, ((_, n_l, n_nets), (_, p_w, p_nets)) in zip(xs, COLUMNS + [INVERTER_A]):
+        p = drawing.device("pmosHV", gx - 0.59, pmos_y, w=f"{p_w}u", l="0.5u", ng=1)
+        column = {"x": gx, "p": p, "pmos": {"left": (p.strips[0], p_nets[0]), "right": (p.strips[-1], p_nets[2])}}
+        if n_l > 1:
+            side = "left" if n_nets[0] else "right"
+            source, drain = standing(drawing, gx, n_top - 0.68 - n_l, n_l, side)
+            column["nmos"] = {side: (drain, n_nets[0] or n_nets[2])}
+            column["source"] = source
+            outer = source.left if side == "left" else source.right - 0.16  # clear of a contact at the foot
+            metal1(outer, rail_top, outer + 0.16, source.top, "VSS")
+            if n_nets[1] == p_nets[1]:
+                drawing.box("GatPoly", gx - 0.25, n_top - 0.84, gx + 0.25, pmos_y - 0.18)
+            else:
+                drawing.box("GatPoly", gx - 0.25, n_top + 0.18, gx + 0.25, pmos_y - 0.18)
+                x, y = foot(drawing, gx, source, n_nets[1])
+                stubs.append((n_nets[1], x, y))
+        else:
+            if n_nets[1] != p_nets[1]:
+                raise RuntimeError(f"column at {gx}: nMOS and pMOS gates differ")
+            n = drawing.device("nmosHV", gx - 0.34 - n_l / 2, n_y, w="0.3u", l=f"{n_l}u", ng=1)
+            column["n"] = n
+            column["nmos"] = {"left": (n.strips[0], n_nets[0]), "right": (n.strips[-1], n_nets[2])}
+            drawing.box("GatPoly", gx - 0.25, n.gates[0].top, gx + 0.25, pmos_y - 0.18)
+        for row, supply, rail in (("nmos", "VSS", rail_top), ("pmos", "VDD", tap_y[0])):
+            for strip, net in column[row].values():
+                metal1(strip.left, strip.bottom, strip.right, strip.top, net)
+                if net == supply:
+                    metal1(strip.left, strip.center().y, strip.right, rail, net)
+        logic.append(column)
+
+    def strip(k, row, side):
+        return logic[k][row][side][0]
+
+    def gap_contact(k, net):
+        x = logic[k]["x"]
+        drawing.box("Cont", x - 0.08, gap_y - 0.08, x + 0.08, gap_y + 0.08)
+        metal1(x - 0.155, gap_y - 0.155, x + 0.155, gap_y + 0.155, net)
+        return x, gap_y
+
+    def above_contact(k, net):
+        p = logic[k]["p"]
+        return drawing.gate_contact(p.gates[0], p.activ.top, +1, net)
+
+    # Neighbouring strips of one net joined on Metal1
+    for row in ("nmos", "pmos"):
+        for one, other in zip(logic, logic[1:]):
+            if "right" in one[row] and "left" in other[row]:
+                (a, net), (b, next_net) = one[row]["right"], other[row]["left"]
+                if net == next_net and net not in ("VDD", "VSS"):
+                    metal1(a.left, max(a.bottom, b.bottom), b.right, min(a.top, b.top), net)
+
+    # Outputs: nMOS and pMOS strips of a column joined across the gap, in a jog where they sit either side of the gate
+    for column in logic:
+        for n_side, (n_strip, net) in column["nmos"].items():
+            for p_side, (p_strip, p_net) in column["pmos"].items():
+                if net != p_net or net in ("VDD", "VSS"):
+                    continue
+                if n_side == p_side:
+                    metal1(min(n_strip.left, p_strip.left), n_top, max(n_strip.right, p_strip.right), pmos_y, net)
+                else:
+                    metal1(n_strip.left, n_top, n_strip.right, gap_y + 0.08, net)
+                    metal1(min(n_strip.left, p_strip.left), gap_y - 0.08, max(n_strip.right, p_strip.right),
+                           gap_y + 0.08, net)
+                    metal1(p_strip.left, gap_y - 0.08, p_strip.right, pmos_y, net)
+
+    # DEC and CLK: contacts in the gap, CLK's two on a Metal2 track there
+    dec = gap_contact(0, "DEC")
+    drawing.label("Metal1", "DEC", *dec)
+    clocks = [gap_contact(k, "CLK") for k in (2, 7)]
+    for x, y in clocks:
+        drawing.via1(x, y, "CLK")
+    drawing.box("Metal2", clocks[0][0] - 0.145, gap_y - 0.1, clocks[1][0] + 0.145, gap_y + 0.1, "CLK")
+    drawing.label("Metal2", "CLK", (clocks[0][0] + clocks[1][0]) / 2, gap_y)
+
+    # DECB: from MI2's drain to MN4's gate over the pMOS row, then on its lane to MA2's
+    x, y = above_contact(1, "DECB")
+    drain = strip(0, "pmos", "right")
+    metal1(drain.left, drain.top, drain.right, y + 0.08, "DECB")
+    metal1(drain.left, y - 0.08, x, y + 0.08, "DECB")
+    via_stub(x, y, LANES["DECB"], "DECB")
+    lane = [x]
+    x, y = above_contact(6, "DECB")
+    via_stub(x, y, LANES["DECB"], "DECB")
+    lane.append(x)
+    drawing.box("Metal3", lane[0] - 0.145, LANES["DECB"] - 0.1, lane[1] + 0.145, LANES["DECB"] + 0.1, "DECB")
+
+    # P: from MN1's source down to MB3's gate under the nMOS row, on Metal2
+    source = strip(2, "nmos", "left")
+    metal1(source.center().x - 0.105, below_y - 0.23, source.center().x + 0.105, source.bottom, "P")
+    x, y = drawing.gate_contact(logic[3]["n"].gates[0], n_y, -1, "P")
+    for x_via in (source.center().x, x):
+        drawing.via1(x_via, below_y, "P")
+    drawing.box("Metal2", source.center().x - 0.145, below_y - 0.1, x + 0.145, below_y + 0.1, "P")
+
+    # BB: MB3's drain and MB1's across the gap, on to MA6's gate in the gap; MA3's gate on its lane to MC4's
+    drain = strip(3, "nmos", "left")
+    gap_contact(5, "BB")
+    metal1(drain.left, gap_y - 0.08, logic[5]["x"], gap_y + 0.08, "BB")
+    lane = []
+    for k in (5, 8):
+        x, y = above_contact(k, "BB")
+        via_stub(x, y, LANES["BB"], "BB")
+        lane.append(x)
+    drawing.box("Metal3", lane[0] - 0.145, LANES["BB"] - 0.1, lane[1] + 0.145, LANES["BB"] + 0.1, "BB")
+
+    # AB: its lane from MB2's gate past the OAI's pMOS drains to MC2's gate
+    lane = []
+    x, y = above_contact(4, "AB")
+    via_stub(x, y, LANES["AB"], "AB")
+    lane.append(x)
+    x = kit.snap((strip(5, "pmos", "right").center().x + strip(6, "pmos", "left").center().x) / 2)  # MA3 and MA2
+    metal1(x - 0.105, strip(5, "pmos", "right").bottom, x + 0.105, y + 0.23, "AB")
+    via_stub(x, y, LANES["AB"], "AB")
+    x, y = above_contact(9, "AB")
+    via_stub(x, y, LANES["AB"], "AB")
+    lane.append(x)
+    drawing.box("Metal3", lane[0] - 0.145, LANES["AB"] - 0.1, lane[1] + 0.145, LANES["AB"] + 0.1, "AB")
+    # down MB4's gate poly to the AB track, which runs to CK
+    x, y = foot(drawing, logic[4]["x"], logic[4]["source"], "AB")
+    drawing.box("GatPoly", x - 0.25, y, x + 0.25, n_top - 0.84)
+    drawing.via1(x, y, "AB")
+    drawing.box("Metal2", x - 0.1, track_y["AB"] - 0.145, x + 0.1, y + 0.145, "AB")
+    drawing.via2(x, track_y["AB"])
+    reach = {"AB": [x]}
+
+    # A2: MA5's source and MA4's drain joined under the nMOS row
+    one, other = strip(6, "nmos", "left"), strip(7, "nmos", "right")
+    metal1(one.left, below_y - 0.08, one.right, one.bottom, "A2")
+    metal1(other.left, below_y - 0.08, other.right, other.bottom, "A2")
+    metal1(one.left, below_y - 0.08, other.right, below_y + 0.08, "A2")
+
+    # B: down from MC3's drain to its track
+    drain = strip(8, "nmos", "right")
+    metal1(drain.left, track_y["B"], drain.right, drain.bottom, "B")
+    stack(drawing, drain.center().x, track_y["B"], "Metal1", "Metal3")
+    reach["B"] = [drain.center().x]
+
+    # A: MC1's and MC2's drains across the gap, on to MD2's gate
+    drain = strip(9, "pmos", "left")
+    gate_x = drivers[0][1].gates[0].center().x
+    metal1(drain.left, gap_y - 0.08, gate_x + 0.105, gap_y + 0.08, "A")
+    metal1(gate_x - 0.155, gap_y - 0.08, gate_x + 0.155, pmos_y - 0.34, "A")
 
     # W-WELL ISLAND: SH and S2B right of S1, a well tap (W) on their left
     island_tap = kit.snap(pmos_right + WELL + WELLS_APART + WELL)
     island = drawing.row(ISLAND, "pmosHV", island_tap + 0.3 + 0.45, pmos_y, GAP)
     sh, s2b = island[0][1], island[1][1]
 
-    # TERMINALS OF THE TWO LOGIC ROWS
-    for rows, side, supply, rail in ((nmos, +1, "VSS", rail_top), (pmos + drivers + switches, -1, "VDD", tap_y[0])):
+    # TERMINALS OF THE DRIVERS AND SWITCHES
+    for rows, side, supply, rail in ((nmos, +1, "VSS", rail_top), (drivers + switches, -1, "VDD", tap_y[0])):
         for name, device, nets in rows:
             edge = device.activ.top if side > 0 else device.activ.bottom
-            for strip, net in zip((device.strips[0], device.strips[-1]), (nets[0], nets[2])):
-                drawing.box("Metal1", strip.left, strip.bottom, strip.right, strip.top, net)
+            for strip_box, net in zip((device.strips[0], device.strips[-1]), (nets[0], nets[2])):
+                metal1(strip_box.left, strip_box.bottom, strip_box.right, strip_box.top, net)
                 if net == supply:
-                    drawing.box("Metal1", strip.left, strip.center().y, strip.right, rail, net)
+                    metal1(strip_box.left, strip_box.center().y, strip_box.right, rail, net)
                 elif net not in LOCAL and net != "M":
                     # Via pad on the side away from the gate contacts
                     y = device.activ.top - 0.23 if side > 0 else device.activ.bottom + 0.23
-                    stubs.append((net, strip.center().x, y))
+                    stubs.append((net, strip_box.center().x, y))
             gx, gy = drawing.gate_contact(device.gates[0], edge, side, nets[1])
             stubs.append((nets[1], gx, gy))
-    for rows in (nmos, pmos, drivers, switches, island):
+    for rows in (nmos, drivers, switches, island):
         for (_, one, nets), (_, other, next_nets) in zip(rows, rows[1:]):
             if nets[2] == next_nets[0] and nets[2] not in ("VDD", "VSS"):
                 a, b = one.strips[-1], other.strips[0]
-                drawing.box("Metal1", a.left, a.bottom, b.right, a.top, nets[2])
+                metal1(a.left, a.bottom, b.right, a.top, nets[2])
 
-    # MFB: sources up to the tap, gates on one bar, drains up to W
-    for n, strip in enumerate(mfb.strips):
+    # MFB: sources up to the tap, gates on one bar (VBP), drains up to W
+    for n, strip_box in enumerate(mfb.strips):
         net = "VDD" if n % 2 == 0 else "W"
-        drawing.box("Metal1", strip.left, strip.bottom, strip.right, tap_y[0] if net == "VDD" else strip.top, net)
+        metal1(strip_box.left, strip_box.bottom, strip_box.right, tap_y[0] if net == "VDD" else strip_box.top, net)
     pads = [drawing.gate_contact(gate, mfb.activ.bottom, -1, "VBP") for gate in mfb.gates]
-    drawing.box("Metal1", pads[0][0] - 0.155, pads[0][1] - 0.155, pads[-1][0] + 0.155, pads[0][1] + 0.155, "VBP")
-    stubs.append(("VBP", pads[len(pads) // 2][0], pads[len(pads) // 2][1]))
+    metal1(pads[0][0] - 0.155, pads[0][1] - 0.155, pads[-1][0] + 0.155, pads[0][1] + 0.155, "VBP")
+    drawing.label("Metal1", "VBP", *pads[len(pads) // 2])
+    if any(net == "VBP" for net, _, _ in stubs):
+        stubs.append(("VBP", *pads[len(pads) // 2]))
 
     # CHANNEL
-    reach = {}
     for net, x, y in stubs:
         drawing.via1(x, y, net)
         drawing.box("Metal2", x - 0.1, min(y, track_y[net]) - 0.145, x + 0.1, max(y, track_y[net]) + 0.145, net)
@@ -272,7 +411,8 @@ def main(out):
         drawing.box("Metal1", strip.left, strip.bottom, strip.right, strip.top, "W" if n % 2 == 0 else "VSS")
         drawing.via1(strip.center().x, w_bar if n % 2 == 0 else vss_bar, "W" if n % 2 == 0 else "VSS")
     spine = 0.25
-    drawing.box("Metal2", w_stack - 0.2, w_bar - 0.1, mf.strips[-1].center().x + 0.145, w_bar + 0.1, "W")
+    w_left = min(w_stack, mfb.strips[1].center().x) - 0.2  # out to MFB's first drain
+    drawing.box("Metal2", w_left, w_bar - 0.1, mf.strips[-1].center().x + 0.145, w_bar + 0.1, "W")
     drawing.box("Metal2", spine - 0.1, vss_bar - 0.1, mf.strips[-1].right, vss_bar + 0.1, "VSS")
     drawing.box("Metal2", spine - 0.1, rail_top / 2 - 0.145, spine + 0.1, vss_bar + 0.1, "VSS")
     drawing.via1(spine, rail_top / 2, "VSS", height=0.3)
@@ -369,7 +509,8 @@ def main(out):
     gx, finger = s1.gates[0].center().x, xy - 0.41
     drawing.box("Metal2", gx - 0.1, s1.activ.bottom - 0.34 - 0.145, gx + 0.1, finger + 0.145, "G1")
     drawing.via2(gx, finger)
-    drawing.box("Metal3", gx + 0.145 - G1_BESIDE_X, finger - 0.1, gx + 0.145, finger + 0.1, "G1")
+    low = finger + 0.1 - max(0.2, 0.145 / G1_BESIDE_X)  # widened away from X to the least Metal3 area
+    drawing.box("Metal3", gx + 0.145 - G1_BESIDE_X, low, gx + 0.145, finger + 0.1, "G1")
     c0_w, c0_l = sides["C0"]
     c0_x, c0_y = stack_x + 1.15, kit.snap(xy - c0_l / 2)
     bridge(drawing, stack_x, xy, mim(drawing, c0_x, c0_y, sides["C0"]))
@@ -394,12 +535,11 @@ def main(out):
     cw_vss = cw_y + cw_l / 2
     stack(drawing, spine, cw_vss, "Metal2", "Metal5")
     extra(drawing, "Metal5", spine - 0.31, cw_vss - 0.31, cw_x, cw_vss + 0.31)
-    # CC below CW: VG on its top plate, joined to CVG's; A from its track into the lower plate
+    # CC right of CVG, below C0: VG on its top plate, joined to CVG's; A from the end of its track into the lower plate
     cc_w, cc_l = sides["CC"]
-    # TopMetal1 1.64 and Metal5 0.3 clear of CW's, whatever CC's side
-    cc_x, cc_y = kit.snap(cw_x + cw_w - cc_w), kit.snap(min(cw_y - 2.4 - cc_l / 2, cw_y - 1.5 - cc_l))
+    cc_x, cc_y = kit.snap(cvg_x + sides["CVG"][0] + 1.5), kit.snap(track_y["A"] + 1.2)  # Metal5 0.3 clear of CVG's
     cc = mim(drawing, cc_x, cc_y, sides["CC"])
-    extra(drawing, "TopMetal1", cc.left, cc.center().y - 0.82, cvg_x + 1.0, cc.center().y + 0.82)
+    extra(drawing, "TopMetal1", cvg_x + sides["CVG"][0] - 1.0, cc.center().y - 0.82, cc.right, cc.center().y + 0.82)
     ax = kit.snap(cc_x + cc_w / 2)
     stack(drawing, ax, track_y["A"], "Metal3", "Metal5")
     extra(drawing, "Metal5", ax - 0.31, track_y["A"] - 0.31, ax + 0.31, cc_y)
@@ -414,14 +554,14 @@ def main(out):
         drawing.label("Metal3", net, (min(xs) + max(xs)) / 2, track_y[net])
 
     # pSD as one piece along each row (pSD.b)
-    drawing.box("pSD", pmos[0][1].activ.left - 0.18, pmos_y - 0.4, pmos_right + 0.18, pmos_y + 1.0)
+    drawing.box("pSD", mfb.activ.left - 0.18, pmos_y - 0.4, pmos_right + 0.18, pmos_y + 1.0)
     drawing.box("pSD", sh.activ.left - 0.18, pmos_y - 0.4, s2b.activ.right + 0.18, pmos_y + 1.0)
 
     # TAPS AND WELLS
     right = pmos_right + 0.2
     drawing.tap(0, 0, right, rail_top, "VSS", implant="pSD")
     drawing.label("Metal1", "VSS", 0.6, rail_top / 2)
-    pmos_left = pmos[0][1].activ.left
+    pmos_left = mfb.activ.left
     drawing.tap(pmos_left, tap_y[0], pmos_right, tap_y[1], "VDD")
     drawing.box("Metal1", pmos_right, tap_y[0], c0_vdd + 0.3, tap_y[1], "VDD")
     drawing.label("Metal1", "VDD", pmos_left + 0.5, sum(tap_y) / 2)
@@ -436,7 +576,7 @@ def main(out):
     drawing.box("Metal1", vg_stack - 0.2, bar_y - 0.155, vg_x, bar_y + 0.155, "VG")
     stack(drawing, vg_stack, bar_y, "Metal1", "TopMetal1")
     extra(drawing, "TopMetal1", vg_stack - 0.82, bar_y - 0.82, cvg_x + 1.0, bar_y + 0.82)
-    stack(drawing, cvg_x + 3.0, sum(tap_y) / 2, "Metal1", "Metal5")  # CVG's lower plate on VDD
+    stack(drawing, cvg_x + 5.5, sum(tap_y) / 2, "Metal1", "Metal5")  # CVG's lower plate on VDD, between MFB's drains
 
     drawing.box("ThickGateOx", min(tap_x[0], 0) - WELL - MARGIN, -MARGIN,
                 max(pmos_right, s2b.activ.right) + WELL + MARGIN, max(top_y, m2.activ.top + WELL) + MARGIN)

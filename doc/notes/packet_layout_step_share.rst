@@ -55,8 +55,10 @@ none          0.035 fF   16.20 %      1.0547 %     not run      not run      16.
 ============  =========  ===========  ===========  ===========  ===========  ===========  ===========
 
 The G1-to-X figures are the extracted coupling capacitors; G2 to X fell from 0.130 to about
-0.09 fF with the Metal3 beside it. The drawn block keeps 0.90 µm. The window is as narrow as
-it was before layout (15.08 % and 0.997 % then): the mean step's share still runs about 2.5 %
-higher at the slow corner (0 C) than at the fast one (70 C), and the rows together leave
-about 3.3 %, less the largest step's excess over the mean (0.6 to 0.9 %). The step's
-temperature term (doc/notes/trim_step_spread.rst) is what would widen it.
+0.09 fF with the Metal3 beside it. The drawn block kept 0.90 µm until its phase logic was
+redrawn with less wiring, and keeps 0.62 µm since (doc/notes/packet_logic_wiring_power.rst).
+The window is as narrow as it was before layout (15.08 % and 0.997 % then): the mean step's
+share still runs about 2.5 % higher at the slow corner (0 C) than at the fast one (70 C),
+and the rows together leave about 3.3 %, less the largest step's excess over the mean (0.6
+to 0.9 %). The step's temperature term (doc/notes/trim_step_spread.rst) is what would widen
+it.
