@@ -408,9 +408,12 @@ wiring styles). Three findings follow; none is fixed yet.
        DECB 9.9 fF, about 75 fF of full-swing nodes at 8 M packets a second), which the
        schematic had estimated at a few fF. The attribution is by hand, not by runs.
      - blocks power
-     - Not fixed. Short phase-logic nets in layout/packet_generator.py (the MA to MD
-       devices side by side, short stubs in place of the long parallel tracks), then the
-       VLOW sink sized again for the shorter G1 and G2.
+     - Fixed in layout: the phase logic redrawn in columns with short nets, its wiring 80
+       to 30 fF; the power bench then gave 29.24 µW (own run of the bench on the extracted
+       block). Runs split the wiring's share: 8.83 µA into the block's VDD with a packet on
+       every cycle, 2.71 µA with the logic's wiring deleted, 5.22 µA redrawn
+       (doc/notes/packet_logic_wiring_power.rst). The VLOW sink stays at 1 µA, since G1
+       and G2 kept their wiring.
      - power bench (whole run)
    * - G2
      - dac_range at fast is 14.987 % with the low-capacitance wiring style of the

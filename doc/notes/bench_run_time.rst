@@ -65,8 +65,8 @@ Fix
   at 1e-4 but scattered 0.0027 % at typ and 0.0043 % at slow, so it was not kept. Four
   packets a code in place of five read every code 0.003 to 0.008 % low and the range
   0.002 % high, so five stay.
-- switch_overlap is aimed at packet_charge: at the slow corner the faulty block's packet at
-  code 0 is 5.119 fC at 2.97 V and 5.368 fC at 3.63 V, above 5.10 fC, so the packet bench
-  catches it in about two minutes.
+- switch_overlap is aimed at packet_charge: at the slow corner the faulty block trims to
+  code 0 and still gives 5.176 fC at 3.63 V, above 5.10 fC (the fault check's run on the
+  redrawn block), so the packet bench catches it in a few minutes.
 - The packet_rate bench runs its five gaps side by side and uses three packets at the gap
   under test (3,004 cycles at the longest gap).

@@ -88,9 +88,13 @@ leakage bench needs for its operating point
 ![packet_generator layout](doc/layout_packet_generator.png)
 
 In the packet generator the switch drivers stand beside S1 and S2A, SH and S2B in an island of
-the W well right of them, and G1 runs 0.9 µm beside X's wire to C0 to give back the charge
+the W well right of them, and G1 runs 0.62 µm beside X's wire to C0 to give back the charge
 that G2's wiring takes from X and M
-([doc/notes/packet_layout_step_share.rst](doc/notes/packet_layout_step_share.rst)). The
+([doc/notes/packet_layout_step_share.rst](doc/notes/packet_layout_step_share.rst)). The phase
+logic stands in columns, each nMOS under its pMOS on one gate poly, so that its nets are
+short: their wiring is 30 fF, where the first drawing's two rows and long tracks carried 80 fF
+and took the power row over its limit
+([doc/notes/packet_logic_wiring_power.rst](doc/notes/packet_logic_wiring_power.rst)). The
 script reads the sides of its capacitors from the schematic. In the input stage the devices sit under CINT, whose bottom plate (Metal5) is on VSS and shields them. The top
 plate (TopMetal1) comes down to INT through one via stack beside the capacitor, and INT is one
 Metal1 strip along the right-hand terminals of M1, MCL and MCU. `make layout` builds the GDS,
