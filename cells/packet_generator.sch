@@ -153,7 +153,7 @@ C {lab_pin.sym} 80 800 0 0 {name=l202 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 120 770 0 0 {name=l203 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 800 0 0 {name=l204 sig_type=std_logic lab=VDD}
 T {fill; minimum for injection} 60 845 0 0 0.2 0.2 {}
-T {drawn with G1 beside X, 0.24 fF: see layout/packet_generator.py} 60 865 0 0 0.2 0.2 {}
+T {drawn with G1 beside X, 0.17 fF: see layout/packet_generator.py} 60 865 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 800 0 0 {name=S2A l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 830 0 0 {name=l205 sig_type=std_logic lab=M}
 C {lab_pin.sym} 340 800 0 0 {name=l206 sig_type=std_logic lab=G2}

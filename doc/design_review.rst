@@ -372,7 +372,8 @@ runs that show it, and stands open until that review is made.
        climbed and the packets collapsed (doc/notes/packet_gate_charge_vlow.rst). It adds
        about 2.5 µW to the power row.
      - packet and dac benches on the extracted block; power in the whole run
-   * - G1 runs 0.9 µm beside X on Metal3 (about 0.24 fF)
+   * - G1 runs 0.62 µm beside X on Metal3 (about 0.17 fF; 0.9 µm and 0.24 fF before the
+       phase logic was redrawn, which made the logic faster and the packet larger)
      - G2's wiring takes about 0.43 fC a packet from X and M; G1, which rises after X is
        full, gives it back, so the step share stays in its window
        (doc/notes/packet_layout_step_share.rst). The two couplings must track each other
