@@ -53,8 +53,10 @@ with the same number of time points.
 
 Fix
 ~~~
-- The channel bench runs at reltol 1e-3: at typ it gives the count (80) and the settling
-  time (1.3618 µs) of reltol 1e-4, in 369 s.
+- The channel bench was run at reltol 1e-3, which at typ gave the count (80) and the
+  settling time (1.3618 µs) of reltol 1e-4 in 369 s. In the next clean-clone CI run
+  (ae4072c) it stopped at typ, 0 C with 'timestep too small' at 2.86 µs, so the row had no
+  figure there; the bench is back at the configuration's reltol 1e-4.
 - The packet bench runs at reltol 3e-4: the steady packet moves by at most 0.03 % from
   1e-4 in three decks of the slow corner, and a run takes 17 s instead of 22 s.
 - The dac sweep runs at reltol 5e-5, which costs time but reads the steps without their

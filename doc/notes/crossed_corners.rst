@@ -203,5 +203,55 @@ Not run
   ff_hot_low, 70 C (lowest supplies on fast transistors, the DAC's least range) and at
   ss_bcs, 0 C (slow transistors at 2.97 V with the smallest MIM and the highest trim code).
 * Mismatch samples, packet_rate, noise and power benches at any crossing.
-* The packet generator's extracted layout: it has no configuration yet and stays a
-  schematic here, as in the channel's sign-off.
+* The packet generator's extracted layout in the runs above; the section below reruns
+  the leakage, packet and dac benches on it.
+
+Extracted packet generator
+--------------------------
+
+Once the packet generator was drawn, with its phase logic in columns (ae4072c), the
+configuration extracts it too, and the benches that simulate it were run again at the
+crossings: leakage at all eight, packet at all eight, and dac at the two crossings that
+came closest to the DAC window before (ff_hot_low for the range, ss_cold_high for the step).
+The commands are those above; output in build/crossed_NAME_BENCH. The benches ran at the
+tolerances they now use (packet at reltol 3e-4, dac at 5e-5), with the trim DAC and level
+shifter as schematics and the three drawn blocks extracted.
+
+==================  ==============  ==========================================  ===============  =========
+Bench               Crossing        Figure                                      Limit            Verdict
+==================  ==============  ==========================================  ===============  =========
+leakage             ss_hot_low      0.51 pA; clamp margin 39.9 pA               ≤ 10 pA, > 0 pA  met
+leakage             ss_cold_high    1.72 pA; clamp margin 2.24 pA               ≤ 10 pA, > 0 pA  met
+leakage             ff_hot_low      0.67 pA; clamp margin 294.6 pA              ≤ 10 pA, > 0 pA  met
+leakage             ff_cold_high    1.53 pA; clamp margin 15.9 pA               ≤ 10 pA, > 0 pA  met
+leakage             ss_bcs          1.43 pA; clamp margin 2.25 pA               ≤ 10 pA, > 0 pA  met
+leakage             ff_wcs          0.49 pA; clamp margin 294.2 pA              ≤ 10 pA, > 0 pA  met
+leakage             sf              1.63 pA; clamp margin 30.7 pA               ≤ 10 pA, > 0 pA  met
+leakage             fs              1.63 pA; clamp margin 10.2 pA               ≤ 10 pA, > 0 pA  met
+dac                 ff_hot_low      range 15.042 %, step 0.9754 %               ≥ 15 %, ≤ 1 %    met
+dac                 ss_cold_high    range 15.351 %, step 0.9956 %               ≥ 15 %, ≤ 1 %    met
+packet              ss, 3.63 V, 0   code 3; 5.1068 fC, drift +0.97 %            ±5 % drift       met
+packet              ss, 3.63 V, 70  code 3; 4.9651 fC, drift −1.84 %            ±5 % drift       met
+packet              ff, 2.97 V, 0   code 15; 5.0117 fC, drift +0.54 %           ±5 % drift       met
+packet              ff, 2.97 V, 70  code 15; 4.9282 fC, drift −1.14 %           ±5 % drift       met
+packet              ss_bcs          code 16; 4.9945 to 5.0590 fC at 27 C,       4.90 to 5.10 fC  met
+                                    drift −1.49 to +0.73 %
+packet              ff_wcs          code 2; 4.9727 to 5.0457 fC at 27 C,        4.90 to 5.10 fC  met
+                                    drift −1.48 to +0.76 %
+packet              sf              code 9; 5.0039 to 5.0691 fC at 27 C,        4.90 to 5.10 fC  met
+                                    drift −1.35 to +0.67 %
+packet              fs              code 8; 4.9668 to 5.0401 fC at 27 C,        4.90 to 5.10 fC  met
+                                    drift −1.59 to +0.80 %
+==================  ==============  ==========================================  ===============  =========
+
+The leakage bench now finds its operating point at ss_hot_low, since S starts at its level
+between packets. No row is missed at any crossing. At ss, 3.63 V and 0 C the packet is
+5.107 fC, above the 5.10 fC line, which signoff applies at the crossing's own temperature;
+the packet_charge row holds the charge at 27 C, which is 5.058 fC there (from the drift),
+and the drift row holds. The same point gave 5.067 fC on the schematic of the packet
+generator. The narrowest figures are as before: the DAC's range at ff_hot_low (0.042 % above
+its row), the step at ss_cold_high (0.0044 % under it) and the clamp margin at ss_cold_high
+and ss_bcs (2.2 pA).
+
+Not run on the extracted block: dac at the other six crossings (a sweep is about 12
+CPU-minutes), comparator and input-stage benches (neither block changed), the channel.
