@@ -25,3 +25,14 @@ count by about 1e-4 of a packet. Tried first and dropped: 100 TOhm (still failed
 fast corner at 0 C), node sets on INT, IN and VREF (converged at some corners only), and a
 supply ramp from zero with no operating point (VREF took more than 3 us to come up, which
 would have doubled the settling part of every channel run).
+
+Channel bench at typ, 70 C on the redrawn packet generator
+-----------------------------------------------------------
+In the clean-clone CI run at 72dcd10, with the packet generator's phase logic redrawn, the
+channel bench found no operating point at typ, 70 C: dynamic and true gmin stepping and
+source stepping failed, and the transient's operating point stopped with 'timestep too
+small'. The deck started only INT and IN by ``.ic``, where the power bench also starts W and M
+near their working level. With the power bench's initial conditions for W and M added, the
+same deck (ngspice run by hand in a copy of the run folder, 0.3 us) found its operating point
+by dynamic gmin stepping, and the channel bench now starts W and M the same way. FULL_RUN
+No whole CI run has had the fix yet.

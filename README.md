@@ -28,43 +28,40 @@ Two runs stand side by side. **Schematic**: the whole `signoff run signoff/chann
 `.ci/run` made on a clean clone before the packet generator was drawn (packet generator, trim
 DAC and level shifter as schematics with estimated wire loads, CC 5 fF; input stage and
 comparator extracted), and where marked "alone" a later `signoff sim ... --samples 0` of the
-bench with CC at 2.4 fF. **Extracted**: the whole `.ci/run` on a clean clone of the build with
-the packet generator drawn (packet generator, input stage and comparator extracted; trim DAC
-and level shifter schematics), which took 66 min 34 s on 8 cores and ended with the channel's
-configuration failing on two rows, power and noise_estimate (below); both are mended or listed
-on [signoff/pending](signoff/pending) since. Rows that are not met stand on that list with
-their reasons.
+bench with CC at 2.4 fF. **Extracted**: the whole `.ci/run` on a clean clone at 72dcd10, with
+the packet generator drawn and its phase logic redrawn for power (packet generator, input stage
+and comparator extracted; trim DAC and level shifter schematics), CI_SUMMARY Rows that are not
+met stand on [signoff/pending](signoff/pending) with their reasons.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
 | count_typical | 75 to 85 counts | 80 | 80 | typ |
 | count_corners | 75 to 85 counts | 79 to 82 | 78 to 83 | every corner at 0 and 70 C |
-| packet_charge | 4.90 to 5.10 fC | 5.002 to 5.056 fC (alone) | 4.951 to 5.066 fC | every corner at 2.97 and 3.63 V, trim codes 3 (slow), 8 (typ), 15 (fast) |
-| packet_charge_mismatch | 4.90 to 5.10 fC | 4.999 to 5.033 fC | 4.998 to 5.042 fC | typ, 10 samples |
-| packet_drift | ±5 % | −1.47 to +0.72 % (alone) | −2.78 to +1.48 % | slow at 70 and 0 C |
-| dac_range | ≥ 15 % | 15.16 % (alone) | 15.02 % | fast; 15.23 % typ, 15.38 % slow |
-| dac_step | ≤ 1 % | 0.996 % (alone) | 0.9964 % | slow; 0.9896 % typ, 0.9798 % fast |
-| dac_step_mismatch | ≤ 1 % | 0.994 % | 0.9973 % | typ, 10 samples |
-| integration_leakage | ≤ 10 pA | 1.23 pA | 1.62 pA | typ; 1.57 pA slow, 1.29 pA fast |
+| packet_charge | 4.90 to 5.10 fC | 5.002 to 5.056 fC (alone) | 4.960 to 5.058 fC | every corner at 2.97 and 3.63 V, trim codes 3 (slow), 8 (typ), 15 (fast) |
+| packet_charge_mismatch | 4.90 to 5.10 fC | 4.999 to 5.033 fC | 4.996 to 5.046 fC | typ, 10 samples |
+| packet_drift | ±5 % | −1.47 to +0.72 % (alone) | −2.10 to +1.11 % | slow at 70 and 0 C |
+| dac_range | ≥ 15 % | 15.16 % (alone) | 15.045 % | fast; 15.24 % typ, 15.37 % slow |
+| dac_step | ≤ 1 % | 0.996 % (alone) | 0.9955 % | slow; 0.9896 % typ, 0.9763 % fast |
+| dac_step_mismatch | ≤ 1 % | 0.994 % | 0.9932 % | typ, 10 samples |
+| integration_leakage | ≤ 10 pA | 1.23 pA | 0.50 pA | fast; 1.63 pA typ, 1.57 pA slow |
 | input_leakage | ≤ 10 pA | 0.106 pA | 0.106 pA | fast, 70 C, `signoff run signoff/direct_injection.toml` |
 | comparator_power | ≤ 30 µW | 8.21 µW | 8.21 µW | typ, `signoff run signoff/comparator.toml` |
 | power | ≤ 30 µW | 23.59 µW | **33.99 µW (unmet)** | typ (VDDL 5.91 µW) |
-| packet_rate (own) | ≤ 0.2 % | 0.034 % (alone) | **no figure** | fast; the bench stopped at the 30-minute limit, `signoff run signoff/packet_generator.toml` |
+| packet_rate (own) | ≤ 0.2 % | 0.034 % (alone) | **0.431 % (unmet)** | fast, `signoff run signoff/packet_generator.toml`; gaps of 10 to 1,000 cycles within 0.09 %, the loss is at gaps of 1 and 2 |
 | dark_clamp_margin (own) | > 0 pA | 2.4 to 294 pA | 2.27 to 294 pA | slow to fast |
-| noise_estimate (own) | ≤ 1.5 fC | 1.37 fC | 1.447 fC; typ no figure, 1.375 fC after the mend (alone) | slow, 70 C; 1.305 fast |
+| noise_estimate (own) | ≤ 1.5 fC | 1.37 fC | 1.445 fC | slow, 70 C; 1.373 typ, 1.304 fast |
 | decision_delay (own) | ≤ 10 ns | 2.73 ns | 2.73 ns | slow; 2.41 typ, 2.49 fast |
 | inl, noise, model_agreement, trim_converges | see the limits | not built | not built | the channel model is not built yet |
 | logic_bench, logic_reset, flow_* | see the limits | not built | not built | the counter's testbench and flow are not built yet |
 
-In the extracted run the noise bench found no operating point at typ, 70 C; it now starts S
-near VG as the packet bench does, which converged in a direct ngspice run of that deck. The
-leakage bench likewise starts S at its level between packets (crossed corners,
-[doc/notes/crossed_corners.rst](doc/notes/crossed_corners.rst)). The packet generator's own
-configuration passed DRC, LVS, extraction and packet_charge (4.951 to 5.066 fC) and ended
-SIGNOFF OPEN on packet_rate. The faults check of the channel caught switch_overlap
-(the long device's gate on VBP) by dac_range in the extracted run (13.77 % fast and 14.28 % slow
-in own runs of the patched copy), and direct_injection's caught cint_short by LVS; the
-comparator and direct_injection configurations ended SIGNOFF PASS.
+In that run the channel bench found no operating point at typ, 70 C, so count_corners had
+no figure there and the channel's configuration ended SIGNOFF FAIL; the bench now starts W and
+M near their working level, as the power bench does
+([doc/notes/bench_operating_point.rst](doc/notes/bench_operating_point.rst)), and no whole CI
+run has had that mend. The packet generator's own configuration passed DRC, LVS, extraction
+and packet_charge and ended SIGNOFF OPEN on packet_rate. FAULTS_LINE direct_injection's
+faults check caught cint_short by LVS, and the comparator and direct_injection
+configurations ended SIGNOFF PASS. CI_TIME_LINE
 
 The noise estimate at slow, 70 C (extracted) splits into 2N·kTC0 1.34 fC, the rppd string
 0.32 fC, M2's 1/f part 0.29 fC, the well follower 0.26 fC and P0's 1/f part 0.08 fC. The DAC
@@ -81,7 +78,7 @@ leakage bench needs for its operating point
 |---|---|---|---|
 | comparator | 467 µm² (41.85 × 11.16 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 8.21 µW at typ); the channel simulates the extracted comparator; its trip point lies 1.1 to 2.5 mV above VREF with about 1.3 mV of hysteresis (comparator bench), which moves only INT's regulation level ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
 | direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
-| packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, 4.951 to 5.066 fC at 27 C, every corner at 2.97 and 3.63 V, trim codes 3 (slow), 8 (typ), 15 (fast), in the clean-clone CI run; packet_rate open); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.75 fF, G1 and G2 4.6 and 3.9 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
+| packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, 4.961 to 5.058 fC at 27 C, every corner at 2.97 and 3.63 V, in the clean-clone CI runs at ae4072c and 72dcd10; packet_rate open); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.8 fF, G1 and G2 4.7 and 4.0 fF, the ten phase-logic nets 30 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
 
 ![comparator layout](doc/layout_comparator.png)
 ![direct_injection layout](doc/layout_direct_injection.png)
