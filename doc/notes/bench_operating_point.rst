@@ -34,5 +34,6 @@ source stepping failed, and the transient's operating point stopped with 'timest
 small'. The deck started only INT and IN by ``.ic``, where the power bench also starts W and M
 near their working level. With the power bench's initial conditions for W and M added, the
 same deck (ngspice run by hand in a copy of the run folder, 0.3 us) found its operating point
-by dynamic gmin stepping, and the channel bench now starts W and M the same way. FULL_RUN
-No whole CI run has had the fix yet.
+by dynamic gmin stepping, and the channel bench now starts W and M the same way. The whole
+13.7 us run of that deck with the fix gave a count of 82 and a settling time of 1.362 us. No
+whole CI run has had the fix yet.

@@ -72,3 +72,8 @@ Fix
   redrawn block), so the packet bench catches it in a few minutes.
 - The packet_rate bench runs its five gaps side by side and uses three packets at the gap
   under test (3,004 cycles at the longest gap).
+
+The clean-clone CI run at 72dcd10, with these changes and the phase logic redrawn, took
+49 min 20 s. The faults check took 85 s. The power bench started last, about 33 minutes
+into the run, because signoff runs the rows in the order of the locked limits. Still above
+the 30-minute aim.

@@ -30,13 +30,13 @@ DAC and level shifter as schematics with estimated wire loads, CC 5 fF; input st
 comparator extracted), and where marked "alone" a later `signoff sim ... --samples 0` of the
 bench with CC at 2.4 fF. **Extracted**: the whole `.ci/run` on a clean clone at 72dcd10, with
 the packet generator drawn and its phase logic redrawn for power (packet generator, input stage
-and comparator extracted; trim DAC and level shifter schematics), CI_SUMMARY Rows that are not
+and comparator extracted; trim DAC and level shifter schematics), which took 49 min 20 s on 8 cores. Rows that are not
 met stand on [signoff/pending](signoff/pending) with their reasons.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
 | count_typical | 75 to 85 counts | 80 | 80 | typ |
-| count_corners | 75 to 85 counts | 79 to 82 | 78 to 83 | every corner at 0 and 70 C |
+| count_corners | 75 to 85 counts | 79 to 82 | 79 to 82; **no figure at typ, 70 C** in the run (no operating point); 82 there with the mend, a hand run of the same deck | every corner at 0 and 70 C |
 | packet_charge | 4.90 to 5.10 fC | 5.002 to 5.056 fC (alone) | 4.960 to 5.058 fC | every corner at 2.97 and 3.63 V, trim codes 3 (slow), 8 (typ), 15 (fast) |
 | packet_charge_mismatch | 4.90 to 5.10 fC | 4.999 to 5.033 fC | 4.996 to 5.046 fC | typ, 10 samples |
 | packet_drift | ±5 % | −1.47 to +0.72 % (alone) | −2.10 to +1.11 % | slow at 70 and 0 C |
@@ -46,7 +46,7 @@ met stand on [signoff/pending](signoff/pending) with their reasons.
 | integration_leakage | ≤ 10 pA | 1.23 pA | 0.50 pA | fast; 1.63 pA typ, 1.57 pA slow |
 | input_leakage | ≤ 10 pA | 0.106 pA | 0.106 pA | fast, 70 C, `signoff run signoff/direct_injection.toml` |
 | comparator_power | ≤ 30 µW | 8.21 µW | 8.21 µW | typ, `signoff run signoff/comparator.toml` |
-| power | ≤ 30 µW | 23.59 µW | **33.99 µW (unmet)** | typ (VDDL 5.91 µW) |
+| power | ≤ 30 µW | 23.59 µW | 29.24 µW | typ (VDDL 5.92 µW); 33.99 µW before the phase logic was redrawn |
 | packet_rate (own) | ≤ 0.2 % | 0.034 % (alone) | **0.431 % (unmet)** | fast, `signoff run signoff/packet_generator.toml`; gaps of 10 to 1,000 cycles within 0.09 %, the loss is at gaps of 1 and 2 |
 | dark_clamp_margin (own) | > 0 pA | 2.4 to 294 pA | 2.27 to 294 pA | slow to fast |
 | noise_estimate (own) | ≤ 1.5 fC | 1.37 fC | 1.445 fC | slow, 70 C; 1.373 typ, 1.304 fast |
@@ -59,9 +59,12 @@ no figure there and the channel's configuration ended SIGNOFF FAIL; the bench no
 M near their working level, as the power bench does
 ([doc/notes/bench_operating_point.rst](doc/notes/bench_operating_point.rst)), and no whole CI
 run has had that mend. The packet generator's own configuration passed DRC, LVS, extraction
-and packet_charge and ended SIGNOFF OPEN on packet_rate. FAULTS_LINE direct_injection's
+and packet_charge and ended SIGNOFF OPEN on packet_rate. The faults check of the channel caught switch_overlap (the long device's gate on VBP) by packet_charge in 85 s: at the slow corner the faulty block trims to code 0 and still gives 5.176 fC at 3.63 V. direct_injection's
 faults check caught cint_short by LVS, and the comparator and direct_injection
-configurations ended SIGNOFF PASS. CI_TIME_LINE
+configurations ended SIGNOFF PASS.
+The 30-minute aim for CI is not met: the dac sweeps (13 runs of about 12 minutes) take half of
+the CPU time, and the power bench (about 18 minutes alone) starts last
+([doc/notes/bench_run_time.rst](doc/notes/bench_run_time.rst)).
 
 The noise estimate at slow, 70 C (extracted) splits into 2N·kTC0 1.34 fC, the rppd string
 0.32 fC, M2's 1/f part 0.29 fC, the well follower 0.26 fC and P0's 1/f part 0.08 fC. The DAC
