@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 50e-9
 DELAY = 10e-9               # first rising edge of CLK
 COUNTED = 200               # falling edges counted after RSTN is released
-RELEASE = 60                # rising edge at which RSTN is released
+RELEASE = 35                # rising edge at which RSTN is released: the first packet comes by the 31st
 PHOTO = 40e-9
 SAMPLE_AHEAD = 3e-9         # SDOUT is read this long before each shifting edge
 
@@ -72,10 +72,15 @@ def deck(code, vddl, photo=PHOTO, release=RELEASE, counted=COUNTED):
         "",
         "* POWER-UP",
         "* INT and IN start at 0 V, as after power-up or a stopped clock. X and S float in DC",
-        "* while a spill phase is open; 10 TOhm from every node gives the operating point a solution.",
-        "* With INT at 0 V the operating point also needs W and M near their working level.",
-        ".option rshunt=1e13",
+        "* while a spill phase is open; 1 TOhm from every node gives the operating point a solution",
+        "* (10 TOhm found none at slow, 70 C and fast, 0 C). It draws at most 1.2 pA from INT, 0.003 %",
+        "* of the photocurrent. With INT at 0 V the operating point also needs W and M near their",
+        "* working level.",
+        ".option rshunt=1e12",
         ".ic v(xdut.int)=0 v(in)=0 v(xdut.xpacket.w)={vdd-0.55} v(xdut.xpacket.m)={vdd-0.55}",
+        "",
+        "* The count is in whole packets: reltol 3e-4 (1e-3 stopped at typ, 0 C with 'timestep too small').",
+        ".options reltol=3e-4",
         "",
         f".tran 1n {times['stop']}",
         ".control",
@@ -109,6 +114,7 @@ def main():
 
     # CHANNEL
     values = ngspice.run(deck(code, corner["vddl"]), "channel", minutes=40)
+    packet.operating_point_held("channel")
     settle = ngspice.one(values, "settle_time")
     if settle >= timeline()["release"]:
         raise ngspice.SimulationError(f"the loop settled at {settle * 1e9:.0f} ns, after RSTN was released")

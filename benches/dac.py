@@ -44,26 +44,80 @@ def step_pct(charges):
 # which the largest step picks up; 5e-5 cuts the scatter fivefold for a fifth more time.
 OPTIONS = "chgtol=1e-16 reltol=5e-5"
 
+# The packet generator sees the code only through VG: VBP, VBN and VLOW do not move with it.
+# Every code's tap drop comes from a short run up to its first window, and the packet is
+# simulated at these codes only; the others read it from a cubic in the drop. On the 13 full
+# sweeps of a CI run the cubic through these five codes gave the largest step within 0.0023 %
+# of the simulated one (doc/notes/bench_run_time.rst).
+FITTED = (0, 8, 16, 23, 31)
+DEGREE = 3
+FIT_LIMIT_PCT = 0.005       # largest residual of the cubic at the fitted codes, a share of mid-span
 
-def sweep(vdd, codes=range(trim.CODES), gaps=(1,) * packet.PACKETS):
+
+def sweep(vdd, codes=range(trim.CODES), fitted=FITTED, gaps=(1,) * packet.PACKETS):
     """One ngspice run: every code in turn by alter, each from its own operating point.
 
-    Each code gets the packet bench's packets and marks, and the tap drop VBP - VG
-    (IREF times the string above the tap) before its first packet.
+    Each code gets the tap drop VBP - VG (IREF times the string above the tap) at the
+    start of its first window; the fitted codes run on through the packet bench's
+    packets and marks.
     """
     spans = packet.windows(gaps)
-    lines = [f".tran 1n {spans[-1][1] + 1e-9}", ".control"]
+    end = spans[-1][1] + 1e-9
+    lines = [f".tran 1n {end}", ".control"]
     for code in codes:
         for bit in reversed(range(5)):
             lines.append(f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}")
-        lines += [f"tran 1n {spans[-1][1] + 1e-9}",
+        lines += [f"tran 1n {end if code in fitted else spans[0][0] + 1e-9}",
                   f"meas tran code{code}_vbp find v(vbp) at={spans[0][0]}",
                   f"meas tran code{code}_vg find v(vg) at={spans[0][0]}"]
-        lines += [f"meas tran code{code}_mark_{index} find v(charge) at={start}"
-                  for index, (start, _) in enumerate(spans)]
-        lines += [f"meas tran code{code}_mark_{len(spans)} find v(charge) at={spans[-1][1]}", "destroy all"]
+        if code in fitted:
+            lines += [f"meas tran code{code}_mark_{index} find v(charge) at={start}"
+                      for index, (start, _) in enumerate(spans)]
+            lines.append(f"meas tran code{code}_mark_{len(spans)} find v(charge) at={spans[-1][1]}")
+        lines.append("destroy all")
     lines.append(".endc")
     return packet.deck(0, list(gaps), loads=False, analysis=packet.charge_meter() + lines, options=OPTIONS)
+
+
+def polynomial(xs, ys, degree=DEGREE):
+    """Least-squares polynomial y(x) of the given degree; it needs one point more than its terms."""
+    if len(xs) != len(ys) or len(xs) < degree + 2:
+        raise ValueError(f"a fit of degree {degree} needs {degree + 2} matching points, got {len(xs)} and {len(ys)}")
+    centre = sum(xs) / len(xs)
+    scale = max(abs(x - centre) for x in xs)
+    if scale == 0:
+        raise ValueError("every point has the same x")
+    us = [(x - centre) / scale for x in xs]
+    terms = degree + 1
+    normal = [[sum(u ** (row + col) for u in us) for col in range(terms)] + [sum(y * u ** row for u, y in zip(us, ys))]
+              for row in range(terms)]
+    for pivot in range(terms):
+        best = max(range(pivot, terms), key=lambda row: abs(normal[row][pivot]))
+        if abs(normal[best][pivot]) < 1e-12 * len(xs):
+            raise ValueError(f"the points do not fix a polynomial of degree {degree}")
+        normal[pivot], normal[best] = normal[best], normal[pivot]
+        for row in range(terms):
+            if row != pivot:
+                factor = normal[row][pivot] / normal[pivot][pivot]
+                normal[row] = [a - factor * b for a, b in zip(normal[row], normal[pivot])]
+    coefficients = [normal[row][terms] / normal[row][row] for row in range(terms)]
+    return lambda x: sum(c * ((x - centre) / scale) ** power for power, c in enumerate(coefficients))
+
+
+def levels(drops, measured, degree=DEGREE):
+    """Packet at every code from the cubic in the tap drop, and the fit's largest residual in % of mid-span.
+
+    measured maps each simulated code to its packet; the end codes must be among them.
+    """
+    last = len(drops) - 1
+    if 0 not in measured or last not in measured:
+        raise ValueError("the end codes must be simulated")
+    curve = polynomial([drops[code] for code in measured], list(measured.values()), degree)
+    middle = mid_span([measured[0], measured[last]])
+    if middle <= 0:
+        raise ValueError(f"mid-span charge {middle} is not positive")
+    residual = max(abs(charge - curve(drops[code])) for code, charge in measured.items())
+    return [curve(drop) for drop in drops], residual / middle * 100
 
 
 def offset_fit(drops, charges):
@@ -91,20 +145,29 @@ def main():
     # SWEEP
     values = ngspice.run(sweep(corner["vdd"]), "dac")
     packet.operating_point_held("dac")
-    charges, drops = [], []
-    for code in range(trim.CODES):
+    drops = [ngspice.one(values, f"code{code}_vbp") - ngspice.one(values, f"code{code}_vg")
+             for code in range(trim.CODES)]
+    measured = {}
+    for code in FITTED:
         marks = {f"mark_{index}": values.get(f"code{code}_mark_{index}", []) for index in range(packet.PACKETS + 1)}
-        charge = packet.steady(packet.charges(marks, packet.PACKETS))
-        print(f"q0_code{code}_fc = {charge:.5f}")
-        charges.append(charge)
-        drops.append(ngspice.one(values, f"code{code}_vbp") - ngspice.one(values, f"code{code}_vg"))
+        measured[code] = packet.steady(packet.charges(marks, packet.PACKETS))
+        print(f"q0_code{code}_fc = {measured[code]:.5f}")
+
+    # EVERY CODE
+    fitted, residual = levels(drops, measured)
+    for code, charge in enumerate(fitted):
+        print(f"q0_fit_code{code}_fc = {charge:.5f}")
+    print(f"fit_residual_pct = {residual:.4f}")
+    if residual > FIT_LIMIT_PCT:
+        raise ngspice.SimulationError(f"the cubic in the tap drop misses a simulated packet by {residual:.4f} % "
+                                      f"of mid-span, more than {FIT_LIMIT_PCT} %")
 
     # FIGURES
-    capacitance, offset = offset_fit(drops, charges)
+    capacitance, offset = offset_fit([drops[code] for code in FITTED], list(measured.values()))
     print(f"c_x_ff = {capacitance:.4f}")
     print(f"offset_mv = {offset:.2f}")
-    print(f"range_pct = {range_pct(charges):.4f}")
-    print(f"step_pct = {step_pct(charges):.4f}")
+    print(f"range_pct = {range_pct([measured[0], *fitted[1:-1], measured[trim.CODES - 1]]):.4f}")
+    print(f"step_pct = {step_pct(fitted):.4f}")
 
 
 if __name__ == "__main__":

@@ -106,7 +106,8 @@ def rate_pct(charges):
 def at_gap(gap):
     """Steady-state charge at one gap, VG's movement before the last packet, S's current, INT's leak."""
     gaps = SETTLE + [gap] * max(REPEATS, SETTLED_CYCLES // gap)
-    values = ngspice.run(deck(gaps), f"rate_{gap}")
+    # The gap of 1,000 cycles takes about 18 minutes alone and shares the cores in CI.
+    values = ngspice.run(deck(gaps), f"rate_{gap}", minutes=50)
     packet.operating_point_held(f"rate_{gap}")
     leak = ngspice.one(values, "leak")
     held = ngspice.run(hold_deck(ngspice.one(values, "s_gap")), f"rate_{gap}_hold")

@@ -28,26 +28,27 @@ vtrim1 trim1_source 0 0
 rtrim1 trim1_source trim1 1k
 vtrim0 trim0_source 0 0
 rtrim0 trim0_source trim0 1k
-vrstn rstn_source 0 pwl(0 0 1.5155u 0 1.5165u {vddl})
+vrstn rstn_source 0 pwl(0 0 0.3155u 0 0.3165u {vddl})
 rrstn rstn_source rstn 1k
 vshift shift_source 0 0
 rshift shift_source shift 1k
 vsdin sdin_source 0 0
 rsdin sdin_source sdin 1k
 
-* POWER-UP
+* START
 * X and S float in DC while a spill phase is open. 10 TOhm from every node gives the
-* operating point a solution. With INT at 0 V the operating point also needs W and M near
-* their working level.
+* operating point a solution, with W and M started near their working level. INT starts
+* just below VREF, so that the first packet comes about 0.2 us in; the start-up from
+* INT at 0 V is the channel bench's.
 .option rshunt=1e13
-.ic v(xdut.int)=0 v(in)=0 v(xdut.xpacket.w)={vdd-0.55} v(xdut.xpacket.m)={vdd-0.55}
+.ic v(xdut.int)=1.2 v(xdut.xpacket.w)={vdd-0.55} v(xdut.xpacket.m)={vdd-0.55}
 
 * MEASUREMENT
-* Average over 80 cycles once the loop has settled and the counter runs.
-.tran 1n 6.05u
-.meas tran supply_current avg i(vsupply) from=2u to=6u
-.meas tran logic_current avg i(vlogic) from=2u to=6u
-.meas tran clock_power avg par('-v(clock_source)*i(vclock)') from=2u to=6u
+* Average over 80 cycles once the loop runs and RSTN is released.
+.tran 1n 4.55u
+.meas tran supply_current avg i(vsupply) from=0.5u to=4.5u
+.meas tran logic_current avg i(vlogic) from=0.5u to=4.5u
+.meas tran clock_power avg par('-v(clock_source)*i(vclock)') from=0.5u to=4.5u
 .meas tran power_uw param='-(vdd*supply_current + vddl*logic_current)*1e6'
 .meas tran logic_uw param='-vddl*logic_current*1e6'
 .meas tran clock_input_uw param='clock_power*1e6'

@@ -210,8 +210,10 @@ carried by the plan. This table says what in the project answers each one now.
      - VLOW's sink doubled (C2 above).
      - packet and dac benches
    * - B7
-     - The DAC's 32 codes run in one ngspice session by alter; the leakage window is
-       50 µs after the operating point. The benches' trim search interpolates
+     - The DAC's 32 codes run in one ngspice session by alter: every code to its first
+       window for the tap drop, five codes through their packets, and the others' packets
+       from a cubic in the tap drop, whose residual the bench prints and bounds
+       (doc/notes/bench_run_time.rst); the leakage window is 50 µs after the operating point. The benches' trim search interpolates
        (model/trim.py, interpolated) where the plan has a binary search: it ends on the same
        bracket and keeps the nearer code, so it gives the binary search's code on any
        monotonic charges, after about three packet runs in place of six

@@ -206,7 +206,7 @@ def test_offset_fit_rejects_bad_input():
 
 
 def test_sweep_sets_each_code_on_the_trim_pins():
-    deck = dac.sweep(3.3, codes=[5, 26])
+    deck = dac.sweep(3.3, codes=[5, 26], fitted=(26,))
     lines = deck.splitlines()
     first = lines.index("alter vtrim4 dc=0")
     assert lines[first:first + 5] == ["alter vtrim4 dc=0", "alter vtrim3 dc=0", "alter vtrim2 dc=3.3",
@@ -215,7 +215,67 @@ def test_sweep_sets_each_code_on_the_trim_pins():
     assert lines[second:second + 5] == ["alter vtrim4 dc=3.3", "alter vtrim3 dc=3.3", "alter vtrim2 dc=0",
                                         "alter vtrim1 dc=3.3", "alter vtrim0 dc=0"]
     assert "meas tran code26_mark_0 find v(charge)" in deck
+    assert "code5_mark_0" not in deck
+    assert "meas tran code5_vg find v(vg)" in deck
     assert deck.count("\ntran 1n ") == 2
+
+
+def test_sweep_runs_only_the_fitted_codes_through_their_packets():
+    deck = dac.sweep(3.3, codes=[5, 26], fitted=(26,))
+    stops = [float(line.split()[2]) for line in deck.splitlines() if line.startswith("tran 1n ")]
+    first_window = packet.windows([1] * packet.PACKETS)[0][0]
+    assert stops[0] == pytest.approx(first_window + 1e-9)
+    assert stops[1] > 5 * packet.PERIOD
+
+
+# CUBIC IN THE TAP DROP
+
+def test_polynomial_recovers_a_known_cubic():
+    drops = [0.40 + 0.006 * code for code in range(0, 32, 6)]
+    cubic = [4.0 + 8.5 * (d - 0.5) + 3.0 * (d - 0.5) ** 2 - 20.0 * (d - 0.5) ** 3 for d in drops]
+    curve = dac.polynomial(drops, cubic)
+    assert curve(0.55) == pytest.approx(4.0 + 8.5 * 0.05 + 3.0 * 0.05 ** 2 - 20.0 * 0.05 ** 3, abs=1e-12)
+
+
+def test_polynomial_rejects_too_few_or_repeated_points():
+    with pytest.raises(ValueError):
+        dac.polynomial([0.4, 0.5, 0.6, 0.7], [4.0, 4.5, 5.0, 5.5])
+    with pytest.raises(ValueError):
+        dac.polynomial([0.5] * 5, [4.0, 4.1, 4.2, 4.3, 4.4])
+    with pytest.raises(ValueError):
+        dac.polynomial([0.4, 0.5, 0.5, 0.5, 0.5], [4.0, 4.1, 4.2, 4.3, 4.4])
+    with pytest.raises(ValueError):
+        dac.polynomial([0.4, 0.5], [4.0])
+
+
+def test_levels_follow_the_drops_and_a_short_step_shows():
+    # taps 0.006 V apart with one of 0.009 V at code 20: C of 8.5 fF
+    drops = [0.40 + 0.006 * code + (0.003 if code > 20 else 0.0) for code in range(32)]
+    measured = {code: 8.5 * drops[code] for code in dac.FITTED}
+    fitted, _ = dac.levels(drops, measured, degree=1)
+    middle = (fitted[0] + fitted[-1]) / 2
+    assert fitted[20] == pytest.approx(8.5 * drops[20])
+    assert dac.step_pct(fitted) == pytest.approx(8.5 * 0.009 / middle * 100)
+
+
+def test_levels_report_the_residual_of_a_kink():
+    drops = [0.40 + 0.006 * code for code in range(32)]
+    smooth = {code: 8.5 * drops[code] for code in dac.FITTED}
+    _, residual = dac.levels(drops, smooth)
+    assert residual < 1e-9
+    kinked = dict(smooth)
+    kinked[16] += 0.01
+    _, residual = dac.levels(drops, kinked)
+    middle = (smooth[0] + smooth[31]) / 2
+    assert 0.2 * 0.01 / middle * 100 < residual < 0.01 / middle * 100
+
+
+def test_levels_need_the_end_codes():
+    drops = [0.40 + 0.006 * code for code in range(32)]
+    with pytest.raises(ValueError):
+        dac.levels(drops, {code: 8.5 * drops[code] for code in (1, 8, 16, 23, 31)})
+    with pytest.raises(ValueError):
+        dac.levels(drops, {code: 8.5 * drops[code] for code in (0, 8, 16, 23, 30)})
 
 
 def test_hold_deck_holds_s_at_the_gap_level_and_prints_its_current():

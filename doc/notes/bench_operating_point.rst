@@ -37,3 +37,19 @@ same deck (ngspice run by hand in a copy of the run folder, 0.3 us) found its op
 by dynamic gmin stepping, and the channel bench now starts W and M the same way. The whole
 13.7 us run of that deck with the fix gave a count of 82 and a settling time of 1.362 us. No
 whole CI run has had the fix yet.
+
+Channel bench at slow, 70 C with W and M started near their level
+-------------------------------------------------------------------
+The clean-clone CI run at c5d55e4, with W and M started by ``.ic``, found no operating point
+at slow, 70 C: ngspice printed 'Transient solution failed' with every node at nan, so the
+settling measure failed and count_corners had no figure there. ``signoff sim`` of the bench
+at that corner failed the same way. On copies of the seven channel decks, run up to 20 ns by
+hand: with W and M by ``.nodeset`` in place of ``.ic``, six found their operating point and
+fast, 0 C did not; ``itl1=500`` with more gmin and source steps failed at all three corners
+tried; no initial conditions at all failed at slow, 70 C and fast, 0 C. With 1 TOhm from
+every node in place of 10 TOhm, and the same ``.ic``, all seven found their operating point
+by dynamic gmin stepping, so the channel deck now sets ``rshunt=1e12``. It draws at most
+1.2 pA from INT at 1.2 V, 0.003 % of the 40 nA photocurrent. The bench also fails now when
+ngspice falls back to a transient operating point, as the packet bench does, so a run that
+starts from a guessed state is never counted. ``signoff sim`` of the channel bench at all
+seven runs then gave counts of 79 to 82.

@@ -77,3 +77,54 @@ The clean-clone CI run at 72dcd10, with these changes and the phase logic redraw
 49 min 20 s. The faults check took 85 s. The power bench started last, about 33 minutes
 into the run, because signoff runs the rows in the order of the locked limits. Still above
 the 30-minute aim.
+
+CI took 51 minutes after the phase logic was redrawn
+----------------------------------------------------
+
+What failed
+~~~~~~~~~~~
+The clean-clone CI run at c5d55e4 took 50 min 50 s. From the run folders of the run at
+72dcd10 (49 min 20 s): the channel's configuration ran 22 packet runs, then 13 dac runs of
+10 to 15 minutes, then seven channel runs of about 12 minutes, and the power bench, whose
+row comes after them in the locked limits, started 31 minutes in and ran 15 minutes. The
+runs of all configurations added up to about 370 run-minutes on 8 cores.
+
+Cause
+~~~~~
+- One code of the dac sweep took 20.7 s, and 7.4 s with the trim DAC replaced by ideal
+  sources at the same number of time points (3,012 accepted, 913 rejected): the DAC's 82
+  transistors and 34 rppd resistors cost two thirds of every time point, though only VG
+  moves. A sweep ran 32 codes of five packets.
+- The channel bench ran at the configuration's reltol of 1e-4 for 274 cycles, 60 of them
+  before RSTN is released, though the first packet comes by the 31st cycle at every corner.
+
+Fix
+~~~
+- The packet generator sees the code only through VG. The dac sweep runs every code to the
+  start of its first window, for the tap drop VBP − VG, and runs five codes (0, 8, 16, 23
+  and 31) through their five packets. The other codes' packets come from a least-squares
+  cubic in the tap drop; the bench prints the cubic's largest residual at the five codes
+  and fails above 0.005 % of mid-span. On the 13 full sweeps of the CI run at 72dcd10, a
+  cubic through these five codes gave the largest step within 0.0023 % of the simulated
+  one (0.9873 against 0.9896 % at typ, 0.9947 against 0.9955 % at slow, 0.9763 against
+  0.9763 % at fast; the full sweep's largest step also picks up the 0.001 % scatter of the
+  simulation) and the same range. A sweep takes about 2.5 minutes instead of 11; the
+  range still comes from the simulated end codes. ``signoff sim`` of the new bench gave
+  15.2414, 15.3726 and 15.0454 % range and 0.9873, 0.9947 and 0.9763 % step at typ, slow
+  and fast, with residuals of 0.0001 %.
+- The channel bench runs at reltol 3e-4 and releases RSTN at the 35th rising edge. Its
+  seven runs took 350 to 373 s each instead of 589 to 629 s, side by side, and counted
+  79 to 83 (79 to 82 before).
+- The power bench starts INT at 1.2 V, just below VREF, so the first packet comes 0.21 us
+  in instead of 1.36 us; RSTN is released at the 7th rising edge and the same 80 cycles are
+  averaged from 0.5 us. Run by hand on a copy of the CI run's deck (typ): 29.09 uW in
+  613 s, against 29.24 uW in 961 s for the deck as it was, run beside it. The figure of a
+  40-cycle part of the same runs moves by up to ±1 % with where the part starts (28.93 to
+  29.55 uW in the old deck, 28.75 to 29.44 uW in the new), since a packet more or less in
+  the window is about 0.3 uW. reltol 3e-4 read the old deck 1.6 % low (28.76 uW) and was
+  not kept.
+- The channel's configuration runs twelve runs at once (``signoff run -j 12`` in .ci/run):
+  its power run is the 46th of 55 in the order of the limits and, at eight at once, would
+  start about 16 minutes in.
+- The packet_rate bench gives the deck of each gap 50 minutes (the bench has 60), since the
+  gap of 1,000 cycles takes about 18 minutes alone and shares the cores.

@@ -255,3 +255,34 @@ and ss_bcs (2.2 pA).
 
 Not run on the extracted block: dac at the other six crossings (a sweep is about 12
 CPU-minutes), comparator and input-stage benches (neither block changed), the channel.
+
+dac and channel benches at every crossing
+-----------------------------------------
+
+With the dac bench's shorter sweep (five codes simulated through their packets, the others
+from a cubic in the tap drop; doc/notes/bench_run_time.rst) and the channel bench at
+1 TOhm shunts, reltol 3e-4 and RSTN released at the 35th edge, both benches were run at all
+eight crossings, with the commands above (the channel with ``--at temp=T``, the crossing's
+own temperature, at its own supply). Packet generator, input stage and comparator
+extracted; trim DAC and level shifter as schematics. Output in build/crossed_NAME_dac and
+build/crossed_NAME_channel.
+
+==============  =========================================  ==================================  =========
+Crossing        dac: range, largest step, cubic residual   channel: trim code, first packet,   Verdict
+                                                           count
+==============  =========================================  ==================================  =========
+ss_hot_low      15.358 %, 0.9930 %, 0.0004 %               3, 1,512 ns, 83                     met
+ss_cold_high    15.351 %, 0.9944 %, 0.0000 %               3, 1,362 ns, 78                     met
+ff_hot_low      15.042 %, 0.9750 %, 0.0009 %               15, 1,262 ns, 81                    met
+ff_cold_high    15.155 %, 0.9820 %, 0.0013 %               15, 1,162 ns, 79                    met
+ss_bcs          15.142 %, 0.9817 %, 0.0026 %               16, 1,212 ns, 79                    met
+ff_wcs          15.347 %, 0.9948 %, 0.0001 %               2, 1,462 ns, 81                     met
+sf              15.312 %, 0.9928 %, 0.0001 %               9, 1,312 ns, 80                     met
+fs              15.172 %, 0.9823 %, 0.0007 %               8, 1,312 ns, 80                     met
+==============  =========================================  ==================================  =========
+
+Every channel run found its operating point by gmin stepping. The full sweeps at ff_hot_low
+and ss_cold_high before (15.042 % and 0.9754 %; 15.351 % and 0.9956 %) agree with the
+shorter sweep within 0.0012 %. The largest cubic residual, 0.0026 % at ss_bcs, is where the
+full sweep on the schematic had scattered three times as much as elsewhere. No row is
+missed at any crossing.
