@@ -40,8 +40,8 @@ def step_pct(charges):
     return worst / middle * 100
 
 
-# A step is 1 % of the packet. At reltol 1e-4 neighbouring steps scatter by about 0.005 %,
-# which the largest step picks up; 5e-5 cuts the scatter fivefold for a fifth more time.
+# A step is 1 % of the packet. At reltol 1e-4 the packets of a full sweep scattered by about
+# 0.005 % from code to code, and by 0.001 % at 5e-5; the five packets that set the cubic run at 5e-5.
 OPTIONS = "chgtol=1e-16 reltol=5e-5"
 
 # The packet generator sees the code only through VG: VBP, VBN and VLOW do not move with it.

@@ -44,11 +44,12 @@ rsdin sdin_source sdin 1k
 .ic v(xdut.int)=1.2 v(xdut.xpacket.w)={vdd-0.55} v(xdut.xpacket.m)={vdd-0.55}
 
 * MEASUREMENT
-* Average over 80 cycles once the loop runs and RSTN is released.
-.tran 1n 4.55u
-.meas tran supply_current avg i(vsupply) from=0.5u to=4.5u
-.meas tran logic_current avg i(vlogic) from=0.5u to=4.5u
-.meas tran clock_power avg par('-v(clock_source)*i(vclock)') from=0.5u to=4.5u
+* Average over 60 cycles once the loop runs and RSTN is released. A packet more or less in
+* the window is about 0.3 uW.
+.tran 1n 3.55u
+.meas tran supply_current avg i(vsupply) from=0.5u to=3.5u
+.meas tran logic_current avg i(vlogic) from=0.5u to=3.5u
+.meas tran clock_power avg par('-v(clock_source)*i(vclock)') from=0.5u to=3.5u
 .meas tran power_uw param='-(vdd*supply_current + vddl*logic_current)*1e6'
 .meas tran logic_uw param='-vddl*logic_current*1e6'
 .meas tran clock_input_uw param='clock_power*1e6'

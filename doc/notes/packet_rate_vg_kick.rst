@@ -83,3 +83,34 @@ as above, MFB doubled (180 nA into W)              5.7141       5.7296       0.2
 So VG's rise and VLOW's rise account for about 0.14 % of the change, and most of it remains
 with both held. A stronger follower on W makes it worse. What carries the rest was not
 found; not fixed.
+
+Redrawn block: VG, VLOW and W together
+--------------------------------------
+On the block with the phase logic redrawn (extracted at c5d55e4), decks of the bench at the
+fast corner, 70 C, with 150 packets at a gap of 1 and 15 at a gap of 10 after the bench's
+settling packets, were run by hand with ngspice and one node at a time held by an ideal
+source at its level at rest or at a gap of 10 (VG 2.61447 V, VLOW 1.54676 V, W 3.048613 V).
+Steady packet, uncorrected for leakage:
+
+=======================================  ===========  ===========  ========
+Held by an ideal source                  Gap 1 (fC)   Gap 10 (fC)  Change
+=======================================  ===========  ===========  ========
+nothing (the bench's deck)               5.6502       5.6698       0.35 %
+VLOW                                     5.6458       5.6637       0.32 %
+VG                                       5.6448       5.6604       0.28 %
+W                                        5.6593       5.6748       0.27 %
+VG, VLOW and W                           5.6427       5.6439       0.02 %
+=======================================  ===========  ===========  ========
+
+So the loss is carried by the three bias nodes together, none of them above 0.07 % alone,
+and nothing else in the block: with all three held the packet moves by 0.02 %. The phase
+logic's timing is not part of it: the spill began 28.86 ns after the rising edge at both
+gaps (9 ps apart) and ended at the next rising edge. W is not static: at the end of the
+spill it sat 11.6 mV above rest at a gap of 10 and 6.2 mV above at a gap of 1; each packet
+kicks it through M2's source junction (S moves by about 0.7 V with CK) and through CM, and
+the follower brings it back in about one cycle. X ended the spill 1.7 mV lower at a gap of
+1 than at 10, though the packet was smaller, so the difference does not come through X's
+end level alone. Ways to a fix that these runs point to, none of them tried: a larger CW,
+or a capacitor that puts the opposite of S's kick on W as CC does for VG, together with CC
+tuned for the drawn block and a larger CL for VLOW. Each changes the drawn block and moves
+the DAC window, whose step at the slow corner is 0.9947 % of its 1 % row.
