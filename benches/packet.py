@@ -186,7 +186,8 @@ def q0_fc(code, vdd=None, temp=None, gaps=None, loads=True, name=None):
     """
     gaps = gaps or [1] * PACKETS
     name = name or f"packet_{code}_{vdd or 'run'}_{temp if temp is not None else 'run'}"
-    values = ngspice.run(deck(code, gaps, loads), name, vdd=vdd, temp=temp)
+    # The trim search and the 27 C reference repeat across the runs of one process: shared.
+    values = ngspice.run(deck(code, gaps, loads), name, vdd=vdd, temp=temp, shared=True)
     operating_point_held(name)
     return steady(charges(values, len(gaps)))
 

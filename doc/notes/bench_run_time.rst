@@ -128,3 +128,21 @@ Fix
   start about 16 minutes in.
 - The packet_rate bench gives the deck of each gap 50 minutes (the bench has 60), since the
   gap of 1,000 cycles takes about 18 minutes alone and shares the cores.
+
+The clean-clone CI run at 613490f, with the changes above but the power bench still at 80
+cycles after INT started at 0 V, took 30 min 5 s: the power run started 11.5 minutes into
+the sign-off and took 16 minutes beside the other runs, and the faults check took 96 s
+after it. With the power bench as above and the channel's configuration run under
+``nice -n 10`` (4f5ef0a), it took 30 min 51 s: packet_rate ended at 17.4 minutes instead
+of 24, but the channel's packet and dac runs took longer, the power run started at 13.1
+minutes and took 14.9, since twelve runs shared the cores with it. nice was dropped.
+
+- The packet bench's decks are shared between the runs of one sign-off: a deck that
+  another run has simulated already, identical but for comments and the netlist's path
+  (``ngspice.key``), is read from that run's log instead of simulated again, and the run's
+  folder gets a NAME.from file naming the folder that simulated it. The four runs of a
+  process at 27 C and both temperature ends all trim at 3.3 V and 27 C, and the drift's
+  reference at 27 C repeats the charge run at the same supply. The logs live in the
+  configuration's run folder, which signoff empties at every sign-off. ``signoff sim`` of
+  the packet bench at typ (four runs) took 1 min 33 s and 2.6 CPU-minutes, with the same
+  figures as before.
