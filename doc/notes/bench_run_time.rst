@@ -146,3 +146,21 @@ minutes and took 14.9, since twelve runs shared the cores with it. nice was drop
   configuration's run folder, which signoff empties at every sign-off. ``signoff sim`` of
   the packet bench at typ (four runs) took 1 min 33 s and 2.6 CPU-minutes, with the same
   figures as before.
+- .ci/run builds first, starts the sign-off and runs ``make test`` while it runs, instead of
+  before it: the tests took 50 to 74 s alone, 161 s beside the sign-off.
+
+Clean-clone CI runs with these changes, all green with the same verdicts (channel and packet
+generator SIGNOFF OPEN, comparator and direct_injection SIGNOFF PASS, both faults caught):
+
+=========  ============  ============================  ============================================
+Commit     Wall time     Last to end                   Change
+=========  ============  ============================  ============================================
+d4ebc2b    28 min 41 s   packet_rate (26.6 min)        shared packet decks, no nice
+93d4d31    25 min 26 s   packet_rate (23.7 min), the   tests beside the sign-off
+                         channel's faults check
+=========  ============  ============================  ============================================
+
+In the run at 93d4d31 the channel's sign-off took 1,400 s and its faults check 111 s; a dac
+run took about 6 minutes and a channel run about 12.5 beside the others, against 2.4 and 6
+alone. The runs contend for more than the cores: two single-code dac decks side by side took
+18.6 and 20.7 s where one alone took 14.3 s.

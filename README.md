@@ -28,25 +28,25 @@ Two runs stand side by side. **Schematic**: the whole `signoff run signoff/chann
 `.ci/run` made on a clean clone before the packet generator was drawn (packet generator, trim
 DAC and level shifter as schematics with estimated wire loads, CC 5 fF; input stage and
 comparator extracted), and where marked "alone" a later `signoff sim ... --samples 0` of the
-bench with CC at 2.4 fF. **Extracted**: the whole `.ci/run` on a clean clone at 72dcd10, with
+bench with CC at 2.4 fF. **Extracted**: the whole `.ci/run` on a clean clone at 93d4d31, with
 the packet generator drawn and its phase logic redrawn for power (packet generator, input stage
-and comparator extracted; trim DAC and level shifter schematics), which took 49 min 20 s on 8 cores. Rows that are not
+and comparator extracted; trim DAC and level shifter schematics), which took 25 min 26 s on 8 cores. Rows that are not
 met stand on [signoff/pending](signoff/pending) with their reasons.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
 | count_typical | 75 to 85 counts | 80 | 80 | typ |
-| count_corners | 75 to 85 counts | 79 to 82 | 79 to 82; **no figure at typ, 70 C** in the run (no operating point); 82 there with the mend, a hand run of the same deck | every corner at 0 and 70 C |
+| count_corners | 75 to 85 counts | 79 to 82 | 79 to 83 | every corner at 0 and 70 C; 83 at slow, 70 C |
 | packet_charge | 4.90 to 5.10 fC | 5.002 to 5.056 fC (alone) | 4.960 to 5.058 fC | every corner at 2.97 and 3.63 V, trim codes 3 (slow), 8 (typ), 15 (fast) |
 | packet_charge_mismatch | 4.90 to 5.10 fC | 4.999 to 5.033 fC | 4.996 to 5.046 fC | typ, 10 samples |
 | packet_drift | ±5 % | −1.47 to +0.72 % (alone) | −2.10 to +1.11 % | slow at 70 and 0 C |
 | dac_range | ≥ 15 % | 15.16 % (alone) | 15.045 % | fast; 15.24 % typ, 15.37 % slow |
-| dac_step | ≤ 1 % | 0.996 % (alone) | 0.9955 % | slow; 0.9896 % typ, 0.9763 % fast |
-| dac_step_mismatch | ≤ 1 % | 0.994 % | 0.9932 % | typ, 10 samples |
+| dac_step | ≤ 1 % | 0.996 % (alone) | 0.9947 % | slow; 0.9873 % typ, 0.9763 % fast |
+| dac_step_mismatch | ≤ 1 % | 0.994 % | 0.9917 % | typ, 10 samples |
 | integration_leakage | ≤ 10 pA | 1.23 pA | 0.50 pA | fast; 1.63 pA typ, 1.57 pA slow |
 | input_leakage | ≤ 10 pA | 0.106 pA | 0.106 pA | fast, 70 C, `signoff run signoff/direct_injection.toml` |
 | comparator_power | ≤ 30 µW | 8.21 µW | 8.21 µW | typ, `signoff run signoff/comparator.toml` |
-| power | ≤ 30 µW | 23.59 µW | 29.24 µW | typ (VDDL 5.92 µW); 33.99 µW before the phase logic was redrawn |
+| power | ≤ 30 µW | 23.59 µW | 28.98 µW | typ, 60 cycles (VDDL 5.87 µW); 29.24 µW over 80 cycles after a start from INT at 0 V (run at 72dcd10); 33.99 µW before the phase logic was redrawn |
 | packet_rate (own) | ≤ 0.2 % | 0.034 % (alone) | **0.431 % (unmet)** | fast, `signoff run signoff/packet_generator.toml`; gaps of 10 to 1,000 cycles within 0.09 %, the loss is at gaps of 1 and 2 |
 | dark_clamp_margin (own) | > 0 pA | 2.4 to 294 pA | 2.27 to 294 pA | slow to fast |
 | noise_estimate (own) | ≤ 1.5 fC | 1.37 fC | 1.445 fC | slow, 70 C; 1.373 typ, 1.304 fast |
@@ -54,16 +54,20 @@ met stand on [signoff/pending](signoff/pending) with their reasons.
 | inl, noise, model_agreement, trim_converges | see the limits | not built | not built | the channel model is not built yet |
 | logic_bench, logic_reset, flow_* | see the limits | not built | not built | the counter's testbench and flow are not built yet |
 
-In that run the channel bench found no operating point at typ, 70 C, so count_corners had
-no figure there and the channel's configuration ended SIGNOFF FAIL; the bench now starts W and
-M near their working level, as the power bench does
-([doc/notes/bench_operating_point.rst](doc/notes/bench_operating_point.rst)), and no whole CI
-run has had that mend. The packet generator's own configuration passed DRC, LVS, extraction
-and packet_charge and ended SIGNOFF OPEN on packet_rate. The faults check of the channel caught switch_overlap (the long device's gate on VBP) by packet_charge in 85 s: at the slow corner the faulty block trims to code 0 and still gives 5.176 fC at 3.63 V. direct_injection's
-faults check caught cint_short by LVS, and the comparator and direct_injection
-configurations ended SIGNOFF PASS.
-The 30-minute aim for CI is not met: the dac sweeps (13 runs of about 12 minutes) take half of
-the CPU time, and the power bench (about 18 minutes alone) starts last
+The dac sweep simulates five codes through their packets and reads the others from a cubic
+in the tap drop (the code reaches the packet generator only through VG); on the 13 full sweeps
+of the run at 72dcd10 this gave every largest step within 0.0023 % of the simulated one
+([doc/notes/bench_run_time.rst](doc/notes/bench_run_time.rst)). The channel bench now runs at
+1 TOhm shunts, which gave it an operating point at every corner (at c5d55e4 it had none at slow,
+70 C), reltol 3e-4 and RSTN released at the 35th edge
+([doc/notes/bench_operating_point.rst](doc/notes/bench_operating_point.rst)); the power bench
+starts INT near VREF and averages 60 cycles. The packet generator's own configuration passed DRC,
+LVS, extraction and packet_charge and ended SIGNOFF OPEN on packet_rate. The faults check of the
+channel caught switch_overlap (the long device's gate on VBP) by packet_charge in 111 s: at the
+slow corner the faulty block trims to code 0 and still gives 5.176 fC at 3.63 V. direct_injection's
+faults check caught cint_short by LVS, and the comparator and direct_injection configurations
+ended SIGNOFF PASS. The run took 25 min 26 s: the packet_rate run (23.7 minutes) and the channel's
+power run and faults check end last
 ([doc/notes/bench_run_time.rst](doc/notes/bench_run_time.rst)).
 
 The noise estimate at slow, 70 C (extracted) splits into 2N·kTC0 1.34 fC, the rppd string
@@ -135,9 +139,9 @@ Run the tests (builds everything, installs pytest from PyPI if it is missing):
 
     make test
 
-CI runs `.ci/run`: it builds from source, runs `make test`, prints `signoff/pending`, runs
-`signoff run` on every configuration in `signoff/` side by side (the channel's first), prints
-each log, and ends with its wall time. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+CI runs `.ci/run`: it builds from source, prints `signoff/pending`, starts `signoff run` on every
+configuration in `signoff/` side by side (the channel's first, twelve runs at once), runs
+`make test` while they run, prints each log, and ends with its wall time. It fails on a failed test, `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Layout of the project
 
