@@ -162,5 +162,5 @@ d4ebc2b    28 min 41 s   packet_rate (26.6 min)        shared packet decks, no n
 
 In the run at 93d4d31 the channel's sign-off took 1,400 s and its faults check 111 s; a dac
 run took about 6 minutes and a channel run about 12.5 beside the others, against 2.4 and 6
-alone. The runs contend for more than the cores: two single-code dac decks side by side took
-18.6 and 20.7 s where one alone took 14.3 s.
+alone. The runs contend for more than the cores: a one-code deck of the dac sweep (four
+packets) took 18.6 s beside one other deck and 14.3 s alone.
