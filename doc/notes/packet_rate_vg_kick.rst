@@ -114,3 +114,11 @@ end level alone. Ways to a fix that these runs point to, none of them tried: a l
 or a capacitor that puts the opposite of S's kick on W as CC does for VG, together with CC
 tuned for the drawn block and a larger CL for VLOW. Each changes the drawn block and moves
 the DAC window, whose step at the slow corner is 0.9947 % of its 1 % row.
+
+How much capacitance the fix would need was tried on the same decks by hand, with ideal
+capacitors added in the deck (an exploration, not a design): from a gap of 1 to a gap of 10
+the change was 0.267 % with 300 fF more on W (CW is about 130 fF), 0.273 % with 1 pF more
+from VLOW to VDD (CL is about 0.26 pF), 0.195 % with both, and 0.166 % with 1 pF on W and
+1 pF on VLOW. The row also takes the rise from a gap of 10 to 1,000 (about 0.08 % in the
+sign-off runs), so capacitance alone on W and VLOW does not bring it under 0.2 %; VG's share
+(CC for the drawn block) is needed as well.
