@@ -73,7 +73,7 @@ def deck(code, vddl, photo=PHOTO, release=RELEASE, counted=COUNTED):
         "* POWER-UP",
         "* INT and IN start at 0 V, as after power-up or a stopped clock. X and S float in DC",
         "* while a spill phase is open; 1 TOhm from every node gives the operating point a solution",
-        "* (10 TOhm found none at slow, 70 C and fast, 0 C). It draws at most 1.2 pA from INT, 0.003 %",
+        "* (10 TOhm found none at slow, 70 C). It draws at most 1.2 pA from INT, 0.003 %",
         "* of the photocurrent. With INT at 0 V the operating point also needs W and M near their",
         "* working level.",
         ".option rshunt=1e12",

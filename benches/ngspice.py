@@ -93,7 +93,7 @@ def run(body, name, folder=None, vdd=None, temp=None, minutes=30, shared=False):
 
     if shared:
         text, code, origin = shared_log(key(text_header, Path(netlist).read_text(), body), simulate, folder)
-        if origin != folder:
+        if origin != folder.resolve():
             (folder / f"{name}.from").write_text(f"simulated in {origin}\n")
     else:
         text, code = simulate()

@@ -156,5 +156,9 @@ r1 a 0 1k
     assert (second / "ramp.log").read_text() == (first / "ramp.log").read_text()
     assert str(first.resolve()) in (second / "ramp.from").read_text()
     assert not (first / "ramp.from").exists()
+    # a relative run folder is the same folder
+    monkeypatch.chdir(tmp_path)
+    ngspice.run(body, "ramp_again", folder=first.relative_to(tmp_path), temp=0, shared=True)
+    assert not (first / "ramp_again.from").exists()
     changed = ngspice.run(body, "ramp", folder=second, temp=70, shared=True)
     assert ngspice.one(changed, "crossing") == pytest.approx(ngspice.one(values, "crossing"), rel=1e-3)
