@@ -149,7 +149,8 @@ minutes and took 14.9, since twelve runs shared the cores with it. nice was drop
 - Tried and not kept: the tap drops from an operating point of the trim DAC alone, in a run
   of its own (the sweep took 148 s against 144 s, since the short runs to the first window
   cost about 0.75 s a code either way); four packets a code in the dac sweep (a one-code deck
-  took 18.6 s against 20.7 s, and the cubic's residual rose from 0.0001 to 0.0005 to 0.0010 %).
+  took 18.6 s against 20.7 s side by side, and the cubic's residual rose from 0.0001 % to
+  0.0004 to 0.0010 % at typ, slow and fast).
 - .ci/run builds first, starts the sign-off and runs ``make test`` while it runs, instead of
   before it: the tests took 50 to 74 s alone, 161 s beside the sign-off.
 
