@@ -16,7 +16,6 @@ Q0 = 5.00e-15               # the specification's packet
 PACKETS = PHOTO * FRAME / Q0
 BOLTZMANN = 1.380649e-23
 MID_CODE = 16
-INT_LEVEL = 1.2
 SWEEP = "dec 10 0.1 10meg"
 FIT_BAND = (0.1, 1e3)       # below the poles of S and VG, where the frame weight lies
 FIT_TOLERANCE = 0.10        # largest relative miss of the fit in its band
@@ -399,7 +398,7 @@ def trim_sources(code):
 
 
 def spill_deck(packet_cell, dac_cell):
-    """The packet generator fed by the trim DAC at mid-span, spilling on every cycle into INT held at 1.2 V."""
+    """The packet generator fed by the trim DAC at mid-span, spilling on every cycle into INT held at VREF."""
     end = DELAY + SPILLS * PERIOD
     lines = [
         f'.include "{ROOT}/benches/sources.spice"',
@@ -408,7 +407,7 @@ def spill_deck(packet_cell, dac_cell):
         instance("xdac", dac_cell),
         instance("xpacket", packet_cell, {"int": "int_packet"}),
         "vpacket int_packet int 0",
-        f"vint int 0 {INT_LEVEL}",
+        "eint int 0 vref 0 1",
         "xreference iref 0 reference_current",
         *trim_sources(MID_CODE),
         "",
@@ -448,7 +447,7 @@ def noise_deck(cells, source, i_end):
     """End-of-spill bias: DEC high, CLK low, so S2 joins X to S, and M2 carries i_end from a current source on S.
 
     The first analysis takes the noise at S, whose end-of-spill level sets the packet;
-    the second the noise current into INT, held at 1.2 V, through the transresistance
+    the second the noise current into INT, held at VREF, through the transresistance
     hint. After them X's capacitance is taken from its admittance at C0_PROBE with the
     generator idle (DEC low: S1 holds X at VDD, S2 open).
     """
@@ -471,7 +470,8 @@ def noise_deck(cells, source, i_end):
         "vclock clk 0 0",
         "vdec dec 0 {vdd}",
         f"iend 0 {s_node} {i_end:.6g}",
-        f"vint int 0 dc {INT_LEVEL} ac 1",
+        "eint held 0 vref 0 1",
+        "vint int held dc 0 ac 1",
         "hint int_current 0 vint 1",
         f"icap 0 {x_node} dc 0 ac 0",
         "",
@@ -509,8 +509,11 @@ def solver_held(name):
 
 # BENCH
 
-def main():
-    corner = ngspice.corner()
+def contributions(packets=PACKETS):
+    """The circuit's .noise terms of a frame in fC, and X's capacitance in F.
+
+    packets is the count of the frame, N, which scales every term referred to S by N C0.
+    """
     cells = parse_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     packet_cell = cell(cells, "packet_generator")
     dac_cell = cell(cells, "trim_dac")
@@ -547,7 +550,7 @@ def main():
     into_int = device_totals(spectra)
 
     # CONTRIBUTORS AT S
-    gain = PACKETS * c0
+    gain = packets * c0
     paths = {
         "m2": {f"xpacket.{device.name}" for device in transfer},
         "p0": {f"xdac.{device.name}" for device in replica},
@@ -580,18 +583,21 @@ def main():
     shares["vg_path"] = share_fc(frame_variance(interpolated(freqs, psd)), gain)
     bench = [path for path in at_s if path.split(".")[0] not in ("xdac", "xpacket", "xinput")]
     psd, _ = group_psd(at_s, bench)
-    reference = share_fc(frame_variance(interpolated(freqs, psd)), gain)
+    print(f"reference_fc = {share_fc(frame_variance(interpolated(freqs, psd)), gain):.4f}")
+    print("note: reference_fc is the bench's reference current source and stays out of the estimate")
 
     # INPUT STAGE INTO INT
     psd, _ = group_psd(into_int, {f"xinput.{device.name}" for device in stage})
     shares["m1"] = share_fc(frame_variance(interpolated(current_freqs, psd)), FRAME)
+    return shares, c0
 
-    # FRAME
+
+def main():
+    corner = ngspice.corner()
+    shares, c0 = contributions()
     shares["ktc"] = ktc_fc(c0, corner["temp"])
     for name, value in shares.items():
         print(f"{name}_fc = {value:.4f}")
-    print(f"reference_fc = {reference:.4f}")
-    print("note: reference_fc is the bench's reference current source and stays out of the estimate")
     print(f"noise_estimate_fc = {rss(shares.values()):.4f}")
     print("note: noise_estimate_fc is an estimate from .noise at the end-of-spill bias plus 2N·kTC0, "
           f"with N {PACKETS:.0f} and C0 measured at X")
