@@ -243,22 +243,31 @@ def table(name, columns):
 
 # BLOCK FIGURES
 
-SWITCH_SPREAD = 0.005               # largest spread of the last three packets of the switch run
+SWITCH_SPREAD = 0.005               # largest spread of three packets read as jitter about a settled value
+SLOWEST_SETTLING = 0.8              # largest ratio of one packet's change to the one before it
 
 
 def settled(charges):
-    """Mean of the last three packets; they must agree within SWITCH_SPREAD of their mean.
+    """Steady packet from the last three of a run.
 
-    The held S makes the packets jitter by about 0.2 % from cycle to cycle, more than they
-    still drift, so the mean is taken where the packet bench extrapolates.
+    With the S hold of the switch run the packets jitter by about 0.2 % from cycle to cycle,
+    so three that agree within SWITCH_SPREAD give their mean. Otherwise they must settle
+    geometrically, and the limit is extrapolated as the packet bench does; the bench accepts
+    a slower ratio than the packet bench (up to SLOWEST_SETTLING), because with M2's well on
+    VDD the packets settle at about 0.6 a packet and the model must still give its figures.
     """
     if len(charges) < 3:
         raise ValueError(f"need three packets, got {len(charges)}")
-    last = charges[-3:]
-    mean = sum(last) / 3
-    if mean <= 0 or (max(last) - min(last)) > SWITCH_SPREAD * mean:
-        raise ValueError(f"the packets {', '.join(f'{one:.5f}' for one in last)} do not settle")
-    return mean
+    first, second, third = charges[-3:]
+    mean = (first + second + third) / 3
+    if mean > 0 and max(first, second, third) - min(first, second, third) <= SWITCH_SPREAD * mean:
+        return mean
+    before, after = second - first, third - second
+    if before == 0 or not 0 < after / before < SLOWEST_SETTLING:
+        raise ValueError(f"the packets {first:.5f}, {second:.5f}, {third:.5f} do not settle")
+    ratio = after / before
+    return third + after * ratio / (1 - ratio)
+
 
 @dataclass
 class Packets:
@@ -400,7 +409,7 @@ def rate_curve(code):
     packet.operating_point_held(name)
     charges, found, start = packet.charges(values, len(gaps)), {}, 0
     for gap, count in GAP_RUNS:
-        found[gap] = packet.steady(charges[start:start + count]) * 1e-15
+        found[gap] = settled(charges[start:start + count]) * 1e-15
         start += count
         print(f"q0_tran_gap{gap}_fc = {found[gap] * 1e15:.5f}")
     first = GAP_RUNS[0][0]
@@ -484,6 +493,10 @@ def main():
 
     # FRAMES AT THE RUN'S CONDITIONS
     model = build(parts, loop, rate)
+    print(f"int_cap_ff = {model.c_int * 1e15:.2f}")
+    print(f"int_leak_pa = {model.int_current(model.vref) * 1e12:.3f}")
+    print(f"in_dark_v = {model.in_level(0.0):.4f}")
+    print(f"in_full_scale_v = {model.in_level(FULL_SCALE):.4f}")
     counts = [channel.count(model, code, photo) for photo in INL_CURRENTS]
     for photo, value in zip(INL_CURRENTS, counts):
         print(f"count_{photo * 1e9:g}na".replace(".", "p") + f" = {value}")
@@ -506,14 +519,16 @@ def main():
     # NOISE AT FULL SCALE
     full = counts[INL_CURRENTS.index(FULL_SCALE)]
     q0 = FULL_SCALE * channel.FRAME_CYCLES * channel.PERIOD / full
-    shares, _ = noise.contributions(packets=full)
+    # M2 biased where the model ends the spill at mid-span
+    shares, _ = noise.contributions(packets=full, i_end=parts.ends[channel.MID_CODE][3])
     terms = channel.noise_terms(FULL_SCALE, channel.FRAME_CYCLES * channel.PERIOD, q0, parts.c_x, corner["temp"],
                                 {name: value * 1e-15 for name, value in shares.items()})
     for name, value in terms.items():
         print(f"noise_{name}_fc = {math.sqrt(value) * 1e15:.4f}")
     print(f"noise_fc = {channel.circuit_noise(terms) * 1e15:.4f}")
     print("note: noise_fc is an estimate: 2N·kTC0 with the model's N and C0, and the .noise terms of the "
-          "noise bench's decks run here; detector shot noise and quantisation are left out")
+          "noise bench's deck run here at the model's end-of-spill current; detector shot noise and "
+          "quantisation are left out")
 
 
 if __name__ == "__main__":

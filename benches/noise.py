@@ -509,10 +509,11 @@ def solver_held(name):
 
 # BENCH
 
-def contributions(packets=PACKETS):
+def contributions(packets=PACKETS, i_end=None):
     """The circuit's .noise terms of a frame in fC, and X's capacitance in F.
 
     packets is the count of the frame, N, which scales every term referred to S by N C0.
+    M2 is biased at i_end, or where a spill run leaves it at the end of the spill.
     """
     cells = parse_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     packet_cell = cell(cells, "packet_generator")
@@ -529,9 +530,10 @@ def contributions(packets=PACKETS):
         raise ValueError("the packet generator has no node X")
 
     # END-OF-SPILL CURRENT
-    values = ngspice.run(spill_deck(packet_cell, dac_cell), "noise_spill")
-    solver_held("noise_spill")
-    i_end = end_current(values)
+    if i_end is None:
+        values = ngspice.run(spill_deck(packet_cell, dac_cell), "noise_spill")
+        solver_held("noise_spill")
+        i_end = end_current(values)
     print(f"i_end_na = {i_end * 1e9:.2f}")
 
     # SPECTRA

@@ -188,12 +188,20 @@ def test_shunt_is_taken_out_by_two_sweeps():
         bench.without_shunt(first, second[:1], 1e13, 2e13)
 
 
-def test_settled_takes_the_mean_of_the_last_three():
-    assert bench.settled([6.0, 5.40, 5.41, 5.42]) == pytest.approx(5.41)
+def test_settled_takes_the_mean_of_three_that_jitter():
+    assert bench.settled([6.0, 5.40, 5.42, 5.41]) == pytest.approx(5.41)
+
+
+def test_settled_extrapolates_a_slow_geometric_approach():
+    # 2.5, 2.6, 2.66: steps of 0.1 then 0.06, ratio 0.6, so 0.09 more to come
+    assert bench.settled([2.5, 2.6, 2.66]) == pytest.approx(2.75)
+    assert bench.settled([2.9, 2.8, 2.74]) == pytest.approx(2.65)
+
+
+@pytest.mark.parametrize("charges", [[5.0, 5.2, 5.4], [5.0, 5.2, 5.0], [5.0, 5.1]])
+def test_settled_fails_on_packets_that_do_not_settle(charges):
     with pytest.raises(ValueError):
-        bench.settled([5.0, 5.2, 5.4])
-    with pytest.raises(ValueError):
-        bench.settled([5.0, 5.1])
+        bench.settled(charges)
 
 
 def test_dark_state_holds_int_at_vref_when_everything_draws():
