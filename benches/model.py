@@ -18,9 +18,12 @@ TRIM_TEMP = 27
 SPILL_CODES = (0, 16, 31)
 SPILL_SWEEP = (10e-9, 1.21e-6, 15e-9)   # current drawn from X in the spill deck: start, stop, step in A
 CAP_CURRENTS = (30e-9, 100e-9, 300e-9, 1e-6)
+FOLLOW_CURRENT = 100e-9             # near the end of every spill
 # Over a spill W is held by its capacitor, so the island's probe holds W at its DC level; below
 # about 1 MHz VG still follows S, and above about 30 MHz S2's resistance hides X.
 ISLAND_PROBE = 3e6                  # Hz
+FOLLOW_PROBE = 10e6                 # Hz, W and VG following S over a spill of about 20 ns
+WELL_STEP = 0.01                    # V, W's step for M2's body factor
 CAP_PROBE = 1e6                     # Hz, X, M and S with the switches open
 SWITCH_CYCLES = 5
 SWITCH_CODE = 16                    # the switch charge moves by about 0.1 % of Q0 from code 0 to 31
@@ -100,6 +103,12 @@ def spill_deck(vdd):
         lines += [*alter_code(code, vdd), f"dc ix {SPILL_SWEEP[0]:g} {SPILL_SWEEP[1]:g} {SPILL_SWEEP[2]:g}",
                   f"wrdata spill_code{code}.txt v(xpacket.x) v(xpacket.m) v(xpacket.s) v(xpacket.w) v(vg)"]
     lines += alter_code(channel.MID_CODE, vdd)
+    lines += [f"alter ix dc={FOLLOW_CURRENT:g}", "op", "let s_free = v(xpacket.s)",
+              f"let raised = v(xpacket.w) + {WELL_STEP:g}", "print s_free", "alter vwell dc=$&raised",
+              f"ac lin 1 {FOLLOW_PROBE:g} {FOLLOW_PROBE:g}",
+              "let well_follow = real(v(xpacket.w)/v(xpacket.s))", "let gate_follow = real(v(vg)/v(xpacket.s))",
+              "print well_follow gate_follow",
+              "alter rwell 1m", "op", "let s_raised = v(xpacket.s)", "print s_raised", "alter rwell 1e15"]
     for index, current in enumerate(CAP_CURRENTS):
         name = f"island{index}"
         lines += [f"alter ix dc={current:g}", "op", f"let {name}_v = v(xpacket.s)", "let well = v(xpacket.w)",
@@ -163,7 +172,8 @@ def switch_deck(vdd, code, level):
               for cycle in range(SWITCH_CYCLES + 1)]
     lines += [f"meas tran close when v(xpacket.g2)={middle} fall=1 from={last:g}",
               f"meas tran open when v(xpacket.g2)={middle} rise=1 from={last + 30e-9:g}",
-              "meas tran s_before find v(xpacket.s) at=close", ".endc"]
+              "meas tran s_before find v(xpacket.s) at=close", "meas tran vg_before find v(vg) at=close",
+              "meas tran w_before find v(xpacket.w) at=close", ".endc"]
     return "\n".join(lines)
 
 
@@ -284,7 +294,7 @@ class Packets:
     q0: list
 
 
-def spill_for(code, sweep, c_x, c_m, island, duration):
+def spill_for(code, sweep, c_x, c_m, island, duration, offset=0.0, follow=0.0):
     """The spill at one of SPILL_CODES, from the DC sweep of X, M and S against the current."""
     current = sweep["current"]
     m2 = channel.Curve(sweep["s"], current, logarithmic=True)
@@ -297,7 +307,7 @@ def spill_for(code, sweep, c_x, c_m, island, duration):
     if min(island.ys) <= c_x + c_m:
         raise channel.ModelError(f"the island ({min(island.ys):.3g} F) is smaller than X and M together")
     c_s = channel.Curve(island.xs, [value - c_x - c_m for value in island.ys])   # against M2's current
-    spill = channel.Spill(c_x, c_m, c_s, r_a, r_b, m2, duration)
+    spill = channel.Spill(c_x, c_m, c_s, r_a, r_b, m2, duration, offset, follow)
     w_level = channel.Curve(current, sweep["w"])
     return spill, w_level
 
@@ -319,6 +329,9 @@ def packets(vdd, temp, label):
             raise ngspice.SimulationError(f"VG at code {code} is {sweep['vg'][0]:.4f} V through the selector "
                                           f"and {vg[code]:.4f} V at its tap")
     island = channel.Curve(CAP_CURRENTS, [ngspice.one(values, f"island{index}_cap") for index in range(len(CAP_CURRENTS))])
+    well_follow, gate_follow = ngspice.one(values, "well_follow"), ngspice.one(values, "gate_follow")
+    body = (ngspice.one(values, "s_raised") - ngspice.one(values, "s_free")) / WELL_STEP
+    follow = gate_follow + body * well_follow
 
     # X AND M WITH THE SWITCHES OPEN
     levels = [vdd - 1.0, vdd - 0.5, vdd]
@@ -327,13 +340,14 @@ def packets(vdd, temp, label):
                               [ngspice.one(values, f"x{index}_cap") for index in range(len(levels))])
     c_m = ngspice.one(values, "m_cap")
 
-    def ends(duration, starts):
+    def ends(duration, starts, gate_offset=0.0, well_offset=0.0):
         found = {}
         for code in SPILL_CODES:
             sweep = sweeps[code]
             c_x = c_x_curve.mean(sweep["x"][0], vdd)
-            spill, w_level = spill_for(code, sweep, c_x, c_m, island, duration)
-            found[code] = spill.end(vdd, w_level(100e-9), starts[code])
+            spill, w_level = spill_for(code, sweep, c_x, c_m, island, duration,
+                                       gate_offset + body * well_offset, follow)
+            found[code] = spill.end(vdd, w_level(FOLLOW_CURRENT) + well_offset, starts[code])
         return found
 
     # FIRST GUESS, THEN THE SWITCH RUN
@@ -346,11 +360,15 @@ def packets(vdd, temp, label):
     duration = ngspice.one(values, "open") - ngspice.one(values, "close")
     if not 10e-9 < duration < 25e-9:
         raise ngspice.SimulationError(f"the spill lasted {duration * 1e9:.2f} ns")
-    # S starts each spill this far below where the last one ended it, at every code alike
+    # S, VG and W start each spill this far from where the last one ended S and from their
+    # DC levels, at every code alike
     below = level - ngspice.one(values, "s_before")
+    gate_offset = ngspice.one(values, "vg_before") - vg[SWITCH_CODE]
+    well_offset = ngspice.one(values, "w_before") - channel.Curve(sweeps[SWITCH_CODE]["current"],
+                                                                  sweeps[SWITCH_CODE]["w"])(FOLLOW_CURRENT)
 
     # END OF THE SPILL
-    found = ends(duration, {code: guess[code][0] - below for code in SPILL_CODES})
+    found = ends(duration, {code: guess[code][0] - below for code in SPILL_CODES}, gate_offset, well_offset)
 
     # SWITCH CHARGE
     # The switch run ends X and M at the hold; the spill ends X at V_X and M below it, at V_M.

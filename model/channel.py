@@ -93,23 +93,31 @@ class Spill:
     C_M dV_M/dt =  (V_X - V_M)/R_A - (V_M - V_S)/R_B
     C_S dV_S/dt =  (V_M - V_S)/R_B - I_M2(V_S)
     from X full, M at W and S where the kick left it, over the spill. C_S, which holds M2's
-    gate charge, grows with M2's current.
+    gate charge, grows with M2's current. M2's gate VG and well W start the spill away from
+    their DC levels and follow S down through M2's capacitances, so M2 conducts as at DC with
+    its source lower by offset + follow (V_S - V_S,start).
     """
     c_x: float
     c_m: float
     c_s: Curve                      # against M2's current
     r_a: float
     r_b: float
-    m2: Curve                       # M2's current against S's level (logarithmic)
+    m2: Curve                       # M2's DC current against S's level (logarithmic)
     duration: float
+    offset: float = 0.0
+    follow: float = 0.0
+
+    def current(self, s, s_start):
+        return self.m2(s - self.offset - self.follow * (s - s_start))
 
     def end(self, x_start, m_start, s_start, steps=4000):
         """(V_X, V_M, V_S, I_M2) at the end of the spill; second-order Runge-Kutta."""
         def slopes(x, m, s):
             through_a = (x - m) / self.r_a
             through_b = (m - s) / self.r_b
+            current = self.current(s, s_start)
             return (-through_a / self.c_x, (through_a - through_b) / self.c_m,
-                    (through_b - self.m2(s)) / self.c_s(self.m2(s)))
+                    (through_b - current) / self.c_s(current))
 
         step = self.duration / steps
         x, m, s = x_start, m_start, s_start
@@ -117,7 +125,7 @@ class Spill:
             first = slopes(x, m, s)
             middle = slopes(*(value + rate * step / 2 for value, rate in zip((x, m, s), first)))
             x, m, s = (value + rate * step for value, rate in zip((x, m, s), middle))
-        return x, m, s, self.m2(s)
+        return x, m, s, self.current(s, s_start)
 
 
 def packet_charge(vdd, x_end, c_x, q_switch):
