@@ -30,8 +30,10 @@ SWITCH_CODE = 16                    # the switch charge moves by about 0.1 % of 
 SPILL_GUESS = 22e-9                 # spill length before the switch run measures it
 GAP_RUNS = ((1, 5), (2, 3), (4, 3))  # packet gap and packets at that gap, in one run
 SHUNTS = (1e13, 2e13)               # ngspice's shunt on every node, for the two INT sweeps
-INT_SPAN = (-0.8, 0.6, 0.01)        # INT's sweep about VREF: from, to, step in V
+INT_SPAN = (0.6, -0.8, -0.02)       # INT's sweep about VREF, from the top down: from, to, step in V
 INPUT_SWEEP = (0.0, 0.9, 0.005)     # IN's sweep in V
+
+BIAS_NODES = ("vbp", "vref", "vb", "vclamp", "vbn", "vlow")
 
 # DETECTOR, as benches/sources.spice has it
 DETECTOR_C = 100e-15
@@ -82,8 +84,8 @@ def dac_deck(vdd):
              "vsupply vdd 0 {vdd}", ".control", "op"]
     lines += [f"let code{code}_vg = {tap}" for code, tap in enumerate(taps)]
     lines += ["print " + " ".join(f"code{code}_vg" for code in CODES),
-              "let vref_v = v(vref)", "let vb_v = v(vb)", "let vclamp_v = v(vclamp)", "let vlow_v = v(vlow)",
-              "let vbp_v = v(vbp)", "print vref_v vb_v vclamp_v vlow_v vbp_v", ".endc"]
+              *[f"let {node}_v = v({node})" for node in BIAS_NODES],
+              "print " + " ".join(f"{node}_v" for node in BIAS_NODES), ".endc"]
     return "\n".join(lines)
 
 
@@ -177,9 +179,15 @@ def switch_deck(vdd, code, level):
     return "\n".join(lines)
 
 
-def input_deck(vdd):
+def held_bias(bias, vg):
+    """The trim DAC's outputs at its own DC levels. Nothing on INT or IN draws DC current from them,
+    and with the DAC itself in these sweeps the operating point failed at ff ('trouble with node vbp')."""
+    return [f"v{node} {node} 0 {level:.6f}" for node, level in bias.items()] + [f"vvg vg 0 {vg:.6f}"]
+
+
+def input_deck(vdd, bias, vg):
     """M1 with INT held at VREF and IN swept: M1's current against IN's level."""
-    lines = [f'.include "{ROOT}/benches/sources.spice"', *dac_instance(), *trim_lines(channel.MID_CODE, False),
+    lines = [*held_bias(bias, vg),
              "xinput vdd 0 in int vb vclamp vref direct_injection",
              "eint int 0 vref 0 1", "vin in 0 0", "vsupply vdd 0 {vdd}",
              ".control", "set wr_singlescale", "set wr_vecnames",
@@ -188,15 +196,16 @@ def input_deck(vdd):
     return "\n".join(lines)
 
 
-def int_deck(vdd, vref, shunt):
+def int_deck(vdd, bias, vg, shunt):
     """Everything on INT but the photocurrent: INT swept about VREF, the current it draws.
 
     The clock is stopped low and DEC low, so the packet generator idles with S floating; IN
     carries only the detector's capacitance, so M1 passes no DC current but IN's leakage.
     ngspice's shunt sits on every node; two runs at two shunts take its share out.
     """
-    low, high, step = vref + INT_SPAN[0], vref + INT_SPAN[1], INT_SPAN[2]
-    lines = [f'.include "{ROOT}/benches/sources.spice"', *dac_instance(), *trim_lines(channel.MID_CODE, False),
+    vref = bias["vref"]
+    start, stop, step = vref + INT_SPAN[0], vref + INT_SPAN[1], INT_SPAN[2]
+    lines = [*held_bias(bias, vg),
              "xinput vdd 0 in int vb vclamp vref direct_injection",
              "xcomparator vdd 0 clk int vref vbn dec comparator",
              "xpacket vdd 0 clk dec vg vlow int vbp packet_generator",
@@ -205,19 +214,19 @@ def int_deck(vdd, vref, shunt):
              f".option rshunt={shunt:g}",
              ".nodeset v(xpacket.s)={vdd-1.2}",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"dc vint {low:.4f} {high:.4f} {step:g}",
+             f"dc vint {start:.4f} {stop:.4f} {step:g}",
              "let drawn = -i(vint)", f"wrdata int_{shunt:.0e}.txt drawn", ".endc"]
     return "\n".join(lines)
 
 
-def int_cap_deck(vdd, vref):
+def int_cap_deck(vdd, bias, vg):
     """INT's capacitance, everything on it, INT held at VREF through 1 GOhm."""
-    lines = [f'.include "{ROOT}/benches/sources.spice"', *dac_instance(), *trim_lines(channel.MID_CODE, False),
+    lines = [*held_bias(bias, vg),
              "xinput vdd 0 in int vb vclamp vref direct_injection",
              "xcomparator vdd 0 clk int vref vbn dec comparator",
              "xpacket vdd 0 clk dec vg vlow int vbp packet_generator",
              "cdetector in 0 100f",
-             f"vint bias 0 {vref:g}", "rint bias int 1e9", "iprobe 0 int dc 0 ac 1",
+             f"vint hold 0 {bias['vref']:g}", "rint hold int 1e9", "iprobe 0 int dc 0 ac 1",
              "vsupply vdd 0 {vdd}", "vclock clk 0 0", "vdec dec 0 0",
              ".option rshunt=1e13", ".nodeset v(xpacket.s)={vdd-1.2}",
              ".control", "op", f"ac lin 1 {CAP_PROBE:g} {CAP_PROBE:g}",
@@ -284,7 +293,7 @@ class Packets:
     """The packet at every code at one supply and temperature, and the figures it rests on."""
     vdd: float
     vg: list
-    vref: float
+    bias: dict                      # the trim DAC's bias outputs, V
     c_x: float
     c_m: float
     c_island: float
@@ -319,7 +328,7 @@ def packets(vdd, temp, label):
     # TRIM DAC
     dac = ngspice.run(dac_deck(vdd), f"model_dac_{label}", **conditions)
     vg = [ngspice.one(dac, f"code{code}_vg") for code in CODES]
-    vref = ngspice.one(dac, "vref_v")
+    bias = {node: ngspice.one(dac, f"{node}_v") for node in BIAS_NODES}
 
     # SPILL AT REST
     values = ngspice.run(spill_deck(vdd), f"model_spill_{label}", **conditions)
@@ -382,14 +391,14 @@ def packets(vdd, temp, label):
     for code in CODES:
         x_end = vg[code] + vsg(vg[code])
         q0.append(channel.packet_charge(vdd, x_end, c_x_curve.mean(x_end, vdd), q_switch))
-    return Packets(vdd, vg, vref, c_x_curve.mean(found[channel.MID_CODE][0], vdd), c_m,
+    return Packets(vdd, vg, bias, c_x_curve.mean(found[channel.MID_CODE][0], vdd), c_m,
                    island(found[channel.MID_CODE][3]), duration, found, q_switch, q0)
 
 
-def loop_parts(vdd, temp, label, vref):
+def loop_parts(vdd, temp, label, bias, vg):
     """M1's curve, the current that everything else draws from INT, and INT's capacitance."""
     conditions = {"vdd": vdd, "temp": temp}
-    ngspice.run(input_deck(vdd), f"model_input_{label}", **conditions)
+    ngspice.run(input_deck(vdd, bias, vg), f"model_input_{label}", **conditions)
     found = table("input.txt", ["level", "current"])
     kept = [(level, current) for level, current in zip(found["level"], found["current"]) if current > 0]
     if len(kept) < 10:
@@ -398,13 +407,13 @@ def loop_parts(vdd, temp, label, vref):
 
     drawn = []
     for shunt in SHUNTS:
-        ngspice.run(int_deck(vdd, vref, shunt), f"model_int_{label}_{shunt:.0e}", **conditions)
+        ngspice.run(int_deck(vdd, bias, vg, shunt), f"model_int_{label}_{shunt:.0e}", **conditions)
         drawn.append(table(f"int_{shunt:.0e}.txt", ["level", "drawn"]))
     if drawn[0]["level"] != drawn[1]["level"]:
         raise ngspice.SimulationError("the two INT sweeps have different levels")
     int_current = channel.Curve(drawn[0]["level"], without_shunt(drawn[0]["drawn"], drawn[1]["drawn"], *SHUNTS))
 
-    values = ngspice.run(int_cap_deck(vdd, vref), f"model_int_cap_{label}", **conditions)
+    values = ngspice.run(int_cap_deck(vdd, bias, vg), f"model_int_cap_{label}", **conditions)
     return m1, int_current, ngspice.one(values, "int_cap")
 
 
@@ -454,7 +463,7 @@ def dark_state(loop):
 def build(parts, loop, rate):
     """The channel model from the packets at every code and the loop's parts."""
     m1, int_current, c_int = loop
-    return channel.Channel(q0=parts.q0, rate=rate, vref=parts.vref, c_int=c_int, int_current=int_current,
+    return channel.Channel(q0=parts.q0, rate=rate, vref=parts.bias["vref"], c_int=c_int, int_current=int_current,
                            m1=m1, c_in=DETECTOR_C, r_shunt=DETECTOR_R)
 
 
@@ -477,12 +486,12 @@ def main():
 
     # BLOCK RUNS AT THE TRIM'S CONDITIONS AND AT THE RUN'S
     trim_parts = packets(TRIM_VDD, TRIM_TEMP, "trim")
-    trim_loop = loop_parts(TRIM_VDD, TRIM_TEMP, "trim", trim_parts.vref)
+    trim_loop = loop_parts(TRIM_VDD, TRIM_TEMP, "trim", trim_parts.bias, trim_parts.vg[channel.MID_CODE])
     if corner["vdd"] == TRIM_VDD and corner["temp"] == TRIM_TEMP:
         parts, loop = trim_parts, trim_loop
     else:
         parts = packets(corner["vdd"], corner["temp"], "run")
-        loop = loop_parts(corner["vdd"], corner["temp"], "run", parts.vref)
+        loop = loop_parts(corner["vdd"], corner["temp"], "run", parts.bias, parts.vg[channel.MID_CODE])
     report_packets(trim_parts, "trim")
     if parts is not trim_parts:
         report_packets(parts, "run")
