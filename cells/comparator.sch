@@ -16,7 +16,7 @@ C {lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 120 0 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -30 0 0 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 120 30 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {tail; 5x the VBN diode, 0.5 uA} 60 45 0 0 0.2 0.2 {}
+T {tail; 5x the VBN diode, 0.25 uA} 60 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=MA l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 0 0 0 {name=l5 sig_type=std_logic lab=INT}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
