@@ -1,7 +1,5 @@
 """Runs ngspice decks for the command benches and reads back their figures."""
 
-import fcntl
-import hashlib
 import os
 import re
 import subprocess
@@ -69,83 +67,27 @@ def failure(text):
     return found[0].strip() if found else ""
 
 
-def run(body, name, folder=None, vdd=None, temp=None, minutes=30, shared=False):
+def run(body, name, folder=None, vdd=None, temp=None, minutes=30):
     """Simulate body under the corner's header and the cells' netlist; return its figures.
 
-    Any ngspice error, failed measure or time-out raises SimulationError. With shared,
-    a deck that another run of the same sign-off has simulated already, byte for byte
-    but for comments and the netlist's path, is not simulated again (see shared_log).
+    The deck and its log stay in the run's folder. Any ngspice error, failed measure or
+    time-out raises SimulationError.
     """
     folder = Path(folder or os.environ["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    text_header = header(vdd, temp)
-    deck.write_text(f"* {name}\n{text_header}\n.include \"{netlist}\"\n{body}\n.end\n")
-
-    def simulate():
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                  timeout=minutes * 60, stdin=subprocess.DEVNULL)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
-        return done.stdout + done.stderr, done.returncode
-
-    if shared:
-        text, code, origin = shared_log(key(text_header, Path(netlist).read_text(), body), simulate, folder)
-        if origin != folder.resolve():
-            (folder / f"{name}.from").write_text(f"simulated in {origin}\n")
-    else:
-        text, code = simulate()
+    deck.write_text(f"* {name}\n{header(vdd, temp)}\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n{body}\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+    text = done.stdout + done.stderr
     log.write_text(text)
     found = failure(text)
-    if code != 0 or found:
-        raise SimulationError(f"{name}: ngspice failed ({found or f'exit {code}'}); see {log}")
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{name}: ngspice failed ({found or f'exit {done.returncode}'}); see {log}")
     return parse(text)
-
-
-def key(text_header, netlist, body):
-    """Hash of what a deck simulates: the header without its comment lines, the netlist's text and the body."""
-    kept = "\n".join(line for line in text_header.splitlines() if not line.lstrip().startswith("*"))
-    digest = hashlib.sha256()
-    for part in (kept, netlist, body):
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()
-
-
-def shared_folder(folder):
-    """Where the runs of one sign-off keep the logs of shared decks: two folders above a run's own.
-
-    signoff gives each run CONFIG_RUN/spec/BENCH/POINT and empties CONFIG_RUN at every
-    sign-off, so nothing is kept from one sign-off to the next.
-    """
-    folder = Path(folder).resolve()
-    if len(folder.parents) < 3 or folder.parent.parent.name != "spec":
-        raise SimulationError(f"{folder} is not a run folder of the form .../spec/BENCH/POINT")
-    return folder.parents[2] / "shared_decks"
-
-
-def shared_log(digest, simulate, folder):
-    """(log, exit code, folder that simulated it) of the deck with this hash.
-
-    The first run to ask simulates and keeps a clean log; a run that asks meanwhile waits
-    for it. A failed simulation is kept by nobody, so the next run simulates again.
-    """
-    store = shared_folder(folder)
-    store.mkdir(exist_ok=True)
-    kept, origin = store / f"{digest}.log", store / f"{digest}.from"
-    with open(store / f"{digest}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept.exists() and origin.exists():
-            return kept.read_text(), 0, Path(origin.read_text().strip())
-        text, code = simulate()
-        if code == 0 and not failure(text):
-            origin.write_text(f"{Path(folder).resolve()}\n")
-            partial = store / f"{digest}.part"
-            partial.write_text(text)
-            partial.rename(kept)
-        return text, code, Path(folder).resolve()
 
 
 def one(values, key):

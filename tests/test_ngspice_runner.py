@@ -91,74 +91,29 @@ def test_failure_lines_that_void_a_run():
     assert ngspice.failure("q0_fc = 5.02\nsettle_time = 1.2e-06\nNote: no compatibility mode selected\n") == ""
 
 
-# DECKS SHARED WITHIN ONE SIGN-OFF
+# EACH RUN ITS OWN DECKS
 
-def run_folder(root, point):
-    folder = root / "config" / "spec" / "packet" / point
-    folder.mkdir(parents=True)
-    return folder
-
-
-def test_key_ignores_comments_and_follows_everything_else():
-    base = ngspice.key("* typ temp=0\n.option seed=1\n.temp 27\n", "netlist", "body")
-    assert base == ngspice.key("* typ temp=70\n.option seed=1\n.temp 27\n", "netlist", "body")
-    assert base != ngspice.key("* typ temp=0\n.option seed=2\n.temp 27\n", "netlist", "body")
-    assert base != ngspice.key("* typ temp=0\n.option seed=1\n.temp 27\n", "netlist 2", "body")
-    assert base != ngspice.key("* typ temp=0\n.option seed=1\n.temp 27\n", "netlist", "body 2")
-    # a part may not run into the next
-    assert ngspice.key("a", "bc", "") != ngspice.key("ab", "c", "")
-
-
-def test_shared_deck_is_simulated_once(tmp_path):
-    calls = []
-
-    def simulate():
-        calls.append(1)
-        return "q0 = 5.0\n", 0
-
-    first, second = run_folder(tmp_path, "typ_temp_0"), run_folder(tmp_path, "typ_temp_70")
-    assert ngspice.shared_log("abc", simulate, first) == ("q0 = 5.0\n", 0, first.resolve())
-    assert ngspice.shared_log("abc", simulate, second) == ("q0 = 5.0\n", 0, first.resolve())
-    assert len(calls) == 1
-    ngspice.shared_log("abd", simulate, second)
-    assert len(calls) == 2
-
-
-def test_failed_shared_deck_is_not_kept(tmp_path):
-    outcomes = [("Error: no such vector\n", 0), ("q0 = 5.0\n", 1), ("q0 = 5.0\n", 0)]
-    first = run_folder(tmp_path, "slow_temp_0")
-    assert ngspice.shared_log("abc", lambda: outcomes.pop(0), first)[0].startswith("Error")
-    assert ngspice.shared_log("abc", lambda: outcomes.pop(0), first)[1] == 1
-    assert ngspice.shared_log("abc", lambda: outcomes.pop(0), first) == ("q0 = 5.0\n", 0, first.resolve())
-    assert outcomes == []
-
-
-def test_shared_deck_needs_a_run_folder(tmp_path):
-    with pytest.raises(ngspice.SimulationError):
-        ngspice.shared_folder(tmp_path)
-
-
-def test_run_shares_a_deck_between_two_points(tmp_path, header, monkeypatch):
+def test_each_run_simulates_in_its_own_folder(tmp_path, header, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    header.write_text(".temp 27\n.param vdd=3.3\n")
     body = """v1 a 0 pwl(0 0 1u {vdd})
 r1 a 0 1k
 .tran 10n 1u
 .meas tran crossing when v(a)=1.65
 """
-    first, second = run_folder(tmp_path, "typ_temp_0"), run_folder(tmp_path, "typ_temp_70")
-    header.write_text("* typ temp=0\n.temp 0\n.param vdd=3.3\n")
-    values = ngspice.run(body, "ramp", folder=first, temp=27, shared=True)
-    header.write_text("* typ temp=70\n.temp 70\n.param vdd=3.3\n")
-    again = ngspice.run(body, "ramp", folder=second, temp=27, shared=True)
+    first, second = tmp_path / "config" / "typ_temp_0", tmp_path / "config" / "typ_temp_70"
+    first.mkdir(parents=True)
+    second.mkdir()
+    values = ngspice.run(body, "ramp", folder=first)
+    again = ngspice.run(body, "ramp", folder=second)
     assert again == values
-    assert (second / "ramp.log").read_text() == (first / "ramp.log").read_text()
-    assert str(first.resolve()) in (second / "ramp.from").read_text()
-    assert not (first / "ramp.from").exists()
+    for folder in (first, second):
+        assert sorted(path.name for path in folder.iterdir()) == ["ramp.log", "ramp.sp"]
+        assert "crossing" in (folder / "ramp.log").read_text()
+    assert sorted(path.name for path in (tmp_path / "config").iterdir()) == ["typ_temp_0", "typ_temp_70"]
     # a relative run folder is the same folder
     monkeypatch.chdir(tmp_path)
-    ngspice.run(body, "ramp_again", folder=first.relative_to(tmp_path), temp=0, shared=True)
-    assert not (first / "ramp_again.from").exists()
-    changed = ngspice.run(body, "ramp", folder=second, temp=70, shared=True)
-    assert ngspice.one(changed, "crossing") == pytest.approx(ngspice.one(values, "crossing"), rel=1e-3)
+    ngspice.run(body, "ramp_again", folder=first.relative_to(tmp_path))
+    assert (first / "ramp_again.log").exists()
