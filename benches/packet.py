@@ -10,7 +10,10 @@ from model import trim
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 50e-9
 DELAY = 10e-9               # first rising edge of CLK
-PACKETS = 5
+# The first packet carries the start from the operating point, 20 % off at 3.63 V; the last
+# three set the extrapolation. Four packets read 0.002 to 0.018 % below five (37 decks at
+# typ over mismatch, both supplies and both temperature ends) and take a fifth less time.
+PACKETS = 4
 TARGET_FC = 5.02
 # VG recovers through the DAC's impedance and CVG in about 1 us, so consecutive packets
 # keep drifting by up to 0.02 % a packet after S and W have settled. The drift is common to
@@ -75,8 +78,10 @@ def dec_source(gaps):
 def deck(code, gaps, loads=True, analysis=None, options=OPTIONS):
     """Packet generator and trim DAC, with the comparator and the input stage as INT's load.
 
-    INT is held at 1.2 V. The packet generator's current into INT runs through
-    the ammeter vpacket, whose charge the integrator node charge holds in fC.
+    INT is held at VREF as the trim DAC makes it at the deck's corner, where the loop holds
+    it; the default analysis prints INT's level as int_v. The packet generator's current
+    into INT runs through the ammeter vpacket, whose charge the integrator node charge
+    holds in fC.
     """
     pins = " ".join(f"trim{bit}" for bit in reversed(range(5)))
     lines = [
@@ -93,14 +98,15 @@ def deck(code, gaps, loads=True, analysis=None, options=OPTIONS):
         "",
         "* NEXT STAGE",
         *(LOADS if loads else []),
-        "vint int 0 1.2",
+        "* INT at VREF, sensed and not loaded",
+        "eint int 0 vref 0 1",
         "",
         *stimulus(gaps),
     ]
     for bit in reversed(range(5)):
         level = "{vdd}" if code >> bit & 1 else "0"
         lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
-    lines += integrator(gaps) if analysis is None else analysis
+    lines += integrator(gaps, [int_level(gaps)]) if analysis is None else analysis
     return "\n".join(lines)
 
 
@@ -143,6 +149,12 @@ def integrator(gaps, measures=()):
     return lines
 
 
+def int_level(gaps):
+    """Measure of INT's mean level over the packets' windows, int_v."""
+    spans = windows(gaps)
+    return f"meas tran int_v avg v(int) from={spans[0][0]} to={spans[-1][1]}"
+
+
 def charges(values, count):
     """Charge of each packet in fC, from the integrator's marks."""
     marks = [ngspice.one(values, f"mark_{index}") for index in range(count + 1)]
@@ -178,18 +190,23 @@ def operating_point_held(name):
         raise ngspice.SimulationError(f"{name}: no operating point was found; see {log}")
 
 
-def q0_fc(code, vdd=None, temp=None, gaps=None, loads=True, name=None):
-    """Steady-state packet charge in fC at the code, at the run's corner or the given supply and temperature.
+def packet_level(code, vdd=None, temp=None, gaps=None, loads=True, name=None):
+    """Steady-state packet charge in fC and INT's level in V at the code, from one deck.
 
-    By default the packets come on consecutive cycles, which the packet_rate row
-    shows to give the charge of sparser packets.
+    The deck runs at the run's corner, or at the given supply and temperature. By default
+    the packets come on consecutive cycles, which the packet_rate row shows to give the
+    charge of sparser packets.
     """
     gaps = gaps or [1] * PACKETS
     name = name or f"packet_{code}_{vdd or 'run'}_{temp if temp is not None else 'run'}"
-    # The trim search and the 27 C reference repeat across the runs of one process: shared.
-    values = ngspice.run(deck(code, gaps, loads), name, vdd=vdd, temp=temp, shared=True)
+    values = ngspice.run(deck(code, gaps, loads), name, vdd=vdd, temp=temp)
     operating_point_held(name)
-    return steady(charges(values, len(gaps)))
+    return steady(charges(values, len(gaps))), ngspice.one(values, "int_v")
+
+
+def q0_fc(code, vdd=None, temp=None, gaps=None, loads=True, name=None):
+    """Steady-state packet charge in fC at the code, at the run's corner or the given supply and temperature."""
+    return packet_level(code, vdd, temp, gaps, loads, name)[0]
 
 
 def drift_pct(charge, reference):
@@ -199,14 +216,20 @@ def drift_pct(charge, reference):
     return (charge - reference) / reference * 100
 
 
-def trimmed():
+def trimmed(levels=None):
     """Trim code and packet charge after the search at 27 C and 3.3 V on the run's process; both are printed.
 
     The search interpolates, and ends on the code that the production trim's binary search
-    would give on the same charges, after about three packet runs in place of six.
+    would give on the same charges, after about three packet runs in place of six. levels,
+    a dict if given, gets INT's level at each code searched.
     """
-    code, charge, _ = trim.interpolated(lambda one: q0_fc(one, vdd=TRIM_VDD, temp=TRIM_TEMP),
-                                        TARGET_FC, STEP_SHARE * TARGET_FC)
+    levels = {} if levels is None else levels
+
+    def measure(code):
+        charge, levels[code] = packet_level(code, vdd=TRIM_VDD, temp=TRIM_TEMP)
+        return charge
+
+    code, charge, _ = trim.interpolated(measure, TARGET_FC, STEP_SHARE * TARGET_FC)
     print(f"trim_code = {code}")
     print(f"q0_trim_fc = {charge:.5f}")
     return code, charge
@@ -216,12 +239,14 @@ def main():
     corner = ngspice.corner()
 
     # TRIM
-    code, q0_trim = trimmed()
+    levels = {}
+    code, q0_trim = trimmed(levels)
 
     # CHARGE AT THE RUN'S SUPPLY AND TEMPERATURE
     same = corner["vdd"] == TRIM_VDD and corner["temp"] == TRIM_TEMP
-    q0 = q0_trim if same else q0_fc(code)
+    q0, int_v = (q0_trim, levels[code]) if same else packet_level(code)
     print(f"q0_fc = {q0:.5f}")
+    print(f"int_v = {int_v:.4f}")
 
     # DRIFT FROM 27 C AT THE RUN'S SUPPLY
     if corner["temp"] == TRIM_TEMP:
