@@ -21,23 +21,48 @@ def range_pct(charges):
     return min(charges[-1] - middle, middle - charges[0]) / middle * 100
 
 
-def step_pct(charges):
-    """Largest change between neighbouring codes, as a share of mid-span, in %.
+def largest_step(charges):
+    """Lower code of the largest change between neighbouring codes, and that change as a share of mid-span, in %.
 
-    A step against the direction of the span counts by its size, so a
-    non-monotonic code shows as a large step.
+    A step against the direction of the span counts as the whole mid-span, so a
+    non-monotonic code shows as a large step. Of equal steps the first is given.
     """
     if len(charges) != trim.CODES:
         raise ValueError(f"expected {trim.CODES} charges, got {len(charges)}")
+    if any(charge != charge for charge in charges):
+        raise ValueError("a charge is not a number")
     middle = mid_span(charges)
     if middle <= 0:
         raise ValueError(f"mid-span charge {middle} is not positive")
     rising = charges[-1] > charges[0]
-    worst = 0.0
-    for lower, upper in zip(charges, charges[1:]):
+    where, worst = 0, -1.0
+    for code, (lower, upper) in enumerate(zip(charges, charges[1:])):
         step = upper - lower if rising else lower - upper
-        worst = max(worst, abs(step) if step >= 0 else middle)
-    return worst / middle * 100
+        size = step if step >= 0 else middle
+        if size > worst:
+            where, worst = code, size
+    return where, worst / middle * 100
+
+
+def step_pct(charges):
+    """Largest change between neighbouring codes, as a share of mid-span, in % (see largest_step)."""
+    return largest_step(charges)[1]
+
+
+def around(code, span=2):
+    """The codes within span on each side of the step from code to code + 1, inside the DAC's codes."""
+    if not 0 <= code < trim.CODES - 1:
+        raise ValueError(f"no step starts at code {code}")
+    return list(range(max(code - span + 1, 0), min(code + span, trim.CODES - 1) + 1))
+
+
+def merged(fitted, measured):
+    """The fitted packet at every code, with the simulated packet in place wherever there is one."""
+    if len(fitted) != trim.CODES:
+        raise ValueError(f"expected {trim.CODES} fitted charges, got {len(fitted)}")
+    if any(not 0 <= code < trim.CODES for code in measured):
+        raise ValueError(f"simulated codes {sorted(measured)} are not all trim codes")
+    return [measured.get(code, charge) for code, charge in enumerate(fitted)]
 
 
 # A step is 1 % of the packet. At reltol 1e-4 the packets of a full sweep scattered by about
@@ -45,31 +70,38 @@ def step_pct(charges):
 OPTIONS = "chgtol=1e-16 reltol=5e-5"
 
 # The packet generator sees the code only through VG: VBP, VBN and VLOW do not move with it.
-# Every code's tap drop comes from a short run up to its first window, and the packet is
-# simulated at these codes only; the others read it from a cubic in the drop. On the 13 full
-# sweeps of a CI run the cubic through these five codes gave the largest step within 0.0023 %
-# of the simulated one (doc/notes/bench_run_time.rst).
+# Every code's tap drop comes from a short run up to its first window. The end codes and
+# three between are simulated through their packets, and a cubic in the drop through them
+# finds the largest step; the two codes on each side of it are then simulated as well, and
+# the step is read from their packets. The cubic, refitted through every simulated code,
+# gives the other codes; on the 13 full sweeps of a CI run a cubic through the five codes
+# below gave the largest step within 0.0023 % of the simulated one (doc/notes/bench_run_time.rst).
 FITTED = (0, 8, 16, 23, 31)
 DEGREE = 3
-FIT_LIMIT_PCT = 0.005       # largest residual of the cubic at the fitted codes, a share of mid-span
+FIT_LIMIT_PCT = 0.001       # largest residual of the cubic at the simulated codes, a share of mid-span
+ROUNDS = 3                  # decks that may follow the sweep to reach the largest step
+# Five packets a code: with four the cubic's residual rose from 0.0001 % to 0.0010 %.
+PACKETS = 5
 
 
-def sweep(vdd, codes=range(trim.CODES), fitted=FITTED, gaps=(1,) * packet.PACKETS):
+def sweep(vdd, codes=range(trim.CODES), fitted=FITTED, gaps=(1,) * PACKETS):
     """One ngspice run: every code in turn by alter, each from its own operating point.
 
     Each code gets the tap drop VBP - VG (IREF times the string above the tap) at the
-    start of its first window; the fitted codes run on through the packet bench's
-    packets and marks.
+    start of its first window; the fitted codes run on through their packets and marks.
+    INT, held at VREF, is read as int_v at the first code's first window.
     """
     spans = packet.windows(gaps)
     end = spans[-1][1] + 1e-9
     lines = [f".tran 1n {end}", ".control"]
-    for code in codes:
+    for index, code in enumerate(codes):
         for bit in reversed(range(5)):
             lines.append(f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}")
         lines += [f"tran 1n {end if code in fitted else spans[0][0] + 1e-9}",
                   f"meas tran code{code}_vbp find v(vbp) at={spans[0][0]}",
                   f"meas tran code{code}_vg find v(vg) at={spans[0][0]}"]
+        if index == 0:
+            lines.append(f"meas tran int_v find v(int) at={spans[0][0]}")
         if code in fitted:
             lines += [f"meas tran code{code}_mark_{index} find v(charge) at={start}"
                       for index, (start, _) in enumerate(spans)]
@@ -139,6 +171,15 @@ def offset_fit(drops, charges):
     return slope, (mean_charge / slope - mean_drop) * 1e3
 
 
+def packets(values, codes):
+    """Steady packet in fC of each code that a sweep ran through its packets."""
+    found = {}
+    for code in codes:
+        marks = {f"mark_{index}": values.get(f"code{code}_mark_{index}", []) for index in range(PACKETS + 1)}
+        found[code] = packet.steady(packet.charges(marks, PACKETS))
+    return found
+
+
 def main():
     corner = ngspice.corner()
 
@@ -147,10 +188,25 @@ def main():
     packet.operating_point_held("dac")
     drops = [ngspice.one(values, f"code{code}_vbp") - ngspice.one(values, f"code{code}_vg")
              for code in range(trim.CODES)]
-    measured = {}
-    for code in FITTED:
-        marks = {f"mark_{index}": values.get(f"code{code}_mark_{index}", []) for index in range(packet.PACKETS + 1)}
-        measured[code] = packet.steady(packet.charges(marks, packet.PACKETS))
+    measured = packets(values, FITTED)
+    print(f"int_v = {ngspice.one(values, 'int_v'):.4f}")
+
+    # LARGEST STEP, SIMULATED ON BOTH SIDES
+    for attempt in range(1, ROUNDS + 1):
+        where, _ = largest_step(merged(levels(drops, measured)[0], measured))
+        missing = [code for code in around(where) if code not in measured]
+        if not missing:
+            break
+        name = f"dac_step_{attempt}"
+        values = ngspice.run(sweep(corner["vdd"], codes=missing, fitted=missing), name)
+        packet.operating_point_held(name)
+        measured.update(packets(values, missing))
+    else:
+        where, _ = largest_step(merged(levels(drops, measured)[0], measured))
+        if any(code not in measured for code in around(where)):
+            raise ngspice.SimulationError(f"the largest step moved on after {ROUNDS} decks; "
+                                          f"codes simulated: {sorted(measured)}")
+    for code in sorted(measured):
         print(f"q0_code{code}_fc = {measured[code]:.5f}")
 
     # EVERY CODE
@@ -163,11 +219,14 @@ def main():
                                       f"of mid-span, more than {FIT_LIMIT_PCT} %")
 
     # FIGURES
-    capacitance, offset = offset_fit([drops[code] for code in FITTED], list(measured.values()))
+    charges = merged(fitted, measured)
+    where, step = largest_step(charges)
+    capacitance, offset = offset_fit([drops[code] for code in measured], list(measured.values()))
     print(f"c_x_ff = {capacitance:.4f}")
     print(f"offset_mv = {offset:.2f}")
-    print(f"range_pct = {range_pct([measured[0], *fitted[1:-1], measured[trim.CODES - 1]]):.4f}")
-    print(f"step_pct = {step_pct(fitted):.4f}")
+    print(f"range_pct = {range_pct(charges):.4f}")
+    print(f"step_code = {where}")
+    print(f"step_pct = {step:.4f}")
 
 
 if __name__ == "__main__":

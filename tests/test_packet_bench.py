@@ -223,7 +223,7 @@ def test_sweep_sets_each_code_on_the_trim_pins():
 def test_sweep_runs_only_the_fitted_codes_through_their_packets():
     deck = dac.sweep(3.3, codes=[5, 26], fitted=(26,))
     stops = [float(line.split()[2]) for line in deck.splitlines() if line.startswith("tran 1n ")]
-    first_window = packet.windows([1] * packet.PACKETS)[0][0]
+    first_window = packet.windows([1] * dac.PACKETS)[0][0]
     assert stops[0] == pytest.approx(first_window + 1e-9)
     assert stops[1] > 5 * packet.PERIOD
 
