@@ -1,15 +1,17 @@
 * comparator: decision delay and current, with the level shifter as its load
 
+.include "$ROOT/benches/sources.spice"
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 
 * BIAS
-* VBN as the trim DAC makes it: five P0 units, 50 nA, into the VBN diode
+* VREF and VBN from the trim DAC on its own supply, so the current below is the
+* comparator's. Neither moves with the code; the code is 0.
 Vbias vbias 0 {vdd}
-Ibn vbias vbn 50n
-Xbn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u
-Vref vref 0 1.2
+Xdac vbias 0 iref 0 0 0 0 0 vg vb vref vclamp vbn vlow vbp trim_dac
+Xreference iref 0 reference_current
 
 * INPUT AND CLOCK
 * The loop regulates INT at the comparator's own trip point, so the steps are taken about
@@ -38,7 +40,7 @@ Ccounter1 clkl 0 5f
 Ccounter2 decl 0 5f
 
 * RUNS
-* Edge times in s, figures in ns; the current leaves out the VBN replica
+* Edge times in s, figures in ns; the current leaves out the trim DAC
 .control
 tran 0.1n 8u
 let decn = v(dec) / v(vdd)
@@ -65,5 +67,6 @@ let clkl_skew_ns = (t_clkl_fall - t_clkl_rise) * 1e9
 print clkl_skew_ns
 let comparator_current = -vdd#branch * 1e6
 meas tran comparator_ua avg comparator_current from=60n to=260n
+meas tran vref_v avg v(vref) from=60n to=260n
 .endc
 .end

@@ -3,22 +3,16 @@
 .include "$ROOT/benches/sources.spice"
 
 * SUPPLIES
-* The comparator alone draws from vdd; its bias and the shifter have their own sources.
+* The comparator alone draws from vdd; the trim DAC and the shifter have their own sources.
 Vdd vdd 0 {vdd}
 Vbias vbias 0 {vdd}
 Vshift vshift 0 {vdd}
 Vddl vddl 0 {vddl}
 
 * BIAS
-* The trim DAC's bias branches: P0's 100 units at the reference current, 26 units into the
-* VREF resistors (0.26 uA), five units into the VBN diode (50 nA).
-Xreference np 0 reference_current
-Xdiode np np vbias vbias sg13_hv_pmos w=400u l=2u ng=100
-Xvref vref np vbias vbias sg13_hv_pmos w=104u l=2u ng=26
-Xrr1 vref n07 0 rppd w=0.5u l=3892u b=0
-Xrr2 n07 0 0 rppd w=0.5u l=4359u b=0
-Xvbn1 vbn np vbias vbias sg13_hv_pmos w=20u l=2u ng=5
-Xvbn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1
+* VREF and VBN from the trim DAC, on the bias supply. Neither moves with the code; the code is 0.
+Xdac vbias 0 iref 0 0 0 0 0 vg vb vref vclamp vbn vlow vbp trim_dac
+Xreference iref 0 reference_current
 
 * INPUT AND CLOCK
 * The loop at 40 nA: INT falls 0.4 mV/ns on the integrator's 100 fF, and a 5 fC packet lifts it
