@@ -80,7 +80,7 @@ FITTED = (0, 8, 16, 23, 31)
 DEGREE = 3
 FIT_LIMIT_PCT = 0.001       # largest residual of the cubic at the simulated codes, a share of mid-span
 ROUNDS = 3                  # decks that may follow the sweep to reach the largest step
-# Five packets a code: with four the cubic's residual rose from 0.0001 % to 0.0010 %.
+# Five packets a code: with four the cubic's residual rose from 0.0001 % to 0.0004 to 0.0010 %.
 PACKETS = 5
 
 

@@ -169,3 +169,64 @@ In the run at 93d4d31 the channel's sign-off took 1,400 s and its faults check 1
 run took about 6 minutes and a channel run about 12.5 beside the others, against 2.4 and 6
 alone. The runs contend for more than the cores: a one-code deck of the dac sweep (four
 packets) took 18.6 s beside one other deck and 14.3 s alone.
+
+Benches share no decks
+----------------------
+
+What failed
+~~~~~~~~~~~
+The packet bench's decks were shared between the runs of one sign-off (``ngspice.shared_log``
+above). A run's folder then held a NAME.from file in place of the log of a deck that its
+figures rest on, and ``signoff sim`` of one point simulated decks that a whole sign-off did
+not. The kit's rule is that benches share no results and write no cache.
+
+Fix
+~~~
+- ``ngspice.run`` simulates every deck in the run's own folder and keeps its deck and log
+  there; ``shared_log``, ``key``, ``shared_folder`` and the ``shared`` flag are gone, with
+  their tests.
+- The packet bench runs four packets a deck instead of five. The first packet carries the
+  start from the operating point (up to 20 % off at 3.63 V); the last three set the
+  extrapolation. On the 37 decks of the run below at 44274cd, four packets read 0.002 to
+  0.018 % below five, within the 0.03 % that reltol 3e-4 moves a packet. One deck (typ,
+  2.97 V, code 8) took 12.1 s of transient against 15.1 s. Three packets read up to 0.028 %
+  low and put the start-up packet into the extrapolation, so they were not kept. The dac
+  sweep keeps five.
+- INT is held at VREF from the trim DAC (a VCVS from VREF behind the ammeter vpacket) in
+  the same commits; the times below include it.
+- Measured and not kept: the packet deck without INT's loads (comparator and input stage)
+  took 7.2 s of transient against 11.5 s, side by side (typ, 3.3 V, 27 C, code 8), and gave
+  a packet 0.006 % lower. The bench holds those blocks, so the loads stay.
+
+``signoff sim -j 2 signoff/channel.toml packet --corner typ`` (14 runs: 2.97 and 3.63 V, ten
+mismatch samples at 27 C, 0 and 70 C), on this machine while other work shared its cores:
+
+=====================  =================  ===========  ==================
+Commit                 Decks simulated    Wall time    CPU (user)
+=====================  =================  ===========  ==================
+44274cd (shared)       37 of 46           6 min 42 s   728 s
+fc8e2c4                46                 6 min 08 s   726 s
+87dc90b                46                 6 min 25 s   748 s
+=====================  =================  ===========  ==================
+
+The CPU time is that of the shared decks within 3 %; the wall time moves with the other
+work on the machine, and the run at fc8e2c4 overlapped for about a minute with a
+pytest run. A run at 44274cd with signoff's default core count took 2 min 31 s and 720
+CPU-seconds. The figures are those of the run as printed: trim code 8, q0_fc 4.9599 and
+5.0286 fC at 2.97 and 3.63 V, drift 0.7168 and -1.4485 % at 0 and 70 C.
+
+The dac bench now simulates in full the two codes on each side of its largest step, in one
+to three decks after the sweep. ``signoff sim -j 2 signoff/channel.toml dac --corner
+slow`` took 209 s for the nominal run (sweep 167 s, one deck of three codes 42 s) and 299 to
+442 s for each mismatch sample; the eleven runs took 32 min 33 s and 3,586 CPU-seconds.
+
+The sign-off runs the mismatch rows at typ; ``--corner slow`` runs them at slow, and two of
+the ten samples gave no figure there. Sample 4 found no operating point at code 20 in the
+sweep (gmin and source stepping failed); a hand run of that code's deck with INT held at a
+fixed 1.2 V also needed ngspice's transient operating point, which the bench refuses, and
+with INT at VREF that failed as well. Sample 7 failed the cubic's bound: it missed code 28's
+packet by 0.0032 % of mid-span, and the simulated step from 27 to 28 read 1.0006 %. A hand
+run of codes 26 to 29 of that sample at reltol 1e-5 put the step at 0.9977 % (0.05740 fC
+against 0.05696 and 0.05703 fC for its neighbours), so most of the miss is the scatter of the
+sweep at reltol 5e-5. The other eight samples gave 0.9943 to 0.9984 % (residuals 0.0004 to
+0.0009 %), and the nominal run 0.9955 % at code 30 with a range of 15.3743 %.
