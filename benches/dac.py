@@ -66,8 +66,11 @@ def merged(fitted, measured):
 
 
 # A step is 1 % of the packet. At reltol 1e-4 the packets of a full sweep scattered by about
-# 0.005 % from code to code, and by 0.001 % at 5e-5; the five packets that set the cubic run at 5e-5.
+# 0.005 % from code to code, and by 0.001 % at 5e-5, as large as the cubic's bound; the codes
+# simulated through their packets run at 1e-5 (residual 0.0002 % at typ), the short runs to
+# each code's first window, which give only its tap drop, at 5e-5.
 OPTIONS = "chgtol=1e-16 reltol=5e-5"
+PACKET_RELTOL = 1e-5
 
 # The packet generator sees the code only through VG: VBP, VBN and VLOW do not move with it.
 # Every code's tap drop comes from a short run up to its first window. The end codes and
@@ -97,7 +100,8 @@ def sweep(vdd, codes=range(trim.CODES), fitted=FITTED, gaps=(1,) * PACKETS):
     for index, code in enumerate(codes):
         for bit in reversed(range(5)):
             lines.append(f"alter vtrim{bit} dc={vdd if code >> bit & 1 else 0}")
-        lines += [f"tran 1n {end if code in fitted else spans[0][0] + 1e-9}",
+        lines += [f"option reltol={PACKET_RELTOL if code in fitted else 5e-5:g}",
+                  f"tran 1n {end if code in fitted else spans[0][0] + 1e-9}",
                   f"meas tran code{code}_vbp find v(vbp) at={spans[0][0]}",
                   f"meas tran code{code}_vg find v(vg) at={spans[0][0]}"]
         if index == 0:
