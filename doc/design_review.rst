@@ -444,3 +444,84 @@ creeps up 0.4 % from cycle 10 to 79 as VG drifts, so the packet bench's five-pac
 reads about 0.5 % below the sustained-rate packet (packet_rate). Not worked: full DAC
 sweeps at the wiring extremes, mismatch at slow or fast, the channel, leakage and noise
 benches on the extracted block.
+
+Review of the drawn core
+------------------------
+
+The drawn core (input stage, packet generator and comparator extracted; trim DAC and level
+shifter as schematics) was reviewed from a whole clean-clone CI run at 44274cd, its run
+folders, the cells' netlists and one packet transient at typical read node by node. Its
+findings were bench repairs, documents and one design margin. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - K1
+     - The packet bench shared deck logs between the runs of one sign-off (shared_decks), so
+       a run's folder did not hold every deck its figures rest on
+     - breaks the rule that benches share no results
+     - shared_log, key and shared_folder are gone; every run simulates its own decks. The
+       packet deck runs four packets instead of five, which kept the bench's CPU time within
+       3 % of the shared decks (doc/notes/bench_run_time.rst)
+     - tests/test_ngspice_runner.py (each run keeps its own deck and log); every run folder
+   * - K2
+     - The packet, dac and packet_rate benches held INT at 1.2 V, while the loop holds it at
+       VREF (1.255 to 1.267 V); the comparator_power bench made its own VREF at 1.132 V
+     - costs agreement between benches and with the model
+     - INT is held at the trim DAC's VREF (a VCVS behind the ammeter) in the packet, dac,
+       packet_rate, noise and model benches, and the packet bench prints int_v; both
+       comparator decks take VREF and VBN from the trim DAC's schematic
+     - packet bench (int_v), model_agreement
+   * - K3
+     - 27 of the 32 DAC codes came from a cubic whose residual bound (0.005 %) was as large
+       as dac_step's margin
+     - a bench error alone could flip dac_step
+     - the end codes and the two codes on each side of the largest step are simulated in
+       full and the step is read from their packets; the cubic's residual is bounded at
+       0.001 %. At reltol 5e-5 the packets scattered by about 0.001 % and four of ten typ
+       samples missed the bound, so the codes run through their packets are simulated at
+       1e-5 (residual 0.0002 % at typ)
+     - dac bench (fit_residual_pct, the simulated codes printed); tests/test_dac_bench.py
+   * - K4
+     - The leakage figure carried ngspice's 10 TΩ shunt current (about 1.2 pA from INT)
+     - the printed figure was not the leakage
+     - the deck runs at 10 and 5 TΩ and extrapolates to no shunt, and prints INT's and S's
+       parts with their signs
+     - leakage bench at fast, 70 C; tests/test_leakage_measures.py
+   * - K5
+     - The power row sums VDD and VDDL; the clock input's 0.245 µW is paid by the chip's
+       clock driver
+     - costs margin; the datasheet must state both
+     - not done yet: the datasheet is later work. The power bench already prints
+       clock_input_uw
+     - power bench
+   * - K6
+     - The packet_rate bench stood ideal resistors in for the trim DAC
+     - the only unmet row's evidence
+     - the bench instantiates the trim DAC's schematic at code 16, INT at its VREF
+     - packet_rate bench (own configuration of the packet generator)
+   * - K7
+     - The comparator's tail comment said 0.5 µA; the tail is 0.25 µA
+     - documentation
+     - comment corrected; the netlist is unchanged
+     - schematic read, build/cells/comparator.spice
+   * - K8
+     - VLOW steps 50 to 70 mV at each switch-driver edge and W moves about 20 mV in the spill;
+       together with VG they carry packet_rate's 0.431 %
+     - carrier of the unmet packet_rate row; costs INL
+     - not done yet: it changes the drawn packet generator and the DAC window, and is the
+       next work on the block. The same movements of W and VG are now in the channel model's
+       spill (doc/notes/model_packet_agreement.rst)
+     - packet_rate bench, dac bench, model rows
+   * - K9
+     - Image lag after an overload is about 16 counts against R7's 10
+     - costs margin (no locked row)
+     - not done yet; the model prints it as overload_lag_counts (17 at typ, 18 at slow,
+       0 C, own runs of the model bench)
+     - model bench
