@@ -38,6 +38,9 @@ Xdac vdd 0 iref trim4 trim3 trim2 trim1 trim0 vg vb vref vclamp vbn vlow vbp tri
 * the operating point left S at any level (0.18 V at ff, 0 C, 3.63 V), whose relaxation read as
 * leakage, or found no solution at all (ss, 70 C, 2.97 V; doc/notes/crossed_corners.rst).
 .ic v(xpacket.s)={vdd-1.2}
+* DEC starts low, as the four clock cycles leave it. Without a start the operating point at
+* 5 TOhm (fast corner) latched DEC high, the first cycles spilled and left S at 1.62 V.
+.ic v(dec)=0
 
 * BENCH PHASES
 * 0 to 10 us: INT held 20 mV above VREF
@@ -57,53 +60,73 @@ Bclamp 0 cforce I='1m*(v(vref)+0.4-v(int))*v(phase3)'
 Vclampsense cforce int 0
 
 * X, S, IN and the latches have no DC solution of their own without it, and 1 POhm
-* converged at some corners only. 10 TOhm from every node, inner device nodes too, draws
-* about 1.5 pA from INT at the typical corner, which the figure includes.
+* converged at some corners only. ngspice's shunt sits on every node, inner device nodes
+* too, and draws about 1.2 pA from INT's nodes at 10 TOhm. The deck is run at 10 and
+* 5 TOhm: every shunt current doubles and the leakage does not, so each current below is
+* extrapolated to no shunt as twice its value at 10 TOhm less its value at 5 TOhm.
 .option rshunt=1e13
 
 .tran 5n 100u
 
-* MEASURES
+.control
+* MEASURES, once a shunt
 * Measures use no par() expression: its behavioural source broke the operating point at
 * the fast corner, which then came from ngspice's transient fallback with IN far from DC.
-.meas tran v_free_start find v(int) at=20u
-.meas tran v_free_end find v(int) at=70u
-.meas tran v_test_start find v(int) at=71u
-.meas tran v_test_end find v(int) at=79u
-.meas tran slope_free param='(v_free_end-v_free_start)/50u'
-.meas tran slope_test param='(v_test_end-v_test_start)/8u'
-.meas tran int_cap_ff param='100p/(slope_test-slope_free)*1e15'
-.meas tran int_drift_mv_per_ms param='slope_free'
+foreach shunt 1e13 5e12
+  option rshunt=$shunt
+  run
+  meas tran v_free_start find v(int) at=20u
+  meas tran v_free_end find v(int) at=70u
+  meas tran v_test_start find v(int) at=71u
+  meas tran v_test_end find v(int) at=79u
+  let slope_free = (v_free_end-v_free_start)/50u
+  let slope_test = (v_test_end-v_test_start)/8u
+  let int_cap_ff = 100p/(slope_test-slope_free)*1e15
+  * IN
+  meas tran in_start find v(in) at=20u
+  meas tran in_end find v(in) at=70u
+  * S
+  * S2's off-current collects on S while M2 is off and reaches INT with the next packet.
+  * S's capacitance from a short step, because a slow one is bent by whatever current S
+  * draws near its level.
+  meas tran s_free_start find v(xpacket.s) at=20u
+  meas tran s_free_end find v(xpacket.s) at=70u
+  meas tran s_test_start find v(xpacket.s) at=70.49u
+  meas tran s_test_end find v(xpacket.s) at=70.53u
+  let s_slope_free = (s_free_end-s_free_start)/50u
+  let s_cap_ff = 0.5/(s_test_end-s_test_start)
+  * Net current into INT, and the current into S, which reaches INT with the next packet
+  let int_pa = int_cap_ff*1e-15*slope_free*1e12
+  let s_pa = s_cap_ff*1e-15*s_slope_free*1e12
+  meas tran vref_end find v(vref) at=70u
+  * CLAMP
+  * Positive when everything on INT sinks more than flows in with INT 0.4 V above VREF.
+  meas tran clamp_sense avg i(Vclampsense) from=90u to=100u
+  let clamp_pa = clamp_sense*1e12
+end
 
-* IN
-.meas tran in_start find v(in) at=20u
-.meas tran in_end find v(in) at=70u
-.meas tran in_drift_mv_per_ms param='(in_end-in_start)/50u'
-.meas tran in_v param='in_end'
-
-* S
-* S2's off-current collects on S while M2 is off and reaches INT with the next packet.
-.meas tran s_free_start find v(xpacket.s) at=20u
-.meas tran s_free_end find v(xpacket.s) at=70u
-.meas tran s_test_start find v(xpacket.s) at=70.49u
-.meas tran s_test_end find v(xpacket.s) at=70.53u
-.meas tran s_slope_free param='(s_free_end-s_free_start)/50u'
-* A short step, because a slow one is bent by whatever current S draws near its level.
-.meas tran s_cap_ff param='0.5/(s_test_end-s_test_start)'
-.meas tran s_drift_mv_per_ms param='s_slope_free'
-.meas tran s_charge_fc param='s_cap_ff*(s_free_end-s_free_start)'
-.meas tran s_pa param='s_cap_ff*1e-15*s_slope_free*1e12'
-
-* LEAKAGE
-* Net current into INT plus the current into S, which reaches INT with the next packet.
-* Printed as a magnitude: the sum may take either sign, and the row bounds its size.
-.meas tran int_pa param='int_cap_ff*1e-15*slope_free*1e12'
-.meas tran leak_pa param='abs(int_pa+s_pa)'
-.meas tran vref_end find v(vref) at=70u
-.meas tran int_above_vref_mv param='(v_free_end-vref_end)*1e3'
-
-* CLAMP
-* Positive when everything on INT sinks more than flows in with INT 0.4 V above VREF.
-.meas tran clamp_sense avg i(Vclampsense) from=90u to=100u
-.meas tran clamp_margin_pa param='clamp_sense*1e12'
+* FIGURES
+* In a plot of their own; tran1 ran at 10 TOhm, tran2 at 5 TOhm.
+setplot new
+let int_pa_shunted = tran1.int_pa
+let s_pa_shunted = tran1.s_pa
+let int_pa = 2*tran1.int_pa-tran2.int_pa
+let s_pa = 2*tran1.s_pa-tran2.s_pa
+* The sum may take either sign, and the row bounds its size.
+let leak_pa = abs(int_pa+s_pa)
+let clamp_margin_pa = 2*tran1.clamp_pa-tran2.clamp_pa
+let int_cap_ff = tran1.int_cap_ff
+let s_cap_ff = tran1.s_cap_ff
+let s_charge_fc = s_cap_ff*(tran1.s_free_end-tran1.s_free_start)
+let int_drift_mv_per_ms = tran1.slope_free
+let s_drift_mv_per_ms = tran1.s_slope_free
+let in_drift_mv_per_ms = (tran1.in_end-tran1.in_start)/50u
+let in_v = tran1.in_end
+let vref_end = tran1.vref_end
+let int_above_vref_mv = (tran1.v_free_end-tran1.vref_end)*1e3
+* S's level in the second pass less the first, which the extrapolation takes as the same
+let s_shift_mv = (tran2.s_free_start-tran1.s_free_start)*1e3
+print int_cap_ff s_cap_ff s_charge_fc int_drift_mv_per_ms s_drift_mv_per_ms in_drift_mv_per_ms in_v
+print vref_end int_above_vref_mv s_shift_mv int_pa_shunted s_pa_shunted int_pa s_pa leak_pa clamp_margin_pa
+.endc
 .end

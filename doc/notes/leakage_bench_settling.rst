@@ -105,3 +105,66 @@ No terminal of the input stage draws more than 0.11 pA, so nothing in direct_inj
 was changed for leakage. S2's off-current is the one term above 1 pA, and the T-switch in
 the packet generator addresses it. Junction leakage of the n-well of MCU to the substrate
 is in no model (the kit's MOS model has no well diode and extraction adds none).
+
+The shunt's current in the figure
+---------------------------------
+
+What failed
+~~~~~~~~~~~
+The figure held the 10 TOhm shunt's current. With INT at about 1.28 V the shunts on INT's
+nodes, inner device nodes included, drew about 1.2 pA, so INT read −1.21 pA at the typical
+and slow corners, where the devices leak femtoamperes, and +0.32 pA at the fast corner,
+70 C, where the devices put about 1.5 pA into INT. leak_pa read 0.50 pA at the fast corner
+(``signoff sim`` before this change) and 1.64 pA at the typical one (the sum of the
+10 TOhm readings below), though off-currents rise twenty to thirty times at 70 C.
+
+Cause
+~~~~~
+ngspice's rshunt puts the resistor from every node to ground, and the bench cannot go
+without it (above). The current it draws is V/R summed over every node that INT or S
+reaches, which the deck cannot list: the extracted and the kit's device models have inner
+nodes of their own.
+
+Fix
+~~~
+The deck runs the same transient twice, at 10 and at 5 TOhm (``foreach`` in its control
+block), and takes each current to no shunt as twice its value at 10 TOhm less its value at
+5 TOhm: every shunt current doubles and the devices' currents stay. The bench prints INT's
+and S's parts with their signs (``int_pa``, ``s_pa``), the readings at 10 TOhm beside them
+(``int_pa_shunted``, ``s_pa_shunted``), and the clamp margin taken the same way. The row's
+figure stays ``leak_pa``, the magnitude of the sum.
+
+The operating point at 5 TOhm latched DEC high at the fast corner: the first clock cycles
+spilled and left S at 1.62 V instead of 2.43 V, so S's junctions were at another bias in
+the two runs and ``s_pa`` came out −0.25 pA. DEC now starts low by ``.ic``, as the four
+clock cycles leave it, and the bench prints ``s_shift_mv``, S's level at 20 us in the
+second run less the first (−0.38 to −0.55 mV at the three corners).
+
+The stand-in tests in tests/test_leakage_measures.py put S at 1.5 V and check that the
+shunts' 0.24 pA on INT and 0.15 pA on S are taken out, with either sign of the sum.
+
+How straight the line is: a copy of the fast deck run at 10, 5 and 2.5 TOhm by hand gave
+INT 0.3249, −0.9143 and −3.3941 pA, S 0.1774, −0.3012 and −1.3018 pA and the clamp
+294.20, 295.62 and 298.47 pA. INT's two slopes agree within 0.06 % and the two-point and
+three-point values of INT's part within 0.002 pA; S's level moves by 1.7 mV between 10 and
+2.5 TOhm, which bends its line, and a quadratic through the three runs gives S's part as
+0.641 pA against 0.656 pA from the bench's two runs, 0.015 pA apart.
+
+Results
+~~~~~~~
+``signoff sim signoff/channel.toml leakage --corner C``, input stage, comparator and packet
+generator extracted, trim DAC schematic; currents in pA, positive into INT or onto S:
+
+=============  ===========  ========  ==========  =======  =======  ================  ========
+Corner         INT at       INT       S at        S        leak_pa  clamp_margin_pa   Wall
+               10 TOhm                10 TOhm
+=============  ===========  ========  ==========  =======  =======  ================  ========
+fast, 70 C     0.325        1.564     0.177       0.656    2.220    292.78            2 min 58 s
+typ, 27 C      −1.208       0.018     −0.430      −0.000   0.018    16.17             3 min 18 s
+slow, 0 C      −1.211       −0.005    −0.358      −0.000   0.005    0.89              3 min 17 s
+=============  ===========  ========  ==========  =======  =======  ================  ========
+
+The fast figure is now the largest, as the off-currents say it should be. The dark clamp
+margin at the slow corner is 0.89 pA where the shunt made it 2.27 pA: the shunt had
+counted as current drawn from INT. A run takes twice as long as before (1 min 23 s at
+the fast corner with one transient).
