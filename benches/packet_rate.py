@@ -11,41 +11,33 @@ GAPS = [1, 2, 10, 100, 1000]
 SETTLE = [2, 2]             # packets that bring S to its level before the long gaps
 SETTLED_CYCLES = 150        # VG settles through the DAC's impedance and CVG in about 1 us
 REPEATS = 3                 # packets at least at the gap under test, all three extrapolated
-
-# The trim DAC is left out so that 1,000-cycle gaps stay short to simulate. Its output
-# stage stands in for it: P0 (the same 100 units) carries the reference current down the
-# string, drawn as the part above the mid-span tap and the part below it, so VG and VBP have
-# the DAC's source impedance. VLOW comes from the DAC's own branch (follower MLF from the
-# string's foot, sink MLS mirrored through DBN, CL), because the gate charge that VLOW takes
-# back raises it by tens of mV with a packet on every cycle.
-ABOVE_TAP = 520e3           # RB and 16 string units
-BELOW_TAP = 79e3            # the other 16 units, down to the foot
-SOURCES = [
-    "xreplica vbp vbp vdd vdd sg13_hv_pmos w=400u l=2u ng=100",
-    "rabove vbp vg %g" % ABOVE_TAP,
-    "rbelow vg foot %g" % BELOW_TAP,
-    "xreference foot 0 reference_current",
-    "xmbn vbn vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=5",
-    "xdbn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u ng=1",
-    "xmls vlow vbn 0 0 sg13_hv_nmos w=20u l=4u ng=4",
-    "xmlf vdd foot vlow 0 sg13_hv_nmos w=1u l=1u ng=1",
-    "xcl vlow vdd cap_cmim w=11.5u l=11.5u",
-]
+# The trim DAC's schematic makes VG, VBP and VLOW at a fixed code, its inputs driven through
+# 1 kOhm as in the packet bench. Code 16 sets the tap at mid-span, where the string's
+# impedance at VG is highest. INT is held at the VREF that the DAC makes at the run's corner,
+# as the loop holds it, by a controlled source that loads VREF with nothing.
+CODE = 16
 
 
-def circuit():
-    """The packet generator alone with INT held at 1.2 V, and the stand-in's sources."""
-    return [
-        ".options chgtol=1e-16",
+def circuit(code=CODE):
+    """The packet generator and the trim DAC at the code, with INT held at the DAC's VREF."""
+    pins = " ".join(f"trim{bit}" for bit in reversed(range(5)))
+    lines = [
+        # reltol 3e-4 as in the packet bench: a quarter fewer time points, and the change from
+        # a gap of 1 to a gap of 10 cycles moved by 0.003 % from 1e-4.
+        ".options chgtol=1e-16 reltol=3e-4",
         "",
         f'.include "{ROOT}/benches/sources.spice"',
         "* DEVICE UNDER TEST",
         "xpacket vdd 0 clk dec vg vlow int_packet vbp packet_generator",
         "vpacket int_packet int 0",
-        "vint int 0 1.2",
-        *SOURCES,
-        "",
+        f"xdac vdd 0 iref {pins} vg vb vref vclamp vbn vlow vbp trim_dac",
+        "xreference iref 0 reference_current",
+        "eint int 0 vref 0 1",
     ]
+    for bit in reversed(range(5)):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    return lines + [""]
 
 
 def deck(gaps):
@@ -56,6 +48,7 @@ def deck(gaps):
         packet.S_START,
         *packet.stimulus(gaps),
         *packet.integrator(gaps, ["meas tran leak find i(vpacket) at=0", "meas tran vg_rest find v(vg) at=1n",
+                                   "meas tran int_v find v(int) at=1n",
                                    f"meas tran vg_last find v(vg) at={last}",
                                    f"meas tran s_gap find v(xpacket.s) at={last}"]),
     ]
@@ -104,10 +97,10 @@ def rate_pct(charges):
 
 
 def at_gap(gap):
-    """Steady-state charge at one gap, VG's movement before the last packet, S's current, INT's leak."""
+    """Steady-state charge at one gap, VG's movement before the last packet, S's current, INT's leak and level."""
     gaps = SETTLE + [gap] * max(REPEATS, SETTLED_CYCLES // gap)
-    # The gap of 1,000 cycles takes about 18 minutes alone and shares the cores in CI.
-    values = ngspice.run(deck(gaps), f"rate_{gap}", minutes=50)
+    # The gap of 1,000 cycles took 35 minutes beside one other run and shares the cores in CI.
+    values = ngspice.run(deck(gaps), f"rate_{gap}", minutes=55)
     packet.operating_point_held(f"rate_{gap}")
     leak = ngspice.one(values, "leak")
     held = ngspice.run(hold_deck(ngspice.one(values, "s_gap")), f"rate_{gap}_hold")
@@ -115,23 +108,27 @@ def at_gap(gap):
     into_s = ngspice.one(held, "s_leak")
     charge = packet.steady(without_leakage(packet.charges(values, len(gaps)), gaps, leak + into_s))
     moved = ngspice.one(values, "vg_last") - ngspice.one(values, "vg_rest")
-    return charge, moved, into_s, leak
+    return charge, moved, into_s, leak, ngspice.one(values, "int_v")
 
 
 def main():
     ngspice.corner()
 
     # GAPS
-    # One ngspice run a gap, side by side: the gap of 1,000 cycles alone sets the bench's time.
-    with concurrent.futures.ThreadPoolExecutor(len(GAPS)) as pool:
-        results = list(pool.map(at_gap, GAPS))
+    # Two ngspice runs at a time: the gap of 1,000 cycles in one, the other gaps one after
+    # another in the other, which end well before it.
+    order = sorted(GAPS, reverse=True)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        found = dict(zip(order, pool.map(at_gap, order)))
+    results = [found[gap] for gap in GAPS]
 
     # FIGURES
-    for gap, (charge, moved, into_s, _) in zip(GAPS, results):
+    for gap, (charge, moved, into_s, *_) in zip(GAPS, results):
         print(f"q0_gap{gap}_fc = {charge:.5f}")
         print(f"vg_gap{gap}_mv = {moved * 1e3:.4f}")
         print(f"s_gap{gap}_pa = {into_s * 1e12:.3f}")
     print(f"leak_pa = {results[-1][3] * 1e12:.3f}")
+    print(f"int_v = {results[-1][4]:.4f}")
     print(f"rate_pct = {rate_pct([charge for charge, *_ in results]):.4f}")
 
 
