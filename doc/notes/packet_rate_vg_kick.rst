@@ -122,3 +122,68 @@ from VLOW to VDD (CL is about 0.26 pF), 0.195 % with both, and 0.166 % with 1 pF
 1 pF on VLOW. The row also takes the rise from a gap of 10 to 1,000 (about 0.08 % in the
 sign-off runs), so capacitance alone on W and VLOW does not bring it under 0.2 %; VG's share
 (CC for the drawn block) is needed as well.
+
+On the trim DAC's schematic
+---------------------------
+The bench's stand-in (ideal resistors of 520 and 79 kOhm for the string, no tap switches, a
+copy of P0) is gone. The bench now instantiates the trim DAC's schematic at code 16, its
+five inputs driven through 1 kOhm from VDD or ground as in the packet bench, so VG, VBP and
+VLOW come from the DAC, through its tap switches. Code 16 puts the tap at mid-span, where
+the string's impedance at VG is highest. INT is held at the VREF that the DAC makes at the
+run's corner (1.2668 V at the fast corner, 70 C) by a controlled source from VREF, with the
+ammeter vpacket still in INT's path.
+
+Run time
+~~~~~~~~
+Decks of the bench at the fast corner with 15 packets at a gap of 10 cycles (154 cycles),
+run by hand side by side at reltol 1e-4: 84 s with the stand-in and 184 s with the DAC, at
+the same number of time points (33,770 and 33,647), so the DAC takes about 55 % of every
+time point. Found in the bench, without replacing the DAC:
+
+- reltol 3e-4, as in the packet bench: the gap of 1 cycle took 297 s instead of 394 s
+  (48,339 time points instead of 67,546) and the gap of 10 cycles 122 s instead of 184 s.
+  The steady packet moved by 0.004 % at a gap of 1 and 0.007 % at a gap of 10, and the
+  change from a gap of 1 to a gap of 10 read 0.395 % against 0.392 % at 1e-4.
+- Two runs at a time, the gap of 1,000 cycles in one and the other four gaps one after
+  another in the other, which ended 15.6 minutes into the sign-off run below.
+
+Tried and not kept:
+
+- Two packets at the gap of 1,000 cycles instead of three (2,004 cycles instead of
+  3,004). A hand run of the bench's deck gave 5.16341, 5.17745 and 5.18055 fC
+  (uncorrected) for the packets after gaps of 2, 1,000 and 1,000 cycles: the third still
+  moves by 0.06 %, 0.22 times the step before it, so the extrapolation needs it.
+- A maximum time step of 5 ns in place of the print step's 1 ns: at a gap of 100 cycles
+  22 % fewer time points and 16 % less time, but the last packet moved from 5.06724 to
+  5.08178 fC (0.29 %).
+- ngspice's KLU solver: no operating point (gmin and source stepping failed).
+
+The gap of 1,000 cycles (3,004 cycles, 400,225 time points, 133 a cycle) took 2,112 s by
+hand beside one other deck, and 1,976 s in the run below.
+
+Results
+~~~~~~~
+``signoff sim signoff/packet_generator.toml packet_rate --corner fast`` on the extracted
+packet generator with the trim DAC's schematic: rate_pct 0.4977 % against at most 0.2 %,
+in 33 min 0 s (48 min 21 s of CPU). Charges to five places from the same run's logs, read
+with the bench's own functions (the run prints four):
+
+======  ==========  ========================  ===========  ============
+Gap     Packet      VG before the last        Into S       From a gap
+(cyc.)  (fC)        packet, from rest (mV)    (pA)         of 1
+======  ==========  ========================  ===========  ============
+1       5.03478     +0.296                    0.721
+2       5.04576     +0.172                    0.721        0.218 %
+10      5.05356     +0.053                    0.722        0.373 %
+100     5.05507     −0.040                    0.722        0.403 %
+1,000   5.05984     −0.040                    0.737        0.498 %
+======  ==========  ========================  ===========  ============
+
+The DC current into INT (leak_pa) was 1.694 pA and INT sat at 1.2668 V. The charges are
+lower than with the stand-in (5.6501 fC at a gap of 1) because its tap drop was that of
+about code 29 and INT sat at 1.2 V. The change from a gap of 1 to a gap of 10 is 0.37 %,
+against 0.35 % on the stand-in in the hand runs above, and from a gap of 100 to a gap of
+1,000 the packet still rises by 0.09 % (0.09 % on the stand-in), so the figure is now set
+at a gap of 1,000 cycles. The row stays unmet. The node-by-node runs above were made on the
+stand-in and were not repeated on the DAC; the fix they point to (W and VLOW held stiffer,
+CC for the drawn block) is still to be drawn.
