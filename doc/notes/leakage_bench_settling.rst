@@ -159,8 +159,8 @@ generator extracted, trim DAC schematic; currents in pA, positive into INT or on
 Corner         INT at       INT       S at        S        leak_pa  clamp_margin_pa   Wall
                10 TOhm                10 TOhm
 =============  ===========  ========  ==========  =======  =======  ================  ========
-fast, 70 C     0.325        1.564     0.177       0.656    2.220    292.78            2 min 58 s
-typ, 27 C      −1.208       0.018     −0.430      −0.000   0.018    16.17             3 min 18 s
+fast, 70 C     0.325        1.564     0.177       0.656    2.220    292.78            2 min 51 s
+typ, 27 C      −1.208       0.018     −0.430      −0.000   0.018    16.17             2 min 29 s
 slow, 0 C      −1.211       −0.005    −0.358      −0.000   0.005    0.89              3 min 17 s
 =============  ===========  ========  ==========  =======  =======  ================  ========
 
