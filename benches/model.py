@@ -89,7 +89,7 @@ def dac_deck(vdd):
     return "\n".join(lines)
 
 
-def spill_deck(vdd):
+def spill_deck(vdd, label):
     """The spill held still: DEC high and CLK low close S2, and a current drawn from X runs through
     S2 and M2 into INT, held at VREF. X's, M's and S's levels against the current at three codes,
     and the island's capacitance at S at a few currents.
@@ -103,7 +103,7 @@ def spill_deck(vdd):
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for code in SPILL_CODES:
         lines += [*alter_code(code, vdd), f"dc ix {SPILL_SWEEP[0]:g} {SPILL_SWEEP[1]:g} {SPILL_SWEEP[2]:g}",
-                  f"wrdata spill_code{code}.txt v(xpacket.x) v(xpacket.m) v(xpacket.s) v(xpacket.w) v(vg)"]
+                  f"wrdata spill_{label}_code{code}.txt v(xpacket.x) v(xpacket.m) v(xpacket.s) v(xpacket.w) v(vg)"]
     lines += alter_code(channel.MID_CODE, vdd)
     lines += [f"alter ix dc={FOLLOW_CURRENT:g}", "op", "let s_free = v(xpacket.s)",
               f"let raised = v(xpacket.w) + {WELL_STEP:g}", "print s_free", "alter vwell dc=$&raised",
@@ -185,18 +185,18 @@ def held_bias(bias, vg):
     return [f"v{node} {node} 0 {level:.6f}" for node, level in bias.items()] + [f"vvg vg 0 {vg:.6f}"]
 
 
-def input_deck(vdd, bias, vg):
+def input_deck(vdd, bias, vg, label):
     """M1 with INT held at VREF and IN swept: M1's current against IN's level."""
     lines = [*held_bias(bias, vg),
              "xinput vdd 0 in int vb vclamp vref direct_injection",
              "eint int 0 vref 0 1", "vin in 0 0", "vsupply vdd 0 {vdd}",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"dc vin {INPUT_SWEEP[0]:g} {INPUT_SWEEP[1]:g} {INPUT_SWEEP[2]:g}",
-             "let m1 = i(vin)", "wrdata input.txt m1", ".endc"]
+             "let m1 = i(vin)", f"wrdata input_{label}.txt m1", ".endc"]
     return "\n".join(lines)
 
 
-def int_deck(vdd, bias, vg, shunt):
+def int_deck(vdd, bias, vg, shunt, label):
     """Everything on INT but the photocurrent: INT swept about VREF, the current it draws.
 
     The clock is stopped low and DEC low, so the packet generator idles with S floating; IN
@@ -215,7 +215,7 @@ def int_deck(vdd, bias, vg, shunt):
              ".nodeset v(xpacket.s)={vdd-1.2}",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"dc vint {start:.4f} {stop:.4f} {step:g}",
-             "let drawn = -i(vint)", f"wrdata int_{shunt:.0e}.txt drawn", ".endc"]
+             "let drawn = -i(vint)", f"wrdata int_{label}_{shunt:.0e}.txt drawn", ".endc"]
     return "\n".join(lines)
 
 
@@ -331,8 +331,9 @@ def packets(vdd, temp, label):
     bias = {node: ngspice.one(dac, f"{node}_v") for node in BIAS_NODES}
 
     # SPILL AT REST
-    values = ngspice.run(spill_deck(vdd), f"model_spill_{label}", **conditions)
-    sweeps = {code: table(f"spill_code{code}.txt", ["current", "x", "m", "s", "w", "vg"]) for code in SPILL_CODES}
+    values = ngspice.run(spill_deck(vdd, label), f"model_spill_{label}", **conditions)
+    sweeps = {code: table(f"spill_{label}_code{code}.txt", ["current", "x", "m", "s", "w", "vg"])
+              for code in SPILL_CODES}
     for code, sweep in sweeps.items():
         if abs(sweep["vg"][0] - vg[code]) > 0.5e-3:
             raise ngspice.SimulationError(f"VG at code {code} is {sweep['vg'][0]:.4f} V through the selector "
@@ -398,8 +399,10 @@ def packets(vdd, temp, label):
 def loop_parts(vdd, temp, label, bias, vg):
     """M1's curve, the current that everything else draws from INT, and INT's capacitance."""
     conditions = {"vdd": vdd, "temp": temp}
-    ngspice.run(input_deck(vdd, bias, vg), f"model_input_{label}", **conditions)
-    found = table("input.txt", ["level", "current"])
+    ngspice.run(input_deck(vdd, bias, vg, label), f"model_input_{label}", **conditions)
+    found = table(f"input_{label}.txt", ["level", "current"])
+    # Where IN is high, M1 passes less than IN's own junctions leak and the sum turns negative;
+    # the curve keeps the points where M1's current is positive.
     kept = [(level, current) for level, current in zip(found["level"], found["current"]) if current > 0]
     if len(kept) < 10:
         raise ngspice.SimulationError("M1 passes no current from INT to IN over the sweep")
@@ -407,8 +410,8 @@ def loop_parts(vdd, temp, label, bias, vg):
 
     drawn = []
     for shunt in SHUNTS:
-        ngspice.run(int_deck(vdd, bias, vg, shunt), f"model_int_{label}_{shunt:.0e}", **conditions)
-        drawn.append(table(f"int_{shunt:.0e}.txt", ["level", "drawn"]))
+        ngspice.run(int_deck(vdd, bias, vg, shunt, label), f"model_int_{label}_{shunt:.0e}", **conditions)
+        drawn.append(table(f"int_{label}_{shunt:.0e}.txt", ["level", "drawn"]))
     if drawn[0]["level"] != drawn[1]["level"]:
         raise ngspice.SimulationError("the two INT sweeps have different levels")
     int_current = channel.Curve(drawn[0]["level"], without_shunt(drawn[0]["drawn"], drawn[1]["drawn"], *SHUNTS))
