@@ -29,7 +29,7 @@ SWITCH_CYCLES = 5
 SWITCH_CODE = 16                    # the switch charge moves by about 0.1 % of Q0 from code 0 to 31
 SPILL_GUESS = 22e-9                 # spill length before the switch run measures it
 GAP_RUNS = ((1, 5), (2, 3), (4, 3))  # packet gap and packets at that gap, in one run
-SHUNTS = (1e13, 2e13)               # ngspice's shunt on every node, for the two INT sweeps
+SHUNTS = (5e12, 1e13)               # ngspice's shunt on every node; at 2e13 ff, 0 C found no operating point
 INT_SPAN = (0.6, -0.8, -0.02)       # INT's sweep about VREF, from the top down: from, to, step in V
 INPUT_SWEEP = (0.0, 0.9, 0.005)     # IN's sweep in V
 
