@@ -25,7 +25,7 @@ ISLAND_PROBE = 3e6                  # Hz
 FOLLOW_PROBE = 10e6                 # Hz, W and VG following S over a spill of about 20 ns
 WELL_STEP = 0.01                    # V, W's step for M2's body factor
 CAP_PROBE = 1e6                     # Hz, X, M and S with the switches open
-SWITCH_CYCLES = 5
+SWITCH_CYCLES = 6
 SWITCH_CODE = 16                    # the switch charge moves by about 0.1 % of Q0 from code 0 to 31
 SPILL_GUESS = 22e-9                 # spill length before the switch run measures it
 GAP_RUNS = ((1, 5), (2, 3), (4, 3))  # packet gap and packets at that gap, in one run
@@ -262,15 +262,16 @@ def table(name, columns):
 
 # BLOCK FIGURES
 
-SWITCH_SPREAD = 0.005               # largest spread of three packets read as jitter about a settled value
+SWITCH_SPREAD = 0.02                # largest spread of three packets read as jitter about a settled value
 SLOWEST_SETTLING = 0.8              # largest ratio of one packet's change to the one before it
 
 
 def settled(charges):
     """Steady packet from the last three of a run.
 
-    With the S hold of the switch run the packets jitter by about 0.2 % from cycle to cycle,
-    so three that agree within SWITCH_SPREAD give their mean. Otherwise they must settle
+    With the S hold of the switch run the packets jitter by about 0.2 % from cycle to cycle
+    (up to 1 % with M2's well on VDD), so three that agree within SWITCH_SPREAD give their
+    mean, and the bench prints their spread. Otherwise they must settle
     geometrically, and the limit is extrapolated as the packet bench does; the bench accepts
     a slower ratio than the packet bench (up to SLOWEST_SETTLING), because with M2's well on
     VDD the packets settle at about 0.6 a packet and the model must still give its figures.
@@ -366,7 +367,9 @@ def packets(vdd, temp, label):
     level = guess[SWITCH_CODE][0]
     values = ngspice.run(switch_deck(vdd, SWITCH_CODE, level), f"model_switch_{label}", **conditions)
     marks = [ngspice.one(values, f"mark{cycle}") for cycle in range(SWITCH_CYCLES + 1)]
-    charge = settled([later - earlier for earlier, later in zip(marks, marks[1:])]) * 1e-15
+    charges = [later - earlier for earlier, later in zip(marks, marks[1:])]
+    charge = settled(charges) * 1e-15
+    print(f"{label}_switch_spread_pct = {(max(charges[-3:]) - min(charges[-3:])) / charge * 1e-13:.4f}")
     duration = ngspice.one(values, "open") - ngspice.one(values, "close")
     if not 10e-9 < duration < 25e-9:
         raise ngspice.SimulationError(f"the spill lasted {duration * 1e9:.2f} ns")
