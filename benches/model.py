@@ -197,17 +197,18 @@ def input_deck(vdd, bias, vg, label):
 
 
 def int_deck(vdd, bias, vg, shunt, label):
-    """Everything on INT but the photocurrent: INT swept about VREF, the current it draws.
+    """Everything on INT that draws DC current but the photocurrent: INT swept about VREF.
 
     The clock is stopped low and DEC low, so the packet generator idles with S floating; IN
     carries only the detector's capacitance, so M1 passes no DC current but IN's leakage.
-    ngspice's shunt sits on every node; two runs at two shunts take its share out.
+    ngspice's shunt sits on every node; two runs at two shunts take its share out. The
+    comparator takes INT on a gate and stays out: its latch has no DC solution of its own at
+    every level of INT (at ff the sweep stopped on its node DECB).
     """
     vref = bias["vref"]
     start, stop, step = vref + INT_SPAN[0], vref + INT_SPAN[1], INT_SPAN[2]
     lines = [*held_bias(bias, vg),
              "xinput vdd 0 in int vb vclamp vref direct_injection",
-             "xcomparator vdd 0 clk int vref vbn dec comparator",
              "xpacket vdd 0 clk dec vg vlow int vbp packet_generator",
              "cdetector in 0 100f",
              f"vint int 0 {vref:g}", "vsupply vdd 0 {vdd}", "vclock clk 0 0", "vdec dec 0 0",

@@ -99,8 +99,8 @@ def rate_pct(charges):
 def at_gap(gap):
     """Steady-state charge at one gap, VG's movement before the last packet, S's current, INT's leak and level."""
     gaps = SETTLE + [gap] * max(REPEATS, SETTLED_CYCLES // gap)
-    # The gap of 1,000 cycles took 35 minutes beside one other run and shares the cores in CI.
-    values = ngspice.run(deck(gaps), f"rate_{gap}", minutes=55)
+    # The gap of 1,000 cycles took 35 minutes beside one other run, and more than 55 in CI.
+    values = ngspice.run(deck(gaps), f"rate_{gap}", minutes=85)
     packet.operating_point_held(f"rate_{gap}")
     leak = ngspice.one(values, "leak")
     held = ngspice.run(hold_deck(ngspice.one(values, "s_gap")), f"rate_{gap}_hold")
