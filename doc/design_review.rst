@@ -492,7 +492,9 @@ findings were bench repairs, documents and one design margin. No requirement was
      - The leakage figure carried ngspice's 10 TΩ shunt current (about 1.2 pA from INT)
      - the printed figure was not the leakage
      - the deck runs at 10 and 5 TΩ and extrapolates to no shunt, and prints INT's and S's
-       parts with their signs
+       parts with their signs: 1.564 and 0.656 pA at fast, 70 C (2.22 pA in the CI run at
+       194036e); the slow corner's dark clamp margin falls from 2.27 to 0.89 pA without the
+       shunt's share
      - leakage bench at fast, 70 C; tests/test_leakage_measures.py
    * - K5
      - The power row sums VDD and VDDL; the clock input's 0.245 µW is paid by the chip's
@@ -504,7 +506,9 @@ findings were bench repairs, documents and one design margin. No requirement was
    * - K6
      - The packet_rate bench stood ideal resistors in for the trim DAC
      - the only unmet row's evidence
-     - the bench instantiates the trim DAC's schematic at code 16, INT at its VREF
+     - the bench instantiates the trim DAC's schematic at code 16, INT at its VREF; the row
+       now reads 0.4977 % at fast, 70 C (0.431 % on the stand-in), largest at the gap of
+       1,000 cycles, and stays on signoff/pending
      - packet_rate bench (own configuration of the packet generator)
    * - K7
      - The comparator's tail comment said 0.5 µA; the tail is 0.25 µA
@@ -522,6 +526,6 @@ findings were bench repairs, documents and one design margin. No requirement was
    * - K9
      - Image lag after an overload is about 16 counts against R7's 10
      - costs margin (no locked row)
-     - not done yet; the model prints it as overload_lag_counts (17 at typ, 18 at slow,
-       0 C, own runs of the model bench)
+     - not done yet; the model prints it as overload_lag_counts: 15 to 19 counts over the
+       corners and temperature ends (CI run at 194036e)
      - model bench

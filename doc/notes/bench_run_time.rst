@@ -230,3 +230,44 @@ run of codes 26 to 29 of that sample at reltol 1e-5 put the step at 0.9977 % (0.
 against 0.05696 and 0.05703 fC for its neighbours), so most of the miss is the scatter of the
 sweep at reltol 5e-5. The other eight samples gave 0.9943 to 0.9984 % (residuals 0.0004 to
 0.0009 %), and the nominal run 0.9955 % at code 30 with a range of 15.3743 %.
+
+CI took 55 minutes with the model
+---------------------------------
+
+What failed
+~~~~~~~~~~~
+The clean-clone CI run at 194036e, the first with the channel model, the packet_rate bench on
+the trim DAC and the dac codes at reltol 1e-5, took 55 min 21 s against the 30-minute aim. The
+packet_rate bench gave no figure: its gap of 1,000 cycles had not finished after the 55 minutes
+that its deck was given.
+
+Cause
+~~~~~
+From the run folders of that run (start and end of each run, all configurations side by side):
+
+===========  ======  ==============  ===============  =====================================
+Bench        Runs    Each, in CI     Run-minutes      Each, alone (own runs)
+===========  ======  ==============  ===============  =====================================
+packet       22      2.5 to 5.1 min  76               about 1 min (748 s for 14)
+dac          13      12.7 to 19.8    193              4.7 min at typ
+channel      7       20.2 to 22.0    146              about 6 min
+model        12      4.4 to 8.4      80               2.2 to 3.8 min
+power        1       22.8            23               about 10 min
+leakage      3       5.0 to 8.3      19               2.5 to 3.3 min
+comparator   3       7.7 to 8.2      24               about 5 min
+===========  ======  ==============  ===============  =====================================
+
+The channel's configuration ran twelve runs at once beside the packet generator's, whose
+packet_rate bench alone takes 33 minutes and two cores (its deck of 1,000 cycles 1,976 s). The
+model's rows come after power in the locked limits, so its runs started 22.8 minutes in; the
+comparator's (decision_delay) started at 42 minutes and ended last, at 50.9, before the faults
+check (3 minutes). This work added the model (80 run-minutes in that run), the dac codes at
+1e-5 (4 min 41 s at typ alone, against 5 min 26 s with every code at 1e-5) and the packet_rate
+bench on the DAC (48 CPU-minutes alone).
+
+What was done
+~~~~~~~~~~~~~
+- packet_rate's deck may take 85 minutes and the bench 90, so that it ends with a figure
+  beside the channel's runs.
+- The aim is missed and no run was shortened further in this work. The largest shares are the
+  dac and channel runs, which were not changed, and the packet_rate deck of 1,000 cycles.

@@ -24,60 +24,93 @@ at a node M that is tied to W between packets, so S2's off-current never reaches
 
 ## Results
 
-Two runs stand side by side. **Schematic**: the whole `signoff run signoff/channel.toml` that
-`.ci/run` made on a clean clone before the packet generator was drawn (packet generator, trim
-DAC and level shifter as schematics with estimated wire loads, CC 5 fF; input stage and
-comparator extracted), and where marked "alone" a later `signoff sim ... --samples 0` of the
-bench with CC at 2.4 fF. **Extracted**: the whole `.ci/run` on a clean clone at 93d4d31, with
-the packet generator drawn and its phase logic redrawn for power (packet generator, input stage
-and comparator extracted; trim DAC and level shifter schematics), which took 25 min 26 s on 8 cores. Rows that are not
-met stand on [signoff/pending](signoff/pending) with their reasons.
+The figures come from the whole `.ci/run` on a clean clone at 194036e (55 min 21 s on 8 cores),
+with the packet generator, input stage and comparator extracted and the trim DAC and level
+shifter as schematics. The model's rows are the channel model run on block figures of the same
+netlists (see below); that run gave no figure at fast, 0 C (the INT sweep found no operating
+point), which a later `signoff sim signoff/channel.toml model --corner fast --at temp=0` of the
+mended bench gave. Rows that are not met stand on [signoff/pending](signoff/pending) with their
+reasons.
 
-| Row | Limit | Schematic | Extracted | Where (extracted) |
+| Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
-| count_typical | 75 to 85 counts | 80 | 80 | typ |
-| count_corners | 75 to 85 counts | 79 to 82 | 79 to 83 | every corner at 0 and 70 C; 83 at slow, 70 C |
-| packet_charge | 4.90 to 5.10 fC | 5.002 to 5.056 fC (alone) | 4.960 to 5.058 fC | every corner at 2.97 and 3.63 V, trim codes 3 (slow), 8 (typ), 15 (fast) |
-| packet_charge_mismatch | 4.90 to 5.10 fC | 4.999 to 5.033 fC | 4.996 to 5.046 fC | typ, 10 samples |
-| packet_drift | ±5 % | −1.47 to +0.72 % (alone) | −2.10 to +1.11 % | slow at 70 and 0 C |
-| dac_range | ≥ 15 % | 15.16 % (alone) | 15.045 % | fast; 15.24 % typ, 15.37 % slow |
-| dac_step | ≤ 1 % | 0.996 % (alone) | 0.9947 % | slow; 0.9873 % typ, 0.9763 % fast |
-| dac_step_mismatch | ≤ 1 % | 0.994 % | 0.9917 % | typ, 10 samples |
-| integration_leakage | ≤ 10 pA | 1.23 pA | 0.50 pA | fast; 1.63 pA typ, 1.57 pA slow |
-| input_leakage | ≤ 10 pA | 0.106 pA | 0.106 pA | fast, 70 C, `signoff run signoff/direct_injection.toml` |
-| comparator_power | ≤ 30 µW | 8.21 µW | 8.21 µW | typ, `signoff run signoff/comparator.toml` |
-| power | ≤ 30 µW | 23.59 µW | 28.98 µW | typ, 60 cycles (VDDL 5.87 µW); 29.24 µW over 80 cycles after a start from INT at 0 V (run at 72dcd10); 33.99 µW before the phase logic was redrawn |
-| packet_rate (own) | ≤ 0.2 % | 0.034 % (alone) | **0.431 % (unmet)** | fast, `signoff run signoff/packet_generator.toml`; gaps of 10 to 1,000 cycles within 0.09 %, the loss is at gaps of 1 and 2 |
-| dark_clamp_margin (own) | > 0 pA | 2.4 to 294 pA | 2.27 to 294 pA | slow to fast |
-| noise_estimate (own) | ≤ 1.5 fC | 1.37 fC | 1.445 fC | slow, 70 C; 1.373 typ, 1.304 fast |
-| decision_delay (own) | ≤ 10 ns | 2.73 ns | 2.73 ns | slow; 2.41 typ, 2.49 fast |
-| inl, noise, model_agreement, trim_converges | see the limits | not built | not built | the channel model is not built yet |
-| logic_bench, logic_reset, flow_* | see the limits | not built | not built | the counter's testbench and flow are not built yet |
+| count_typical | 75 to 85 counts | 80 | typ | extracted core, counter in d_cosim |
+| count_corners | 75 to 85 counts | 79 to 83 | 83 at slow, 70 C | extracted core |
+| packet_charge | 4.90 to 5.10 fC | 4.960 to 5.057 fC | 5.057 fC at slow, 27 C, 3.63 V | extracted |
+| packet_charge_mismatch | 4.90 to 5.10 fC | 4.995 to 5.045 fC | typ, 10 samples | extracted |
+| packet_drift | ±5 % | −2.11 to +1.10 % | −2.11 % at slow, 70 C | extracted |
+| dac_range | ≥ 15 % | 15.046 % | fast; 15.37 % at slow | extracted packet generator |
+| dac_step | ≤ 1 % | 0.9946 % | slow; 0.9762 % at fast | extracted packet generator |
+| dac_step_mismatch | ≤ 1 % | 0.9873 to 0.9927 % | typ, 10 samples | extracted packet generator |
+| integration_leakage | ≤ 10 pA | 2.22 pA | fast, 70 C (INT 1.564, S 0.656 pA, shunt taken out) | extracted |
+| input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, `signoff run signoff/direct_injection.toml` | extracted |
+| comparator_power | ≤ 30 µW | 8.03 µW | typ, `signoff run signoff/comparator.toml` | extracted |
+| power | ≤ 30 µW | 28.98 µW | typ, 60 cycles | extracted core, counter on kit cells |
+| inl | ≤ 16 codes | **147 codes (unmet)** at slow, 70 C; 5.6 to 10.9 elsewhere | the counter stops short of 40 nA at slow, 70 C | model |
+| inl_stretch (printed) | ≤ 4 codes | 5.6 to 10.9 codes | every corner at 0 and 70 C but slow, 70 C | model |
+| noise | ≤ 1.5 fC | 1.29 to 1.457 fC | 1.457 fC at slow, 70 C | model (estimate) |
+| model_agreement | ≤ 1 % | 0.31 to 0.43 % | 0.43 % at typ | model against the extracted packet |
+| trim_converges | ≤ 1 % | 0.13 to 0.55 % | 0.55 % at slow, 27 C (code 2) | model |
+| untrimmed_spread (printed) | reported | +2.2 to +14.4 % | +14.4 % at slow, 27 C | model |
+| packet_rate (own) | ≤ 0.2 % | **0.4977 % (unmet)** | fast, `signoff sim signoff/packet_generator.toml packet_rate`; in the CI run its longest deck had not finished after 55 minutes | extracted, trim DAC schematic |
+| dark_clamp_margin (own) | > 0 pA | 0.89 to 292.8 pA | 0.89 pA at slow | extracted |
+| noise_estimate (own) | ≤ 1.5 fC | 1.304 to 1.445 fC | 1.445 fC at slow, 70 C | extracted (estimate) |
+| decision_delay (own) | ≤ 10 ns | 2.28 to 2.75 ns | 2.75 ns at slow | extracted |
+| logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
 
-The dac sweep simulates five codes through their packets and reads the others from a cubic
-in the tap drop (the code reaches the packet generator only through VG); on the 13 full sweeps
-of the run at 72dcd10 this gave every largest step within 0.0023 % of the simulated one
-([doc/notes/bench_run_time.rst](doc/notes/bench_run_time.rst)). The channel bench now runs at
-1 TOhm shunts, which gave it an operating point at every corner (at c5d55e4 it had none at slow,
-70 C), reltol 3e-4 and RSTN released at the 35th edge
-([doc/notes/bench_operating_point.rst](doc/notes/bench_operating_point.rst)); the power bench
-starts INT near VREF and averages 60 cycles. The packet generator's own configuration passed DRC,
-LVS, extraction and packet_charge and ended SIGNOFF OPEN on packet_rate. The faults check of the
-channel caught switch_overlap (the long device's gate on VBP) by packet_charge in 111 s: at the
-slow corner the faulty block trims to code 0 and still gives 5.176 fC at 3.63 V. direct_injection's
-faults check caught cint_short by LVS, and the comparator and direct_injection configurations
-ended SIGNOFF PASS. The run took 25 min 26 s: the packet_rate run (23.7 minutes) and the channel's
-power run and faults check end last
-([doc/notes/bench_run_time.rst](doc/notes/bench_run_time.rst)).
+The model's other figures at the same points: count_40na 15,779 to 16,182 where the counter
+has headroom, and 16,382 (its last state) at slow, 70 C, where the trimmed packet drifts to
+4.883 fC; the count of a 1 nA frame after a 150 nA frame is 15 to 19 counts above a 1 nA frame
+in regulation (overload_lag_counts), and a 0.1 nA frame after a long dark period reads within
+one count of one in regulation (dark_lag_counts). The trim codes that the production trim picks
+on the model are 2 (slow), 8 (typ) and 15 (fast); the packet bench's interpolating search on the
+transistors picks 3, 8 and 15.
 
-The noise estimate at slow, 70 C (extracted) splits into 2N·kTC0 1.34 fC, the rppd string
-0.32 fC, M2's 1/f part 0.29 fC, the well follower 0.26 fC and P0's 1/f part 0.08 fC. The DAC
-window and its attempts are in [doc/notes/trim_step_spread.rst](doc/notes/trim_step_spread.rst).
-The stretch rows (INL of 4 codes, the untrimmed spread) wait for the model.
+Every bench holds INT at the VREF that the trim DAC makes at the run's corner (1.255 to 1.268 V)
+and simulates every deck of its figures in its own run folder. The leakage bench runs at 10 and
+5 TOhm shunts and takes the shunt's current out by extrapolation
+([doc/notes/leakage_bench_settling.rst](doc/notes/leakage_bench_settling.rst)); the dac bench
+simulates the end codes and the two codes on each side of the largest step through their
+packets and bounds the cubic that gives the others at 0.001 %
+([doc/notes/bench_run_time.rst](doc/notes/bench_run_time.rst)); the packet_rate bench runs on the
+trim DAC's schematic at code 16 ([doc/notes/packet_rate_vg_kick.rst](doc/notes/packet_rate_vg_kick.rst)).
+The faults check of the channel caught switch_overlap by packet_charge and m2_well (M2's well on
+VDD) by trim_converges: the production trim on the model runs to code 31 and misses its count by
+59 to 74 %. direct_injection's caught cint_short by LVS. The comparator and direct_injection
+configurations end SIGNOFF PASS. The run time is in
+[doc/notes/bench_run_time.rst](doc/notes/bench_run_time.rst).
 
-The leakage figures include about 1.5 pA (typical) drawn by the 10 TOhm shunt that the
-leakage bench needs for its operating point
-([doc/notes/leakage_bench_settling.rst](doc/notes/leakage_bench_settling.rst)).
+## The channel model
+
+The model ([model/channel.py](model/channel.py)) runs in the model bench
+([benches/model.py](benches/model.py)) at every corner and temperature point of its rows, on the
+netlists that the other benches simulate (packet generator, input stage and comparator extracted,
+trim DAC schematic). Each run simulates its block decks first, at the run's conditions and at
+the trim's (27 C, 3.3 V, the run's process), then evaluates:
+
+- Packet: Q0 = C_X (VDD − V_X,end) + q_switch at every code. VG is the trim DAC's tap, from
+  one operating point. V_X,end is where the spill leaves X: X, M and S, joined by S2A's and
+  S2B's resistance from a DC sweep of the held spill, discharge through M2's DC characteristic,
+  with M2's gate and well starting where a switch run leaves them and following S. C_X is X's
+  small-signal capacitance with S1 and S2 off. q_switch comes from that switch run, in which S
+  is held at the end level while S2 is on
+  ([doc/notes/model_packet_agreement.rst](doc/notes/model_packet_agreement.rst)).
+- Frame: the loop cycle by cycle over 40,000 clocks, with the comparator at VREF, Q0 as a
+  function of the gap since the last packet (short packet runs at gaps of 1, 2 and 4 cycles,
+  flat beyond), INT's capacitance, the current that everything but M1 draws from INT (leakage
+  and clamps, from two DC sweeps with ngspice's shunt taken out), IN's level from M1's DC
+  curve and the detector's 10 GΩ and 100 fF, and the counter stopping at 16,382.
+- Trim: the production trim on the model, 20 nA for 1 ms towards 3,984 counts, a binary search
+  and then the bracketing code; the interpolating search that the benches use must end on the
+  same code.
+- Noise: σ² = qIT + 2N·kTC0 + Q0²/12 plus the noise bench's .noise terms, run in the same
+  folder; noise_fc is the circuit's share, an estimate.
+
+It prints inl_codes (21 currents from 0.1 to 40 nA, endpoint fit), noise_fc, q0_error_pct
+(against the packet bench's transient packet at the same code, corner and INT level), trim_code
+and trim_error_pct, untrimmed_pct, count_40na (the counter's headroom), the count of a 1 nA
+frame after a 150 nA one (overload_lag_counts against a 1 nA frame in regulation) and of a
+0.1 nA frame after a long dark period (dark_lag_counts).
 
 ## Layout
 
@@ -153,7 +186,7 @@ configuration in `signoff/` side by side (the channel's first, twelve runs at on
 | rtl/, tb/ | `lfsr_counter.sv`, its d_cosim wrapper and Icarus testbenches |
 | flow/ | the Yosys script that maps the counter onto the kit's cells |
 | benches/ | one ngspice deck or Python command per bench, with its configuration fragment |
-| model/ | LFSR decoding, the production trim's binary search, and the interpolating search that the benches trim with (same code, fewer runs) |
+| model/ | the channel model (`channel.py`), LFSR decoding, the production trim's binary search, and the interpolating search that the benches trim with (same code, fewer runs) |
 | signoff/ | `channel.toml`, one configuration for each drawn block, the copied limits, the pending list |
 | doc/ | `design_review.rst`, one note per design failure met, `notes/crossed_corners.rst` with its hand-run configuration, layout pictures |
 | tests/ | pytest for the Python code and the logic; `cases/` holds the decks written here, `faults/` the planted faults |
