@@ -76,8 +76,8 @@ def dac_deck(vdd):
     """Operating point of the trim DAC: the string's taps, and the bias outputs.
 
     VG carries no DC current, so at code k it stands at tap k (tap 31 is the string's foot,
-    IREF). One operating point gives VG at every code; the spill deck checks it at five codes
-    through the selector.
+    IREF). One operating point gives VG at every code; the spill deck checks it at the spill's
+    codes through the selector.
     """
     taps = [f"v(xdac.t{tap})" for tap in range(trim.CODES - 1)] + ["v(iref)"]
     lines = [f'.include "{ROOT}/benches/sources.spice"', *dac_instance(), *trim_lines(0, False),
