@@ -492,8 +492,8 @@ findings were bench repairs, documents and one design margin. No requirement was
      - The leakage figure carried ngspice's 10 TΩ shunt current (about 1.2 pA from INT)
      - the printed figure was not the leakage
      - the deck runs at 10 and 5 TΩ and extrapolates to no shunt, and prints INT's and S's
-       parts with their signs: 1.564 and 0.656 pA at fast, 70 C (2.22 pA in the CI run at
-       194036e); the slow corner's dark clamp margin falls from 2.27 to 0.89 pA without the
+       parts with their signs: 1.564 and 0.656 pA at fast, 70 C (2.22 pA in the CI runs at
+       194036e and 33d8d86); the slow corner's dark clamp margin falls from 2.27 to 0.89 pA without the
        shunt's share
      - leakage bench at fast, 70 C; tests/test_leakage_measures.py
    * - K5
@@ -526,6 +526,6 @@ findings were bench repairs, documents and one design margin. No requirement was
    * - K9
      - Image lag after an overload is about 16 counts against R7's 10
      - costs margin (no locked row)
-     - not done yet; the model prints it as overload_lag_counts: 15 to 19 counts over the
-       corners and temperature ends (CI run at 194036e)
+     - not done yet; the model prints it as overload_lag_counts: 15 to 20 counts over the
+       corners and temperature ends (CI run at 33d8d86)
      - model bench

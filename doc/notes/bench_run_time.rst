@@ -231,8 +231,8 @@ against 0.05696 and 0.05703 fC for its neighbours), so most of the miss is the s
 sweep at reltol 5e-5. The other eight samples gave 0.9943 to 0.9984 % (residuals 0.0004 to
 0.0009 %), and the nominal run 0.9955 % at code 30 with a range of 15.3743 %.
 
-CI took 55 minutes with the model
----------------------------------
+CI took 55 and 64 minutes with the model
+----------------------------------------
 
 What failed
 ~~~~~~~~~~~
@@ -271,3 +271,10 @@ What was done
   beside the channel's runs.
 - The aim is missed and no run was shortened further in this work. The largest shares are the
   dac and channel runs, which were not changed, and the packet_rate deck of 1,000 cycles.
+
+The clean-clone CI run at 33d8d86 (the model's INT sweep at 5 and 10 TOhm, six cycles in its
+switch run) was green in 64 min 19 s. The packet generator's configuration set the time: its
+spec check took 3,838 s, the deck of 1,000 cycles alone 63.9 minutes (it had started with the
+run). The channel's spec check took 3,103 s and its faults check 231 s (switch_overlap and
+m2_well); its runs took about the same run-minutes as in the run above (model 80, dac 197,
+channel 142, packet 90), and the comparator's three runs ended last, 52 minutes in.

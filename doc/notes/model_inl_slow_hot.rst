@@ -3,8 +3,9 @@ INL at slow, 70 C: the counter stops short of full scale
 
 What failed
 -----------
-The model bench gave 147 codes of INL at slow, 70 C against the 16 of the inl row, in the
-clean-clone CI run at 194036e. Every other corner and temperature end gave 5.6 to 10.9 codes.
+The model bench gave 147 codes of INL at slow, 70 C against the 16 of the inl row in the
+clean-clone CI run at 194036e, and 158.8 codes in the run at 33d8d86. Every other corner and
+temperature end gave 5.6 to 10.9 codes.
 
 Cause
 -----

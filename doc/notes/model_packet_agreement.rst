@@ -50,5 +50,5 @@ Try    Model of the end of the spill                                        Tran
 The first try was a node comparison only (the model's X at the end of the spill against a
 transient spill at code 16, 2.775 against 2.788 V); the others compare the whole packet.
 With the fourth, the clean-clone CI run at 194036e gave 0.31 to 0.43 % at the row's three
-points (0.43 % at typ, code 8) and 0.28 to 0.43 % at the other temperature points the bench
-ran; fast, 0 C gave no figure in that run and 0.43 % in a later own run.
+points (0.43 % at typ, code 8), and the run at 33d8d86, with six cycles in the switch run,
+0.36 to 0.45 % there and 0.23 to 0.53 % at the other temperature points the bench ran.

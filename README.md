@@ -24,13 +24,11 @@ at a node M that is tied to W between packets, so S2's off-current never reaches
 
 ## Results
 
-The figures come from the whole `.ci/run` on a clean clone at 194036e (55 min 21 s on 8 cores),
+The figures come from the whole `.ci/run` on a clean clone at 33d8d86 (64 min 19 s on 8 cores),
 with the packet generator, input stage and comparator extracted and the trim DAC and level
 shifter as schematics. The model's rows are the channel model run on block figures of the same
-netlists (see below); that run gave no figure at fast, 0 C (the INT sweep found no operating
-point), which a later `signoff sim signoff/channel.toml model --corner fast --at temp=0` of the
-mended bench gave. Rows that are not met stand on [signoff/pending](signoff/pending) with their
-reasons.
+netlists (see below). Rows that are not met stand on [signoff/pending](signoff/pending) with
+their reasons.
 
 | Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
@@ -46,23 +44,24 @@ reasons.
 | input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, `signoff run signoff/direct_injection.toml` | extracted |
 | comparator_power | ≤ 30 µW | 8.03 µW | typ, `signoff run signoff/comparator.toml` | extracted |
 | power | ≤ 30 µW | 28.98 µW | typ, 60 cycles | extracted core, counter on kit cells |
-| inl | ≤ 16 codes | **147 codes (unmet)** at slow, 70 C; 5.6 to 10.9 elsewhere | the counter stops short of 40 nA at slow, 70 C | model |
+| inl | ≤ 16 codes | **158.8 codes (unmet)** at slow, 70 C; 5.6 to 10.9 elsewhere | the counter stops short of 40 nA at slow, 70 C | model |
 | inl_stretch (printed) | ≤ 4 codes | 5.6 to 10.9 codes | every corner at 0 and 70 C but slow, 70 C | model |
-| noise | ≤ 1.5 fC | 1.29 to 1.457 fC | 1.457 fC at slow, 70 C | model (estimate) |
-| model_agreement | ≤ 1 % | 0.31 to 0.43 % | 0.43 % at typ | model against the extracted packet |
-| trim_converges | ≤ 1 % | 0.13 to 0.55 % | 0.55 % at slow, 27 C (code 2) | model |
-| untrimmed_spread (printed) | reported | +2.2 to +14.4 % | +14.4 % at slow, 27 C | model |
-| packet_rate (own) | ≤ 0.2 % | **0.4977 % (unmet)** | fast, `signoff sim signoff/packet_generator.toml packet_rate`; in the CI run its longest deck had not finished after 55 minutes | extracted, trim DAC schematic |
+| noise | ≤ 1.5 fC | 1.292 to 1.457 fC | 1.457 fC at slow, 70 C | model (estimate) |
+| model_agreement | ≤ 1 % | 0.36 to 0.45 % | 0.45 % at typ (code 8); 0.23 to 0.53 % at the other temperature points | model against the extracted packet |
+| trim_converges | ≤ 1 % | 0.15 to 0.55 % | 0.55 % at slow, 27 C (code 2) | model |
+| untrimmed_spread (printed) | reported | +2.3 to +14.4 % | +14.4 % at slow, 27 C | model |
+| packet_rate (own) | ≤ 0.2 % | **0.4977 % (unmet)** | fast, `signoff run signoff/packet_generator.toml`; largest at the gap of 1,000 cycles, whose deck sets the CI time | extracted, trim DAC schematic |
 | dark_clamp_margin (own) | > 0 pA | 0.89 to 292.8 pA | 0.89 pA at slow | extracted |
 | noise_estimate (own) | ≤ 1.5 fC | 1.304 to 1.445 fC | 1.445 fC at slow, 70 C | extracted (estimate) |
 | decision_delay (own) | ≤ 10 ns | 2.28 to 2.75 ns | 2.75 ns at slow | extracted |
 | logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
 
-The model's other figures at the same points: count_40na 15,779 to 16,182 where the counter
+The model's other figures at the same points: count_40na 15,702 to 16,178 where the counter
 has headroom, and 16,382 (its last state) at slow, 70 C, where the trimmed packet drifts to
-4.883 fC; the count of a 1 nA frame after a 150 nA frame is 15 to 19 counts above a 1 nA frame
-in regulation (overload_lag_counts), and a 0.1 nA frame after a long dark period reads within
-one count of one in regulation (dark_lag_counts). The trim codes that the production trim picks
+4.88 fC ([doc/notes/model_inl_slow_hot.rst](doc/notes/model_inl_slow_hot.rst)); the count of
+a 1 nA frame after a 150 nA frame is 15 to 20 counts above a 1 nA frame in regulation
+(overload_lag_counts), and a 0.1 nA frame after a long dark period reads within one count of
+one in regulation (dark_lag_counts). The trim codes that the production trim picks
 on the model are 2 (slow), 8 (typ) and 15 (fast); the packet bench's interpolating search on the
 transistors picks 3, 8 and 15.
 
@@ -76,7 +75,7 @@ packets and bounds the cubic that gives the others at 0.001 %
 trim DAC's schematic at code 16 ([doc/notes/packet_rate_vg_kick.rst](doc/notes/packet_rate_vg_kick.rst)).
 The faults check of the channel caught switch_overlap by packet_charge and m2_well (M2's well on
 VDD) by trim_converges: the production trim on the model runs to code 31 and misses its count by
-59 to 74 %. direct_injection's caught cint_short by LVS. The comparator and direct_injection
+59.5 to 74.4 %. direct_injection's caught cint_short by LVS. The comparator and direct_injection
 configurations end SIGNOFF PASS. The run time is in
 [doc/notes/bench_run_time.rst](doc/notes/bench_run_time.rst).
 
@@ -116,9 +115,9 @@ frame after a 150 nA one (overload_lag_counts against a 1 nA frame in regulation
 
 | Block | Area | Drawn by | Checks |
 |---|---|---|---|
-| comparator | 467 µm² (41.85 × 11.16 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 8.03 µW at typ with VREF and VBN from the trim DAC, clean-clone CI run at 194036e); the channel simulates the extracted comparator; its trip point lies 1.1 to 2.5 mV above VREF with about 1.3 mV of hysteresis (comparator bench), which moves only INT's regulation level ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
+| comparator | 467 µm² (41.85 × 11.16 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 8.03 µW at typ with VREF and VBN from the trim DAC, clean-clone CI run at 33d8d86); the channel simulates the extracted comparator; its trip point lies 1.1 to 2.5 mV above VREF with about 1.3 mV of hysteresis (comparator bench), which moves only INT's regulation level ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
 | direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
-| packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, 4.959 to 5.057 fC at 27 C, every corner at 2.97 and 3.63 V, clean-clone CI run at 194036e; packet_rate open); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.8 fF, G1 and G2 4.7 and 4.0 fF, the ten phase-logic nets 30 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
+| packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, 4.959 to 5.057 fC at 27 C, every corner at 2.97 and 3.63 V, clean-clone CI run at 33d8d86; packet_rate open); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.8 fF, G1 and G2 4.7 and 4.0 fF, the ten phase-logic nets 30 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
 
 ![comparator layout](doc/layout_comparator.png)
 ![direct_injection layout](doc/layout_direct_injection.png)
