@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "lfsr_counter.sv"
 CHECK_BENCH = ROOT / "tb" / "lfsr_counter_check.sv"
 RESET_BENCH = ROOT / "tb" / "lfsr_counter_reset.sv"
-FLOW = ROOT / "flow" / "run_flow.sh"
+FLOW = ROOT / "flow" / "run.sh"
 SYNTH_NETLIST = Path("results/ihp-sg13g2/lfsr_counter/base/1_2_yosys.v")
 SHOWN_FAILURES = 20
 
