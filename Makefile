@@ -62,6 +62,23 @@ build/rtl/lfsr_counter_cells.spice: flow/lfsr_counter_cells.ys rtl/lfsr_counter.
 	@grep -q '^\.SUBCKT lfsr_counter VDDL VSS CLKL ' $@ || { echo "no subcircuit lfsr_counter in $@"; exit 1; }
 	@! grep -q '_NC' $@ || { echo "unconnected cell pins in $@"; exit 1; }
 
+# ROUTED COUNTER
+# The counter through the kit's stock OpenROAD flow into build/flow, and the picture of its
+# final GDS; neither is part of all. The flow bench runs the flow again in its own folder.
+FLOW_GDS := build/flow/results/ihp-sg13g2/lfsr_counter/base/6_final.gds
+
+.PHONY: flow counter_picture
+flow: $(FLOW_GDS)
+counter_picture: doc/layout_lfsr_counter.png
+
+$(FLOW_GDS): rtl/lfsr_counter.sv flow/run.sh flow/config.mk flow/lfsr_counter.sdc flow/make_tracks.tcl \
+		flow/fastroute.tcl flow/pdn.tcl flow/post_cts.tcl
+	rm -rf build/flow
+	MAKEFLAGS= MAKELEVEL= flow/run.sh build/flow
+
+doc/layout_lfsr_counter.png: $(FLOW_GDS) layout/picture.py
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd out=$@
+
 # pytest is the one package that the tests take from PyPI.
 test: all
 	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
