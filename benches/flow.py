@@ -10,6 +10,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches import logic
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 PLATFORM = "ihp-sg13g2"
@@ -29,7 +31,10 @@ STA_MINUTES = 5
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CHECK = re.compile(rf"^(setup|hold) (register|latch|gate|output|recovery|removal) (\S+) ({NUMBER})$")
 VALUE = re.compile(rf"^([a-z_0-9]+) = ({NUMBER})$")
-SIZE_AND_POWER = ("cells", "cell_area_um2", "block_area_um2", "power_uw")
+SIZE_AND_POWER = ("cells", "cell_area_um2", "block_area_um2", "annotated_pins", "power_uw")
+ACTIVITY_BENCH = ROOT / "tb" / "lfsr_counter_activity.sv"
+ACTIVITY = re.compile(r"activity over (\d+) cycles with (\d+) counted")
+COUNTED = (0.35, 0.45)              # full scale: 16,000 counts in 40,000 cycles
 
 
 class FlowError(RuntimeError):
@@ -86,6 +91,17 @@ def worst(checks, side):
     return min(mine, key=lambda check: check.slack)
 
 
+def activity_run(lines):
+    """Cycles and counts of the activity run, whose counted share must be near full scale."""
+    found = [ACTIVITY.fullmatch(line) for line in lines if not line.startswith("VCD info:")]
+    if len(found) != 1 or found[0] is None:
+        raise FlowError(f"the activity run printed {lines!r}, not one line of cycles and counts")
+    cycles, counted = int(found[0][1]), int(found[0][2])
+    if not COUNTED[0] <= counted / max(cycles, 1) <= COUNTED[1]:
+        raise FlowError(f"the activity run counted {counted} of {cycles} cycles, not about 40 %")
+    return cycles, counted
+
+
 def size_and_power(text):
     """{name: value} of the figures that flow/power.tcl printed, each once."""
     values = {}
@@ -132,7 +148,7 @@ def openroad(script, log, env):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         platform = Path(os.environ["FLOW_HOME"]) / "platforms" / PLATFORM
     except KeyError as missing:
         raise FlowError(f"{missing.args[0]} is not set") from None
@@ -162,8 +178,17 @@ def main():
     setup = worst(checks["slow"], "setup")
     hold = worst(checks["fast"], "hold")
 
-    # SIZE AND POWER, typical corner
-    env = {**design, "COUNTER_LIB": str(platform / "lib" / TYPICAL), "COUNTER_SPEF": str(results / "6_final.spef")}
+    # SIZE AND POWER, typical corner, with the routed netlist's activity at full scale
+    try:
+        lines = logic.simulate(folder, "activity", [ACTIVITY_BENCH, results / "6_final.v", *logic.cell_models()])
+    except logic.LogicError as error:
+        raise FlowError(f"the activity run failed: {error}") from None
+    cycles, counted = activity_run(lines)
+    vcd = folder / "activity.vcd"
+    if not vcd.is_file():
+        raise FlowError("the activity run wrote no activity.vcd")
+    env = {**design, "COUNTER_LIB": str(platform / "lib" / TYPICAL), "COUNTER_SPEF": str(results / "6_final.spef"),
+           "COUNTER_VCD": str(vcd)}
     figures = size_and_power(openroad("power.tcl", folder / "power.log", env))
 
     print(f"route_violations = {violations}")
@@ -175,6 +200,7 @@ def main():
     print(f"cells = {figures['cells']:.0f}")
     print(f"cell_area_um2 = {figures['cell_area_um2']:.2f}")
     print(f"block_area_um2 = {figures['block_area_um2']:.2f}")
+    print(f"power at the typical corner from the activity of {cycles} cycles with {counted} counted")
     print(f"power_uw = {figures['power_uw']:.3f}")
 
 

@@ -42,8 +42,8 @@ def simulate(folder, name, sources, timeout=600):
     (folder / f"{name}.compile.log").write_text(compiling.stdout + compiling.stderr)
     if compiling.returncode != 0 or not compiled.is_file():
         raise LogicError(f"{name}: iverilog exit {compiling.returncode}\n{compiling.stderr[-2000:]}")
-    running = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=timeout,
-                             stdin=subprocess.DEVNULL)
+    running = subprocess.run(["vvp", "-n", str(compiled.resolve())], cwd=folder, capture_output=True, text=True,
+                             timeout=timeout, stdin=subprocess.DEVNULL)
     (folder / f"{name}.log").write_text(running.stdout + running.stderr)
     if running.returncode != 0:
         raise LogicError(f"{name}: vvp exit {running.returncode}\n{running.stderr[-2000:]}")

@@ -110,15 +110,36 @@ def test_garbled_or_unchecked_timing_fails(line):
 
 def test_size_and_power_are_read():
     assert flow.size_and_power(case("flow_power.log")) == {
-        "cells": 65, "cell_area_um2": 1221.09, "block_area_um2": 2773.08, "power_uw": 35.278}
+        "cells": 38, "cell_area_um2": 1016.06, "block_area_um2": 2773.08, "annotated_pins": 150,
+        "power_uw": 14.944}
 
 
 @pytest.mark.parametrize("edit", [
-    lambda text: text.replace("power_uw = 35.278\n", ""),
-    lambda text: text.replace("cells = 65", "cells = many"),
-    lambda text: text + "cells = 66\n",
+    lambda text: text.replace("power_uw = 14.944\n", ""),
+    lambda text: text.replace("annotated_pins = 150\n", ""),
+    lambda text: text.replace("cells = 38", "cells = many"),
+    lambda text: text + "cells = 39\n",
     lambda text: "",
 ])
 def test_missing_or_garbled_size_and_power_fail(edit):
     with pytest.raises(FlowError):
         flow.size_and_power(edit(case("flow_power.log")))
+
+
+# ACTIVITY
+def test_activity_run_gives_cycles_and_counts():
+    lines = ["VCD info: dumpfile activity.vcd opened for output.", "activity over 2000 cycles with 791 counted"]
+    assert flow.activity_run(lines) == (2000, 791)
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["VCD info: dumpfile activity.vcd opened for output."],
+    ["activity over 2000 cycles with 1582 counted"],
+    ["activity over 2000 cycles with 395 counted"],
+    ["activity over 2000 cycles with 791 counted", "activity over 2000 cycles with 791 counted"],
+    ["activity over 2000 cycles with many counted"],
+])
+def test_missing_garbled_or_off_scale_activity_fails(lines):
+    with pytest.raises(FlowError):
+        flow.activity_run(lines)

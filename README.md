@@ -54,7 +54,11 @@ their reasons.
 | dark_clamp_margin (own) | > 0 pA | 0.89 to 292.8 pA | 0.89 pA at slow | extracted |
 | noise_estimate (own) | ≤ 1.5 fC | 1.304 to 1.445 fC | 1.445 fC at slow, 70 C | extracted (estimate) |
 | decision_delay (own) | ≤ 10 ns | 2.28 to 2.75 ns | 2.75 ns at slow | extracted |
-| logic_bench, logic_reset, flow_* | see the limits | not built | | the counter's testbench and flow are not built yet |
+| logic_bench | 0 failures | 0 | 27,017 falling edges of one counter and nine two-counter chains | RTL, `signoff sim signoff/channel.toml logic` |
+| logic_reset | 0 outputs | 0 on the RTL, 0 on the flow's synthesised netlist | 15 outputs watched every ns from 1 ns after RSTN falls | RTL; kit cells' Verilog models |
+| flow_routing | 0 violations | 0 | detailed routing | routed counter, `signoff sim signoff/channel.toml flow` |
+| flow_setup | ≥ 0 ns | 2.447 ns | slow Liberty, 5 % derate; at SDOUT | routed counter, slow corner loaded alone |
+| flow_hold | ≥ 0 ns | 0.107 ns | fast Liberty, 5 % derate; at the clock gate | routed counter, fast corner loaded alone |
 
 The model's other figures at the same points: count_40na 15,702 to 16,178 where the counter
 has headroom, and 16,382 (its last state) at slow, 70 C, where the trimmed packet drifts to
@@ -111,6 +115,74 @@ and trim_error_pct, untrimmed_pct, count_40na (the counter's headroom), the coun
 frame after a 150 nA one (overload_lag_counts against a 1 nA frame in regulation) and of a
 0.1 nA frame after a long dark period (dark_lag_counts).
 
+## The counter
+
+The counter ([rtl/lfsr_counter.sv](rtl/lfsr_counter.sv)) is a 14-bit Fibonacci LFSR with XNOR
+feedback for x^14 + x^13 + x^12 + x^2 + 1. It steps on the falling edge of CLKL when DECL is
+high and stops at the state 16,382 counts after reset, and with SHIFT high it shifts SDIN in and
+its MSB out. The 14 state flops are clocked through a latch-based clock gate that passes only
+the edges that change the state, and SDOUT is retimed on the rising edge.
+
+The logic bench ([benches/logic.py](benches/logic.py)) runs three simulations in Icarus:
+
+- The self-checking testbench ([tb/lfsr_counter_check.sv](tb/lfsr_counter_check.sv)) compares
+  the counter with a reference that steps the polynomial, whose period of 16,383 states it
+  checks first. It counts from reset with DECL random and then held high past the last state,
+  enters and leaves SHIFT mid-frame 42 times (once from the last state, once with a reset in
+  the middle of the shift), and asserts and
+  releases RSTN at −1, −0.1, 0, +0.1 and +1 ns from either clock edge. A release within 1 ns of
+  a falling edge may cost that edge's count. Nine chains of two counters shift 28 bits through
+  SDIN and SDOUT with B's CLKL 0, ±0.6, ±5, ±12.5 and ±20 ns from A's. It prints `failures = N`
+  and names each failure in check.log.
+- The reset test ([tb/lfsr_counter_reset.sv](tb/lfsr_counter_reset.sv)) starts every flop
+  unknown, asserts RSTN with the clock running and watches SDOUT and STATE every nanosecond from
+  1 ns after RSTN falls, through reset, 20 counts and 14 shifts. It runs on the RTL and on the
+  netlist of the stock flow's synthesis with the kit's cell models, and prints
+  `reset_unknowns = N` for each.
+- The planted fault feedback_tap ([tests/faults/feedback_tap.patch](tests/faults/feedback_tap.patch))
+  moves the fourth tap to STATE[2]; logic_bench must fail with it.
+
+The flow bench ([benches/flow.py](benches/flow.py)) runs [flow/run.sh](flow/run.sh), which takes
+the RTL through the kit's stock OpenROAD flow (`$FLOW_HOME`) with both the slow and the fast
+Liberty, in a folder of its own. It then times the routed counter in OpenSTA with one corner
+loaded at a time, reads the detailed router's violation count, and estimates power at the
+typical corner from the activity of the routed netlist counting on 40 % of 2,000 cycles in
+Icarus. `make flow` runs the flow into build/flow, and `make counter_picture` redraws the
+picture below. The constraints ([flow/lfsr_counter.sdc](flow/lfsr_counter.sdc)):
+
+| Item | Constraint |
+|---|---|
+| CLKL | 50 ns (20 MHz), 5 % derate (early 0.95, late 1.05) |
+| DECL | valid 0 to 10 ns after CLKL rises, sampled on CLKL's falling edge |
+| SHIFT, RSTN | change 1 to 10 ns after CLKL rises |
+| SDIN | the neighbour's SDOUT, its CLKL up to 20 ns early or late, 2 ns of its own path |
+| SDOUT | sampled on the neighbour's falling edge, its CLKL up to 20 ns early or late |
+| STATE | to the next rising edge |
+| Clock gate | the latch's hold check on the edge that opens it (multicycle −1) |
+
+The routed counter, from `signoff sim signoff/channel.toml flow`:
+
+| Figure | Value |
+|---|---|
+| Cells | 38 (6 in the clock tree), no port buffers, plus fill |
+| Area | 1,016 µm² of cells in a 52.66 × 52.66 µm block (2,773 µm²) |
+| Power, 20 MHz, typical, full scale | 14.9 µW (OpenSTA on the Liberty, 3.2 µW of it in the tree) |
+| Setup slack, slow / fast | 2.447 / 2.770 ns |
+| Hold slack, fast / slow | 0.107 / 0.261 ns |
+| Flow time | about 1.5 minutes on 2 cores |
+
+The power figure reads the kit's Liberty, which gives the synthesised counter 12.2 µW where
+the mapped counter drew 5.7 µW on the kit's transistors in a frame at the same rate
+([doc/notes/logic_counter_clock_power.rst](doc/notes/logic_counter_clock_power.rst)). The
+channel's power bench simulates the counter as mapped by Yosys, without the routed tree and
+wires; that stands on signoff/pending
+([doc/notes/flow_counter_power.rst](doc/notes/flow_counter_power.rst)). The block has its own
+supply grid, Metal1 rails under TopMetal1 straps, because the platform's grid needs a core of
+about 100 µm ([doc/notes/flow_counter_grid_and_gate.rst](doc/notes/flow_counter_grid_and_gate.rst)).
+The flow's `make lvs` is not run; it fails as installed.
+
+![lfsr_counter layout](doc/layout_lfsr_counter.png)
+
 ## Layout
 
 | Block | Area | Drawn by | Checks |
@@ -146,7 +218,7 @@ and `make pictures` redraws the committed pictures from them.
 | IREF | analog | input | 1.00 µA sunk from the bottom of the DAC string (ratiometric) |
 | CLK | 3.3 V | input | 20 MHz, 50 % duty |
 | TRIM4 to TRIM0 | 3.3 V | input | static trim code; 0 gives the smallest Q0 |
-| SHIFT, RSTN, SDIN | 1.2 V | input | shift mode, counter reset (low), serial data from the neighbour |
+| SHIFT, RSTN, SDIN | 1.2 V | input | shift mode, counter reset (low), serial data from the neighbour; SHIFT and RSTN change 1 to 10 ns after CLKL rises |
 | SDOUT | 1.2 V | output | serial data to the next channel, retimed on the rising edge of CLKL |
 
 A frame is RSTN low for two clocks, the counted cycles, then SHIFT high for 14 cycles per chained
@@ -158,8 +230,8 @@ the typical corner, printed by the channel bench as `settle_ns`).
 ## Use
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), KLayout, ngspice with XSPICE
-and the Icarus d_cosim bridge, xschem, Icarus Verilog, Yosys, and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is
+and the Icarus d_cosim bridge, xschem, Icarus Verilog, Yosys, OpenROAD, with
+OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means every miss stands on the pending list.
 
 Run the channel at the typical corner (netlists the schematics, builds the counter, trims, settles,
@@ -182,8 +254,8 @@ configuration in `signoff/` side by side (the channel's first, twelve runs at on
 | cells/ | xschem schematics and symbols of the five analog blocks |
 | layout/ | one KLayout script for each drawn block |
 | spice/ | `channel.spice` (top level) and the d_cosim view of the counter |
-| rtl/, tb/ | `lfsr_counter.sv`, its d_cosim wrapper and Icarus testbenches |
-| flow/ | the Yosys script that maps the counter onto the kit's cells |
+| rtl/, tb/ | `lfsr_counter.sv`, its d_cosim wrapper, the self-checking testbench, the reset test, the activity run for the flow's power estimate, and two testbenches that check the project's LFSR table against the RTL |
+| flow/ | the counter's stock OpenROAD flow (`run.sh`, `config.mk`, constraints and its Tcl steps), and the Yosys script that maps the counter onto the kit's cells for the power bench |
 | benches/ | one ngspice deck or Python command per bench, with its configuration fragment |
 | model/ | the channel model (`channel.py`), LFSR decoding, the production trim's binary search, and the interpolating search that the benches trim with (same code, fewer runs) |
 | signoff/ | `channel.toml`, one configuration for each drawn block, the copied limits, the pending list |
