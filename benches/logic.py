@@ -50,48 +50,40 @@ def simulate(folder, name, sources, timeout=600):
     return running.stdout.splitlines()
 
 
-def parse_check(lines):
-    """Failures of the self-checking testbench, as (count, [failure lines]).
+def named_and_counted(lines, item, count, what, extra=None):
+    """Lines matching item, and the one count line, which must equal their number.
 
-    Every line must be a named failure, the count of checked edges, or the closing count,
-    which must equal the named failures."""
-    named, total, checked = [], None, None
+    A line that matches extra is returned apart; any other line fails."""
+    named, total, extras = [], None, []
     for line in lines:
-        if FAILURE_LINE.fullmatch(line):
+        if item.fullmatch(line):
             named.append(line)
-        elif match := FAILURES_LINE.fullmatch(line):
+        elif match := count.fullmatch(line):
             if total is not None:
-                raise LogicError("two failure counts in the testbench's log")
+                raise LogicError(f"two counts in the {what}'s log")
             total = int(match.group(1))
-        elif match := CHECK_LINE.fullmatch(line):
-            checked = int(match.group(1))
+        elif extra and (match := extra.fullmatch(line)):
+            extras.append(int(match.group(1)))
         else:
-            raise LogicError(f"unparsed line in the testbench's log: {line!r}")
+            raise LogicError(f"unparsed line in the {what}'s log: {line!r}")
     if total is None:
-        raise LogicError("the testbench's log has no failure count")
+        raise LogicError(f"the {what}'s log has no count")
     if total != len(named):
-        raise LogicError(f"the testbench counts {total} failures and names {len(named)}")
-    if not named and not checked:
+        raise LogicError(f"the {what} counts {total} and names {len(named)}")
+    return total, named, extras
+
+
+def parse_check(lines):
+    """Failures of the self-checking testbench, as (count, [failure lines]); it must have checked edges."""
+    total, named, checked = named_and_counted(lines, FAILURE_LINE, FAILURES_LINE, "testbench", CHECK_LINE)
+    if not named and not any(checked):
         raise LogicError("the testbench checked no edge")
     return total, named
 
 
 def parse_reset(lines):
     """Outputs left unknown after reset, as (count, [unknown lines])."""
-    named, total = [], None
-    for line in lines:
-        if UNKNOWN_LINE.fullmatch(line):
-            named.append(line)
-        elif match := UNKNOWNS_LINE.fullmatch(line):
-            if total is not None:
-                raise LogicError("two counts in the reset test's log")
-            total = int(match.group(1))
-        else:
-            raise LogicError(f"unparsed line in the reset test's log: {line!r}")
-    if total is None:
-        raise LogicError("the reset test's log has no count")
-    if total != len(named):
-        raise LogicError(f"the reset test counts {total} unknown outputs and names {len(named)}")
+    total, named, _ = named_and_counted(lines, UNKNOWN_LINE, UNKNOWNS_LINE, "reset test")
     return total, named
 
 
