@@ -47,34 +47,34 @@ doc/layout_%.png: build/layout/%.gds layout/picture.py
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd out=$@
 
 # LOGIC
-# The vvp file is the d_cosim counter; ngspice opens it from the run folder.
-# A Yosys script expands no environment variable, so the kit's cells are linked here.
+# The vvp file is the d_cosim counter; ngspice opens it from the run folder. The power bench
+# simulates the routed counter on the kit's cells, with its wires from the flow's SPEF.
 rtl: build/rtl/lfsr_counter.vvp build/rtl/lfsr_counter_cells.spice
 
 build/rtl/lfsr_counter.vvp: tb/lfsr_counter_cosim.sv rtl/lfsr_counter.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -s lfsr_counter_cosim -o $@ $^
 
-build/rtl/lfsr_counter_cells.spice: flow/lfsr_counter_cells.ys rtl/lfsr_counter.sv
-	@mkdir -p build/rtl
-	ln -sfn $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell build/rtl/sg13g2_stdcell
-	yosys -q -e 'Guessing order of ports|did not match' -l build/rtl/lfsr_counter_cells.log -s $<
-	@grep -q '^\.SUBCKT lfsr_counter VDDL VSS CLKL ' $@ || { echo "no subcircuit lfsr_counter in $@"; exit 1; }
-	@! grep -q '_NC' $@ || { echo "unconnected cell pins in $@"; exit 1; }
-
 # ROUTED COUNTER
-# The counter through the kit's stock OpenROAD flow into build/flow, and the picture of its
-# final GDS; neither is part of all. The flow bench runs the flow again in its own folder.
-FLOW_GDS := build/flow/results/ihp-sg13g2/lfsr_counter/base/6_final.gds
+# The counter through the kit's stock OpenROAD flow into build/flow. The flow bench runs the
+# flow again in its own folder.
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/lfsr_counter/base
+FLOW_GDS := $(FLOW_RESULTS)/6_final.gds
 
 .PHONY: flow counter_picture
 flow: $(FLOW_GDS)
 counter_picture: doc/layout_lfsr_counter.png
 
 $(FLOW_GDS): rtl/lfsr_counter.sv flow/run.sh flow/config.mk flow/lfsr_counter.sdc flow/make_tracks.tcl \
-		flow/fastroute.tcl flow/pdn.tcl flow/post_cts.tcl
+		flow/fastroute.tcl flow/pdn.tcl flow/pre_cts.tcl flow/post_cts.tcl
 	rm -rf build/flow
-	MAKEFLAGS= MAKELEVEL= flow/run.sh build/flow
+	MAKEFLAGS= MAKELEVEL= flow/run.sh build/flow > build/flow.log 2>&1 || { tail -30 build/flow.log; exit 1; }
+
+build/rtl/lfsr_counter_cells.spice: $(FLOW_GDS) flow/routed_cells.py
+	@mkdir -p build/rtl
+	python3 flow/routed_cells.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@
 
 doc/layout_lfsr_counter.png: $(FLOW_GDS) layout/picture.py
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd out=$@

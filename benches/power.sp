@@ -1,4 +1,4 @@
-* power: whole channel at 40 nA and 20 MHz, counter on the kit's standard cells
+* power: whole channel at 40 nA and 20 MHz, counter as routed on the kit's standard cells
 
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sources.spice

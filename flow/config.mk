@@ -27,9 +27,11 @@ export PDN_TCL = $(FLOW_DIR)/pdn.tcl
 # CLOCK TREE
 # Liberty's fanout limit of 8 binds the tree's leaves too. The tree is built without insertion
 # delay, delay buffers or dummy loads: the ungated and the gated sinks act half a cycle apart,
-# and balancing them cost 2.7 uW of clock power at full scale.
+# and balancing them cost 2.7 uW of clock power at full scale. pre_cts.tcl limits it to the
+# gated clock.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
   -sink_clustering_size 8 -no_insertion_delay -delay_buffer_derate 0 -dont_use_dummy_load
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 # Port timing is repaired once the tree is built, in post_cts.tcl.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl

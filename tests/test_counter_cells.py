@@ -1,5 +1,4 @@
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -36,19 +35,3 @@ def test_cell_netlist_counts_on_kit_transistors(tmp_path):
         levels[name] = int(voltage > VDDL / 2)
     state = sum(levels[f"state{bit}"] << bit for bit in range(14))
     assert lfsr.decode(state) == COUNTED
-
-
-def test_cell_declarations_follow_the_kit_spice_port_order():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-    subcircuits = {}
-    for line in (kit / "spice" / "sg13g2_stdcell.spice").read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            subcircuits[words[1]] = words[2:]
-    script = (ROOT / "flow" / "lfsr_counter_cells.ys").read_text()
-    declared = re.findall(r"^module (sg13g2_\w+) \(([^)]*)\);", script, re.M)
-    assert len(declared) >= 5
-    for name, ports in declared:
-        ports = [port.strip() for port in ports.split(",")]
-        assert ports[-2:] == ["VDDL", "VSS"], name
-        assert ports[:-2] + ["VDD", "VSS"] == subcircuits[name], name

@@ -26,17 +26,29 @@ Fix
 
 The tree is built without insertion delay, delay buffers or dummy loads, and the ports get
 no buffers (flow/config.mk). The routed counter then has 38 cells, six of them in the tree,
-and takes 14.9 µW by the same estimate, 3.2 µW of it in the tree. Setup slack at slow is 2.45 ns and hold slack at
-fast is 0.107 ns, at the clock gate's check (runs of the flow bench by hand at each
-setting, the last one also `signoff sim signoff/channel.toml flow`).
+and takes 14.9 µW by the same estimate, 3.2 µW of it in the clock nets and tree. The tree
+still had three buffers on CLKL for its three sinks, so flow/pre_cts.tcl now builds it for the
+gated clock alone, and CLKL reaches the clock gate and the SDOUT flop straight from the level
+shifter. That leaves 35 cells and 13.1 µW, 1.4 µW of it in the clock nets and tree. Setup
+slack at slow is 2.64 ns and hold slack at fast is 0.107 ns, at the clock gate's check (runs
+of the flow bench by hand at each setting, the last one also
+`signoff sim signoff/channel.toml flow`).
 
-What stays open
+The power bench
 ---------------
 
 The Liberty estimate of the synthesised counter, 12.2 µW, is twice the 5.7 µW that the
 mapped counter drew on the kit's transistors in the same kind of frame
 (logic_counter_clock_power.rst), so these figures compare the flow's settings, not the
-silicon. The power bench still simulates the counter as mapped by Yosys, without the
-routed tree and wires. By the Liberty estimate those add 2.7 µW, and the channel's power
-row stands 1.0 µW under its limit. The routed counter in the power bench is on
-signoff/pending.
+silicon. The power bench used to simulate the counter as mapped by Yosys, with no
+tree and no wires: 28.98 µW for the channel, 5.87 µW of it from VDDL, in the clean-clone CI
+run at 749e645. We put the first routed counter (38 cells) in its place by hand, each net's
+capacitance from the flow's SPEF lumped to ground, and ran the power bench at the typical
+corner with `signoff sim`: 31.38 µW, 8.28 µW of it from VDDL, 1.38 µW over the power row's
+limit. With the tree for the gated clock alone (35 cells) the same run gave 29.96 µW, 6.87 µW
+of it from VDDL.
+
+The power bench now simulates the routed counter. flow/routed_cells.py writes it from the
+flow's final netlist and SPEF into build/rtl/lfsr_counter_cells.spice, in place of the Yosys
+script of logic_cell_netlist_supplies.rst, and `make all` runs the flow for it. The row keeps
+only 0.04 µW of margin.

@@ -43,7 +43,7 @@ their reasons.
 | integration_leakage | ≤ 10 pA | 2.22 pA | fast, 70 C (INT 1.564, S 0.656 pA, shunt taken out) | extracted |
 | input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, `signoff run signoff/direct_injection.toml` | extracted |
 | comparator_power | ≤ 30 µW | 8.03 µW | typ, `signoff run signoff/comparator.toml` | extracted |
-| power | ≤ 30 µW | 28.98 µW | typ, 60 cycles | extracted core, counter on kit cells |
+| power | ≤ 30 µW | 29.96 µW | typ, 60 cycles | extracted core, routed counter on kit cells with its wires |
 | inl | ≤ 16 codes | **158.8 codes (unmet)** at slow, 70 C; 5.6 to 10.9 elsewhere | the counter stops short of 40 nA at slow, 70 C | model |
 | inl_stretch (printed) | ≤ 4 codes | 5.6 to 10.9 codes | every corner at 0 and 70 C but slow, 70 C | model |
 | noise | ≤ 1.5 fC | 1.292 to 1.457 fC | 1.457 fC at slow, 70 C | model (estimate) |
@@ -57,7 +57,7 @@ their reasons.
 | logic_bench | 0 failures | 0 | 27,017 falling edges of one counter and nine two-counter chains | RTL, `signoff sim signoff/channel.toml logic` |
 | logic_reset | 0 outputs | 0 on the RTL, 0 on the flow's synthesised netlist | 15 outputs watched every ns from 1 ns after RSTN falls | RTL; kit cells' Verilog models |
 | flow_routing | 0 violations | 0 | detailed routing | routed counter, `signoff sim signoff/channel.toml flow` |
-| flow_setup | ≥ 0 ns | 2.447 ns | slow Liberty, 5 % derate; at SDOUT | routed counter, slow corner loaded alone |
+| flow_setup | ≥ 0 ns | 2.636 ns | slow Liberty, 5 % derate; at SDOUT | routed counter, slow corner loaded alone |
 | flow_hold | ≥ 0 ns | 0.107 ns | fast Liberty, 5 % derate; at the clock gate | routed counter, fast corner loaded alone |
 
 The model's other figures at the same points: count_40na 15,702 to 16,178 where the counter
@@ -164,18 +164,20 @@ The routed counter, from `signoff sim signoff/channel.toml flow`:
 
 | Figure | Value |
 |---|---|
-| Cells | 38 (6 in the clock tree), no port buffers, plus fill |
-| Area | 1,016 µm² of cells in a 52.66 × 52.66 µm block (2,773 µm²) |
-| Power, 20 MHz, typical, full scale | 14.9 µW (OpenSTA on the Liberty, 3.2 µW of it in the tree) |
-| Setup slack, slow / fast | 2.447 / 2.770 ns |
-| Hold slack, fast / slow | 0.107 / 0.261 ns |
+| Cells | 35 (3 in the gated clock's tree), no port buffers, plus fill |
+| Area | 989 µm² of cells in a 52.66 × 52.66 µm block (2,773 µm²) |
+| Power, 20 MHz, typical, full scale | 13.1 µW (OpenSTA on the Liberty, 1.4 µW of it in the clock nets and tree) |
+| Setup slack, slow / fast | 2.636 / 2.851 ns |
+| Hold slack, fast / slow | 0.107 / 0.266 ns |
 | Flow time | about 1.5 minutes on 2 cores |
 
 The power figure reads the kit's Liberty, which gives the synthesised counter 12.2 µW where
 the mapped counter drew 5.7 µW on the kit's transistors in a frame at the same rate
 ([doc/notes/logic_counter_clock_power.rst](doc/notes/logic_counter_clock_power.rst)). The
-channel's power bench simulates the counter as mapped by Yosys, without the routed tree and
-wires; that stands on signoff/pending
+channel's power bench simulates this routed counter on the kit's transistors, its cells from
+the flow's final netlist and each net's wire capacitance from the flow's SPEF
+([flow/routed_cells.py](flow/routed_cells.py)), so `make all` runs the flow. It draws
+6.87 µW from VDDL there, 1.0 µW more than the counter as Yosys maps it without tree and wires
 ([doc/notes/flow_counter_power.rst](doc/notes/flow_counter_power.rst)). The block has its own
 supply grid, Metal1 rails under TopMetal1 straps, because the platform's grid needs a core of
 about 100 µm ([doc/notes/flow_counter_grid_and_gate.rst](doc/notes/flow_counter_grid_and_gate.rst)).
@@ -255,7 +257,7 @@ configuration in `signoff/` side by side (the channel's first, twelve runs at on
 | layout/ | one KLayout script for each drawn block |
 | spice/ | `channel.spice` (top level) and the d_cosim view of the counter |
 | rtl/, tb/ | `lfsr_counter.sv`, its d_cosim wrapper, the self-checking testbench, the reset test, the activity run for the flow's power estimate, and two testbenches that check the project's LFSR table against the RTL |
-| flow/ | the counter's stock OpenROAD flow (`run.sh`, `config.mk`, constraints and its Tcl steps), and the Yosys script that maps the counter onto the kit's cells for the power bench |
+| flow/ | the counter's stock OpenROAD flow (`run.sh`, `config.mk`, constraints and its Tcl steps), and `routed_cells.py`, which writes the routed counter as SPICE for the power bench |
 | benches/ | one ngspice deck or Python command per bench, with its configuration fragment |
 | model/ | the channel model (`channel.py`), LFSR decoding, the production trim's binary search, and the interpolating search that the benches trim with (same code, fewer runs) |
 | signoff/ | `channel.toml`, one configuration for each drawn block, the copied limits, the pending list |
