@@ -278,3 +278,17 @@ spec check took 3,838 s, the deck of 1,000 cycles alone 63.9 minutes (it had sta
 run). The channel's spec check took 3,103 s and its faults check 231 s (switch_overlap and
 m2_well); its runs took about the same run-minutes as in the run above (model 80, dac 197,
 channel 142, packet 90), and the comparator's three runs ended last, 52 minutes in.
+
+The counter's benches, at 749e645 and a9cca16
+---------------------------------------------
+
+The logic bench (two RTL simulations, the stock flow's synthesis and a gate-level reset test)
+took 23 s, and the flow bench (the whole stock flow on 2 cores, OpenSTA at each corner and the
+activity run) 2.4 to 2.7 minutes beside the channel's other runs. The feedback_tap fault adds
+one more logic run to the faults check. From a9cca16 on, `make all` runs the flow for the
+power bench's counter, 77 s in CI's build. The clean-clone CI runs took 50 min 14 s at
+749e645 and 57 min 46 s at a9cca16, against 64 min 19 s at 33d8d86 before the counter's
+benches. The packet generator's configuration ended last in all three, so the spread comes
+from the packet_rate deck of 1,000 cycles and the load beside it, not from the counter's
+benches.
+

@@ -24,7 +24,7 @@ at a node M that is tied to W between packets, so S2's off-current never reaches
 
 ## Results
 
-The figures come from the whole `.ci/run` on a clean clone at 33d8d86 (64 min 19 s on 8 cores),
+The figures come from the whole `.ci/run` on a clean clone at a9cca16 (57 min 46 s on 8 cores),
 with the packet generator, input stage and comparator extracted and the trim DAC and level
 shifter as schematics. The model's rows are the channel model run on block figures of the same
 netlists (see below). Rows that are not met stand on [signoff/pending](signoff/pending) with
@@ -54,9 +54,9 @@ their reasons.
 | dark_clamp_margin (own) | > 0 pA | 0.89 to 292.8 pA | 0.89 pA at slow | extracted |
 | noise_estimate (own) | ≤ 1.5 fC | 1.304 to 1.445 fC | 1.445 fC at slow, 70 C | extracted (estimate) |
 | decision_delay (own) | ≤ 10 ns | 2.28 to 2.75 ns | 2.75 ns at slow | extracted |
-| logic_bench | 0 failures | 0 | 27,017 falling edges of one counter and nine two-counter chains | RTL, `signoff sim signoff/channel.toml logic` |
+| logic_bench | 0 failures | 0 | 27,017 falling edges of one counter and nine two-counter chains | RTL |
 | logic_reset | 0 outputs | 0 on the RTL, 0 on the flow's synthesised netlist | 15 outputs watched every ns from 1 ns after RSTN falls | RTL; kit cells' Verilog models |
-| flow_routing | 0 violations | 0 | detailed routing | routed counter, `signoff sim signoff/channel.toml flow` |
+| flow_routing | 0 violations | 0 | detailed routing | routed counter |
 | flow_setup | ≥ 0 ns | 2.636 ns | slow Liberty, 5 % derate; at SDOUT | routed counter, slow corner loaded alone |
 | flow_hold | ≥ 0 ns | 0.107 ns | fast Liberty, 5 % derate; at the clock gate | routed counter, fast corner loaded alone |
 
@@ -77,9 +77,9 @@ simulates the end codes and the two codes on each side of the largest step throu
 packets and bounds the cubic that gives the others at 0.001 %
 ([doc/notes/bench_run_time.rst](doc/notes/bench_run_time.rst)); the packet_rate bench runs on the
 trim DAC's schematic at code 16 ([doc/notes/packet_rate_vg_kick.rst](doc/notes/packet_rate_vg_kick.rst)).
-The faults check of the channel caught switch_overlap by packet_charge and m2_well (M2's well on
-VDD) by trim_converges: the production trim on the model runs to code 31 and misses its count by
-59.5 to 74.4 %. direct_injection's caught cint_short by LVS. The comparator and direct_injection
+The faults check of the channel caught switch_overlap by packet_charge, m2_well (M2's well on
+VDD) by trim_converges, where the production trim on the model runs to code 31 and misses its
+count by 59.5 to 74.4 %, and feedback_tap by logic_bench with 4,350 named failures. direct_injection's caught cint_short by LVS. The comparator and direct_injection
 configurations end SIGNOFF PASS. The run time is in
 [doc/notes/bench_run_time.rst](doc/notes/bench_run_time.rst).
 
@@ -160,7 +160,7 @@ picture below. The constraints ([flow/lfsr_counter.sdc](flow/lfsr_counter.sdc)):
 | STATE | to the next rising edge |
 | Clock gate | the latch's hold check on the edge that opens it (multicycle −1) |
 
-The routed counter, from `signoff sim signoff/channel.toml flow`:
+The routed counter, from the flow bench in the same CI run:
 
 | Figure | Value |
 |---|---|
@@ -169,7 +169,7 @@ The routed counter, from `signoff sim signoff/channel.toml flow`:
 | Power, 20 MHz, typical, full scale | 13.1 µW (OpenSTA on the Liberty, 1.4 µW of it in the clock nets and tree) |
 | Setup slack, slow / fast | 2.636 / 2.851 ns |
 | Hold slack, fast / slow | 0.107 / 0.266 ns |
-| Flow time | about 1.5 minutes on 2 cores |
+| Flow time, 2 cores | 77 s in CI's `make all`; the flow bench 2.7 minutes beside the other runs |
 
 The power figure reads the kit's Liberty, which gives the synthesised counter 12.2 µW where
 the mapped counter drew 5.7 µW on the kit's transistors in a frame at the same rate
