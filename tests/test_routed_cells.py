@@ -9,6 +9,33 @@ CASES = ROOT / "tests" / "cases"
 SPEC = importlib.util.spec_from_file_location("routed_cells", ROOT / "flow" / "routed_cells.py")
 routed_cells = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(routed_cells)
+# A routed netlist's SPEF cut to three nets, as OpenROAD writes it: a name map, then each net's
+# total capacitance in pF on its *D_NET line.
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "lfsr_counter"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 CLKL
+*2 STATE[0]
+*3 _02_
+
+*D_NET *1 0.00607313
+*CONN
+*P *1 I
+*END
+
+*D_NET *2 0.0034
+*CONN
+*P *2 O
+*END
+
+*D_NET *3 0.012
+*CONN
+*END
+"""
 KIT_SPICE = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
              / "sg13g2_stdcell.spice")
 
@@ -28,7 +55,7 @@ def test_cells_take_the_kit_spice_pin_order(order):
 
 
 def test_wires_lump_each_net_in_picofarads():
-    lines = routed_cells.wires((CASES / "flow_routed_small.spef").read_text())
+    lines = routed_cells.wires(SPEF)
     assert lines == ["Cwire0 CLKL VSS 0.00607313p", "Cwire1 STATE0 VSS 0.0034p", "Cwire2 _02_ VSS 0.012p"]
 
 
@@ -53,7 +80,7 @@ def test_empty_netlist_fails(order):
 @pytest.mark.parametrize("old, new", [("*C_UNIT 1 PF", "*C_UNIT 1 FF"), ("*D_NET *2 0.0034", "*D_NET *2 small"),
                                       ("*D_NET", "*NET")])
 def test_garbled_spef_fails(old, new):
-    text = (CASES / "flow_routed_small.spef").read_text().replace(old, new)
+    text = SPEF.replace(old, new)
     with pytest.raises(routed_cells.NetlistError):
         routed_cells.wires(text)
 
