@@ -529,3 +529,8 @@ findings were bench repairs, documents and one design margin. No requirement was
      - not done yet; the model prints it as overload_lag_counts: 15 to 20 counts over the
        corners and temperature ends (CI run at 33d8d86)
      - model bench
+   * - K10
+     - README released RSTN 25 cycles after power-up; noise rows undefined
+     - first frame reads high; noise misread
+     - release after VREF and INT settle; noise is the frame difference over √2
+     - none: no bench ramps the supplies

@@ -46,13 +46,13 @@ their reasons.
 | power | ≤ 30 µW | 29.96 µW | typ, 60 cycles | extracted core, routed counter on kit cells with its wires |
 | inl | ≤ 16 codes | **158.8 codes (unmet)** at slow, 70 C; 5.6 to 10.9 elsewhere | the counter stops short of 40 nA at slow, 70 C | model |
 | inl_stretch (printed) | ≤ 4 codes | 5.6 to 10.9 codes | every corner at 0 and 70 C but slow, 70 C | model |
-| noise | ≤ 1.5 fC | 1.292 to 1.457 fC | 1.457 fC at slow, 70 C | model (estimate) |
+| noise | ≤ 1.5 fC | 1.292 to 1.457 fC | 1.457 fC at slow, 70 C | model (estimate); rms of the difference of two consecutive frames over √2, so 1/f noise slower than the frame rate cancels; the spread of single frames over a longer record keeps that 1/f noise, is larger, and is not claimed against the limit |
 | model_agreement | ≤ 1 % | 0.36 to 0.45 % | 0.45 % at typ (code 8); 0.23 to 0.53 % at the other temperature points | model against the extracted packet |
 | trim_converges | ≤ 1 % | 0.15 to 0.55 % | 0.55 % at slow, 27 C (code 2) | model |
 | untrimmed_spread (printed) | reported | +2.3 to +14.4 % | +14.4 % at slow, 27 C | model |
 | packet_rate (own) | ≤ 0.2 % | **0.4977 % (unmet)** | fast, `signoff run signoff/packet_generator.toml`; largest at the gap of 1,000 cycles, whose deck sets the CI time | extracted, trim DAC schematic |
 | dark_clamp_margin (own) | > 0 pA | 0.89 to 292.8 pA | 0.89 pA at slow | extracted |
-| noise_estimate (own) | ≤ 1.5 fC | 1.304 to 1.445 fC | 1.445 fC at slow, 70 C | extracted (estimate) |
+| noise_estimate (own) | ≤ 1.5 fC | 1.304 to 1.445 fC | 1.445 fC at slow, 70 C | extracted (estimate); rms of the difference of two consecutive frames over √2, as noise |
 | decision_delay (own) | ≤ 10 ns | 2.28 to 2.75 ns | 2.75 ns at slow | extracted |
 | logic_bench | 0 failures | 0 | 27,017 falling edges of one counter and nine two-counter chains | RTL |
 | logic_reset | 0 outputs | 0 on the RTL, 0 on the flow's synthesised netlist | 15 outputs watched every ns from 1 ns after RSTN falls | RTL; kit cells' Verilog models |
@@ -107,7 +107,8 @@ the trim's (27 C, 3.3 V, the run's process), then evaluates:
   and then the bracketing code; the interpolating search that the benches use must end on the
   same code.
 - Noise: σ² = qIT + 2N·kTC0 + Q0²/12 plus the noise bench's .noise terms, run in the same
-  folder; noise_fc is the circuit's share, an estimate.
+  folder; noise_fc is the circuit's share, an estimate, taken as the rms of the difference of two
+  consecutive frames over √2.
 
 It prints inl_codes (21 currents from 0.1 to 40 nA, endpoint fit), noise_fc, q0_error_pct
 (against the packet bench's transient packet at the same code, corner and INT level), trim_code
@@ -226,8 +227,16 @@ and `make pictures` redraws the committed pictures from them.
 A frame is RSTN low for two clocks, the counted cycles, then SHIFT high for 14 cycles per chained
 channel. The most significant state bit is on SDOUT from the rising edge before the first shifting
 falling edge, and the bits leave most significant first. The count is decoded from the state with
-`model/lfsr.py`. RSTN must be released only after INT regulates (about 25 cycles after power-up at
-the typical corner, printed by the channel bench as `settle_ns`).
+`model/lfsr.py`. RSTN must be released only after INT regulates at VREF. The channel bench starts
+with VDD and VDDL at their levels, the trim DAC's outputs at their operating point, M2's well W and
+node M near their working level, and INT and IN at 0 V; from there INT regulates after about 25
+cycles at the typical corner (printed as `settle_ns`). After a supply ramp from 0 V, VG, VREF and
+M2's well take much longer to settle, and INT follows VREF up with extra packets, so RSTN released
+25 cycles after power-up comes too early and the first frame reads high. DEC does not show the end
+of it: it is low while the supplies ramp, and it goes low again while VREF is still rising. No run
+of the project measures the settling after a supply ramp. Simulate the macro in the chip's
+power-up sequence and release RSTN after VREF and INT (`xdut.vref` and `xdut.int` in the channel
+bench) have settled.
 
 ## Use
 
