@@ -529,7 +529,23 @@ findings were bench repairs, documents and one design margin. No requirement was
      - not done yet; the model prints it as overload_lag_counts: 15 to 20 counts over the
        corners and temperature ends (CI run at 33d8d86)
      - model bench
-   * - K10
+
+Found after the review of the drawn core
+----------------------------------------
+
+Found by reading the README against the channel bench's deck and the noise bench's code, and
+one hand-run channel deck with the supplies ramped from 0 V (typical corner, not kept as a bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - L1
      - README released RSTN 25 cycles after power-up; noise rows undefined
      - first frame reads high; noise misread
      - release after VREF and INT settle; noise is the frame difference over √2
