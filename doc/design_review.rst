@@ -507,7 +507,7 @@ findings were bench repairs, documents and one design margin. No requirement was
      - The packet_rate bench stood ideal resistors in for the trim DAC
      - the only unmet row's evidence
      - the bench instantiates the trim DAC's schematic at code 16, INT at its VREF; the row
-       now reads 0.4977 % at fast, 70 C (0.431 % on the stand-in), largest at the gap of
+       now reads 0.5057 % at fast, 70 C (0.431 % on the stand-in), largest at the gap of
        1,000 cycles, and stays on signoff/pending
      - packet_rate bench (own configuration of the packet generator)
    * - K7

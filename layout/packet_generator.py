@@ -426,7 +426,7 @@ def main(out):
     # W tap left of MF, joined to its first source
     tap_x = (mf_x - 0.9, mf_x - 0.4)
     drawing.box("Activ", tap_x[0], mf_y, tap_x[1], mf_y + 4)
-    drawing.box("Metal1", tap_x[0], mf_y, mf.strips[0].right, mf_y + 4, "W")
+    drawing.box("Metal1", tap_x[0], mf_y, mf.strips[0].right, mf_y + 3.9, "W")  # 0.29 below the VG bar: M1.e
     for n in range(8):
         yc = mf_y + 0.25 + n * 0.5
         xc = sum(tap_x) / 2

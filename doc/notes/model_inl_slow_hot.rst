@@ -33,7 +33,7 @@ Trim target                Trim code   count_40na   INL         trim_error_pct
 With code 3, the code that the transistors' search picks, the counter keeps 15 counts of
 headroom and the INL is 15.93 codes, within the row by 0.07. What is left is the bow of the
 detector shunt's current, which falls from about 44 to 20 pA as IN drops with the photocurrent,
-and of the packet's rate dependence (packet_rate 0.4977 % at fast, unmet).
+and of the packet's rate dependence (packet_rate 0.5057 % at fast, unmet).
 
 Not fixed
 ---------

@@ -50,7 +50,7 @@ their reasons.
 | model_agreement | ≤ 1 % | 0.36 to 0.45 % | 0.45 % at typ (code 8); 0.23 to 0.53 % at the other temperature points | model against the extracted packet |
 | trim_converges | ≤ 1 % | 0.15 to 0.55 % | 0.55 % at slow, 27 C (code 2) | model |
 | untrimmed_spread (printed) | reported | +2.3 to +14.4 % | +14.4 % at slow, 27 C | model |
-| packet_rate (own) | ≤ 0.2 % | **0.4977 % (unmet)** | fast, `signoff run signoff/packet_generator.toml`; largest at the gap of 1,000 cycles, whose deck sets the CI time | extracted, trim DAC schematic |
+| packet_rate (own) | ≤ 0.2 % | **0.5057 % (unmet)** | fast, `signoff run signoff/packet_generator.toml`; largest at the gap of 1,000 cycles, whose deck sets the CI time | extracted, trim DAC schematic |
 | dark_clamp_margin (own) | > 0 pA | 0.89 to 292.8 pA | 0.89 pA at slow | extracted |
 | noise_estimate (own) | ≤ 1.5 fC | 1.304 to 1.445 fC | 1.445 fC at slow, 70 C | extracted (estimate); rms of the difference of two consecutive frames over √2, as noise |
 | decision_delay (own) | ≤ 10 ns | 2.28 to 2.75 ns | 2.75 ns at slow | extracted |
@@ -193,6 +193,13 @@ The flow's `make lvs` is not run; it fails as installed.
 | comparator | 467 µm² (41.85 × 11.16 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 8.03 µW at typ with VREF and VBN from the trim DAC, clean-clone CI run at 33d8d86); the channel simulates the extracted comparator; its trip point lies 1.1 to 2.5 mV above VREF with about 1.3 mV of hysteresis (comparator bench), which moves only INT's regulation level ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
 | direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
 | packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, 4.959 to 5.057 fC at 27 C, every corner at 2.97 and 3.63 V, clean-clone CI run at 33d8d86; packet_rate open); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.8 fF, G1 and G2 4.7 and 4.0 fF, the ten phase-logic nets 30 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
+
+The kit's KLayout deck, which signoff runs, missed rule M1.e between two lines that are both wider
+than 0.3 µm in a test layout drawn here: it flagged 0.185 µm between a 1.13 µm wide block and a
+0.16 µm line over 1.13 µm, and not between the same block and a 0.31 µm line. A KLayout space
+check run by hand on the GDS that `make layout` writes, not part of CI, found no two Metal1 edges
+closer than 0.22 µm, and no two Metal2 to Metal5 edges closer than 0.24 µm, over a run of more
+than 1 µm in any of the three drawn blocks.
 
 ![comparator layout](doc/layout_comparator.png)
 ![direct_injection layout](doc/layout_direct_injection.png)
