@@ -25,6 +25,10 @@ ISLAND_PROBE = 3e6                  # Hz
 FOLLOW_PROBE = 10e6                 # Hz, W and VG following S over a spill of about 20 ns
 WELL_STEP = 0.01                    # V, W's step for M2's body factor
 CAP_PROBE = 1e6                     # Hz, X, M and S with the switches open
+# Newton iterations for an operating point and for each point of a DC sweep (ngspice: 100
+# and 50): with fewer, the decks on INT at ff reach a point only through gmin stepping or
+# the transient fallback, and at some points through neither
+INT_ITERATIONS = ".option itl1=500 itl2=500"
 SWITCH_CYCLES = 6
 SWITCH_CODE = 16                    # the switch charge moves by about 0.1 % of Q0 from code 0 to 31
 SPILL_GUESS = 22e-9                 # spill length before the switch run measures it
@@ -212,7 +216,7 @@ def int_deck(vdd, bias, vg, shunt, label):
              "xpacket vdd 0 clk dec vg vlow int vbp packet_generator",
              "cdetector in 0 100f",
              f"vint int 0 {vref:g}", "vsupply vdd 0 {vdd}", "vclock clk 0 0", "vdec dec 0 0",
-             f".option rshunt={shunt:g}",
+             f".option rshunt={shunt:g}", INT_ITERATIONS,
              ".nodeset v(xpacket.s)={vdd-1.2}",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"dc vint {start:.4f} {stop:.4f} {step:g}",
@@ -229,7 +233,7 @@ def int_cap_deck(vdd, bias, vg):
              "cdetector in 0 100f",
              f"vint hold 0 {bias['vref']:g}", "rint hold int 1e9", "iprobe 0 int dc 0 ac 1",
              "vsupply vdd 0 {vdd}", "vclock clk 0 0", "vdec dec 0 0",
-             ".option rshunt=1e13", ".nodeset v(xpacket.s)={vdd-1.2}",
+             ".option rshunt=1e13", INT_ITERATIONS, ".nodeset v(xpacket.s)={vdd-1.2}",
              ".control", "op", f"ac lin 1 {CAP_PROBE:g} {CAP_PROBE:g}",
              f"let int_cap = imag(1/v(int))/(2*pi*{CAP_PROBE:g})", "print int_cap", ".endc"]
     return "\n".join(lines)
