@@ -24,7 +24,7 @@ at a node M that is tied to W between packets, so S2's off-current never reaches
 
 ## Results
 
-The figures come from the whole `.ci/run` on a clean clone at a9cca16 (57 min 46 s on 8 cores),
+The figures come from the whole `.ci/run` on a clean clone at 44b9dbd (30 min 9 s on 8 cores),
 with the packet generator, input stage and comparator extracted and the trim DAC and level
 shifter as schematics. The model's rows are the channel model run on block figures of the same
 netlists (see below). Rows that are not met stand on [signoff/pending](signoff/pending) with
@@ -35,20 +35,20 @@ their reasons.
 | count_typical | 75 to 85 counts | 80 | typ | extracted core, counter in d_cosim |
 | count_corners | 75 to 85 counts | 79 to 83 | 83 at slow, 70 C | extracted core |
 | packet_charge | 4.90 to 5.10 fC | 4.960 to 5.057 fC | 5.057 fC at slow, 27 C, 3.63 V | extracted |
-| packet_charge_mismatch | 4.90 to 5.10 fC | 4.995 to 5.045 fC | typ, 10 samples | extracted |
+| packet_charge_mismatch | 4.90 to 5.10 fC | 4.9945 to 5.0452 fC | typ, 10 samples | extracted |
 | packet_drift | ±5 % | −2.11 to +1.10 % | −2.11 % at slow, 70 C | extracted |
 | dac_range | ≥ 15 % | 15.046 % | fast; 15.37 % at slow | extracted packet generator |
-| dac_step | ≤ 1 % | 0.9946 % | slow; 0.9762 % at fast | extracted packet generator |
-| dac_step_mismatch | ≤ 1 % | 0.9873 to 0.9927 % | typ, 10 samples | extracted packet generator |
-| integration_leakage | ≤ 10 pA | 2.22 pA | fast, 70 C (INT 1.564, S 0.656 pA, shunt taken out) | extracted |
+| dac_step | ≤ 1 % | 0.9948 % | slow; 0.9760 % at fast | extracted packet generator |
+| dac_step_mismatch | ≤ 1 % | 0.9871 to 0.9920 % | typ, 10 samples | extracted packet generator |
+| integration_leakage | ≤ 10 pA | 2.22 pA | fast, 70 C (INT 1.560, S 0.656 pA, shunt taken out) | extracted |
 | input_leakage | ≤ 10 pA | 0.106 pA | fast, 70 C, `signoff run signoff/direct_injection.toml` | extracted |
 | comparator_power | ≤ 30 µW | 8.03 µW | typ, `signoff run signoff/comparator.toml` | extracted |
 | power | ≤ 30 µW | 29.96 µW | typ, 60 cycles | extracted core, routed counter on kit cells with its wires |
-| inl | ≤ 16 codes | **158.8 codes (unmet)** at slow, 70 C; 5.6 to 10.9 elsewhere | the counter stops short of 40 nA at slow, 70 C | model |
-| inl_stretch (printed) | ≤ 4 codes | 5.6 to 10.9 codes | every corner at 0 and 70 C but slow, 70 C | model |
+| inl | ≤ 16 codes | **159.8 codes (unmet)** at slow, 70 C; 5.9 to 10.5 elsewhere | the counter stops short of 40 nA at slow, 70 C | model |
+| inl_stretch (printed) | ≤ 4 codes | 5.9 to 10.5 codes | every corner at 0 and 70 C but slow, 70 C | model |
 | noise | ≤ 1.5 fC | 1.292 to 1.457 fC | 1.457 fC at slow, 70 C | model (estimate); rms of the difference of two consecutive frames over √2, so 1/f noise slower than the frame rate cancels; the spread of single frames over a longer record keeps that 1/f noise, is larger, and is not claimed against the limit |
-| model_agreement | ≤ 1 % | 0.36 to 0.45 % | 0.45 % at typ (code 8); 0.23 to 0.53 % at the other temperature points | model against the extracted packet |
-| trim_converges | ≤ 1 % | 0.15 to 0.55 % | 0.55 % at slow, 27 C (code 2) | model |
+| model_agreement | ≤ 1 % | 0.35 to 0.45 % | 0.45 % at typ (code 8); 0.22 to 0.52 % at the other temperature points | model against the extracted packet |
+| trim_converges | ≤ 1 % | 0.15 to 0.45 % | 0.45 % at slow, 27 C (code 2) | model |
 | untrimmed_spread (printed) | reported | +2.3 to +14.4 % | +14.4 % at slow, 27 C | model |
 | packet_rate (own) | ≤ 0.2 % | **0.5057 % (unmet)** | fast, `signoff run signoff/packet_generator.toml`; largest at the gap of 1,000 cycles, whose deck sets the CI time | extracted, trim DAC schematic |
 | dark_clamp_margin (own) | > 0 pA | 0.89 to 292.8 pA | 0.89 pA at slow | extracted |
@@ -60,7 +60,7 @@ their reasons.
 | flow_setup | ≥ 0 ns | 2.636 ns | slow Liberty, 5 % derate; at SDOUT | routed counter, slow corner loaded alone |
 | flow_hold | ≥ 0 ns | 0.107 ns | fast Liberty, 5 % derate; at the clock gate | routed counter, fast corner loaded alone |
 
-The model's other figures at the same points: count_40na 15,702 to 16,178 where the counter
+The model's other figures at the same points: count_40na 15,707 to 16,175 where the counter
 has headroom, and 16,382 (its last state) at slow, 70 C, where the trimmed packet drifts to
 4.88 fC ([doc/notes/model_inl_slow_hot.rst](doc/notes/model_inl_slow_hot.rst)); the count of
 a 1 nA frame after a 150 nA frame is 15 to 20 counts above a 1 nA frame in regulation
@@ -192,7 +192,7 @@ The flow's `make lvs` is not run; it fails as installed.
 |---|---|---|---|
 | comparator | 467 µm² (41.85 × 11.16 µm) | `layout/comparator.py` | DRC, LVS and extraction pass, `signoff run signoff/comparator.toml` (comparator_power 8.03 µW at typ with VREF and VBN from the trim DAC, clean-clone CI run at 33d8d86); the channel simulates the extracted comparator; its trip point lies 1.1 to 2.5 mV above VREF with about 1.3 mV of hysteresis (comparator bench), which moves only INT's regulation level ([doc/notes/comparator_layout_offset.rst](doc/notes/comparator_layout_offset.rst)) |
 | direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
-| packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, 4.959 to 5.057 fC at 27 C, every corner at 2.97 and 3.63 V, clean-clone CI run at 33d8d86; packet_rate open); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.8 fF, G1 and G2 4.7 and 4.0 fF, the ten phase-logic nets 30 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
+| packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, 4.959 to 5.057 fC at 27 C, every corner at 2.97 and 3.63 V, clean-clone CI run at 44b9dbd; packet_rate open); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.8 fF, G1 and G2 4.7 and 4.0 fF, the ten phase-logic nets 30 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
 
 The kit's KLayout deck, which signoff runs, missed rule M1.e between two lines that are both wider
 than 0.3 µm in a test layout drawn here: it flagged 0.185 µm between a 1.13 µm wide block and a
