@@ -189,6 +189,7 @@ stand-in and were not repeated on the DAC; the fix they point to (W and VLOW hel
 CC for the drawn block) is still to be drawn.
 
 On the present layout W's tap Metal1 ends 0.29 um below the VG bar (rule M1.e), which takes
-0.085 fF off VG to W in the extraction (16.48 fF in all). ``signoff run
-signoff/packet_generator.toml`` on it gave 5.03478 fC at a gap of 1 and 5.06024 fC at a gap
-of 1,000 (5.04586, 5.05358 and 5.05545 at 2, 10 and 100): 0.5057 %.
+0.085 fF off VG to W in the extraction (16.48 fF in all,
+doc/notes/packet_layout_m1e.rst). The clean-clone CI run at 44b9dbd gave
+5.03478 fC at a gap of 1 and 5.06024 fC at a gap of 1,000 (5.04586, 5.05358 and 5.05545 at
+2, 10 and 100): 0.5057 %.
