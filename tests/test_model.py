@@ -1,6 +1,5 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -251,7 +250,6 @@ def test_detector_matches_the_benches_detector():
 # Stand-ins with 50, 30 and 20 fF on INT and 1 pA drawn from it, which leaves INT 1 mV below VREF
 # through the deck's 1 GOhm.
 STAND_INS = """
-.param vdd=3.3
 .subckt direct_injection VDD VSS IN INT VB VCLAMP VREF
 Cin INT VSS 50f
 Rin IN VSS 1g
@@ -268,25 +266,25 @@ Rs S VSS 1g
 BIAS = {"vref": 1.2, "vb": 0.9, "vclamp": 1.5, "vbn": 0.56, "vlow": 1.26, "vbp": 2.8}
 
 
-def int_cap_run(folder, deck):
-    (folder / "deck.sp").write_text(f"* stand-in\n{STAND_INS}\n{deck}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=120, stdin=subprocess.DEVNULL)
-    text = done.stdout + done.stderr
-    assert done.returncode == 0 and not ngspice.failure(text), ngspice.failure(text) or text[-2000:]
-    return ngspice.parse(text)
+@pytest.fixture
+def stand_in_run(run_folder, monkeypatch):
+    """Conditions for ngspice.run: a header with the supply, the stand-ins as the cells' netlist."""
+    (run_folder / "header.spice").write_text(".param vdd=3.3\n")
+    (run_folder / "cells.spice").write_text(STAND_INS)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(run_folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(run_folder / "cells.spice"))
+    return run_folder
 
 
-def test_int_cap_deck_reads_int_capacitance_near_vref(tmp_path):
+def test_int_cap_deck_reads_int_capacitance_near_vref(stand_in_run):
     deck = bench.int_cap_deck(3.3, BIAS, 2.3)
     assert deck.count("\nop\n") == 1
-    values = int_cap_run(tmp_path, deck.replace("\nop\n", "\nop\nlet int_op = v(int)\nprint int_op\n"))
+    values = ngspice.run(deck.replace("\nop\n", "\nop\nlet int_op = v(int)\nprint int_op\n"), "int_cap")
     assert ngspice.one(values, "int_cap") == pytest.approx(100e-15, rel=0.01)
     assert ngspice.one(values, "int_op") == pytest.approx(BIAS["vref"] - 1e-3, abs=2e-4)
 
 
-def test_int_cap_deck_without_its_stand_ins_fails(tmp_path):
-    (tmp_path / "deck.sp").write_text(f"* no cells\n.param vdd=3.3\n{bench.int_cap_deck(3.3, BIAS, 2.3)}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=120, stdin=subprocess.DEVNULL)
-    assert done.returncode != 0 or ngspice.failure(done.stdout + done.stderr)
+def test_int_cap_deck_without_its_stand_ins_fails(stand_in_run):
+    (stand_in_run / "cells.spice").write_text("* no cells\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(bench.int_cap_deck(3.3, BIAS, 2.3), "int_cap")

@@ -194,12 +194,10 @@ The flow's `make lvs` is not run; it fails as installed.
 | direct_injection | 105.5 µm² (11.3 × 9.3 µm) | `layout/direct_injection.py` | DRC, LVS and extraction pass, `signoff run signoff/direct_injection.toml` |
 | packet_generator | 2,231 µm² (59.98 × 37.20 µm) | `layout/packet_generator.py` | DRC, LVS and extraction pass, `signoff run signoff/packet_generator.toml` (packet_charge on the extracted block with the trim DAC as schematic, 4.959 to 5.057 fC at 27 C, every corner at 2.97 and 3.63 V, clean-clone CI run at 44b9dbd; packet_rate open); the channel simulates the extracted block; S carries 7.5 fF of wiring, X 1.8 fF, G1 and G2 4.7 and 4.0 fF, the ten phase-logic nets 30 fF ([doc/notes/packet_layout_charge.rst](doc/notes/packet_layout_charge.rst)) |
 
-The kit's KLayout deck, which signoff runs, missed rule M1.e between two lines that are both wider
-than 0.3 µm in a test layout drawn here: it flagged 0.185 µm between a 1.13 µm wide block and a
-0.16 µm line over 1.13 µm, and not between the same block and a 0.31 µm line. A KLayout space
-check run by hand on the GDS that `make layout` writes, not part of CI, found no two Metal1 edges
-closer than 0.22 µm, and no two Metal2 to Metal5 edges closer than 0.24 µm, over a run of more
-than 1 µm in any of the three drawn blocks.
+The kit's KLayout deck, which signoff runs, does not report rule M1.e between two lines that are
+both wider than 0.3 µm (a test layout drawn here). A KLayout space check run by hand, not part of
+CI, finds no such pair, nor one on Metal2 to Metal5, in the three drawn blocks
+([doc/notes/packet_layout_m1e.rst](doc/notes/packet_layout_m1e.rst)).
 
 ![comparator layout](doc/layout_comparator.png)
 ![direct_injection layout](doc/layout_direct_injection.png)
