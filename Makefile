@@ -6,7 +6,12 @@ CELLS := direct_injection packet_generator comparator trim_dac level_shifter
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 DRAWN := comparator direct_injection packet_generator
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+# The kit's PCell library writes each module it preprocesses to a fixed name in the temp
+# folder and deletes it once loaded, so two KLayouts at once can lose each other's file.
+# Each KLayout here gets a temp folder of its own, named after its target.
+KLAYOUT_TMP = $(CURDIR)/build/tmp/$(@F)
+KLAYOUT = mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) \
+  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 .PHONY: all cells rtl layout pictures test channel clean
 .DELETE_ON_ERROR:
