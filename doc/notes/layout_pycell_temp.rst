@@ -3,10 +3,11 @@ Layout build: two KLayouts at once lose the kit's PCell modules
 
 What failed
 -----------
-``signoff run signoff/channel.toml`` ended SIGNOFF FAIL in the clean-clone CI run at 842d288:
-the m2_well fault's build (``make cells layout``) stopped with ``FileNotFoundError:
-/tmp/bondpad_code_pre.py`` in the kit's PCell library, and the fault counted as no catch.
-The switch_overlap fault builds the same layout in its own copy at the same time.
+``signoff run signoff/channel.toml`` ended SIGNOFF FAIL in the project's CI run of 842d288
+(exit 1 after 1,469 s): the m2_well fault's build (``make cells layout``) stopped with
+``FileNotFoundError: /tmp/bondpad_code_pre.py`` in the kit's PCell library, and the fault
+counted as no catch. The switch_overlap fault builds the same layout in a copy of its own; in
+the clean-clone CI run at dab00ad the two build logs were started within 3 ms of each other.
 
 Cause
 -----

@@ -214,10 +214,9 @@ and took the power row over its limit
 script reads the sides of its capacitors from the schematic. In the input stage the devices sit under CINT, whose bottom plate (Metal5) is on VSS and shields them. The top
 plate (TopMetal1) comes down to INT through one via stack beside the capacitor, and INT is one
 Metal1 strip along the right-hand terminals of M1, MCL and MCU. `make layout` builds the GDS,
-and `make pictures` redraws the committed pictures from them. Each KLayout run gets a temp
-folder of its own under `build/tmp/`: the kit's PCell library writes the modules it
-preprocesses to fixed names in the temp folder, and two runs sharing one lose each other's
-files ([doc/notes/layout_pycell_temp.rst](doc/notes/layout_pycell_temp.rst)).
+and `make pictures` redraws the committed pictures from them. Each KLayout run has a temp
+folder of its own under `build/tmp/`
+([doc/notes/layout_pycell_temp.rst](doc/notes/layout_pycell_temp.rst)).
 
 ## Ports
 
